@@ -1,0 +1,112 @@
+# TURC build and test targets
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+YOSYS ?= yosys
+TCLSH ?= tclsh
+IVERILOG ?= iverilog
+VVP ?= vvp
+
+LOGIC_BUILD := build/logic
+LOGIC_RTL := rtl/turc_logic.sv
+LOGIC_TESTS := $(sort $(wildcard tests/logic/test_*.sv))
+LOGIC_TEST_MODEL := tests/logic/turc_comparator_model.sv
+LOGIC_TEST_BENCH := tests/logic/turc_logic_bench.svh
+CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+.PHONY: all logic test-logic test-logic-gates clean
+
+all: logic
+
+# Logic views
+logic: $(LOGIC_BUILD)/turc_logic.spice $(LOGIC_BUILD)/turc_logic.vvp
+
+$(LOGIC_BUILD)/turc_logic.json $(LOGIC_BUILD)/turc_logic.v &: $(LOGIC_RTL) scripts/synth_logic.tcl
+	@mkdir -p $(LOGIC_BUILD)
+	TMPDIR=/tmp $(YOSYS) -q -l $(LOGIC_BUILD)/synth.log -c scripts/synth_logic.tcl
+
+$(LOGIC_BUILD)/turc_logic.spice: $(LOGIC_BUILD)/turc_logic.json scripts/netlist_logic.tcl
+	$(TCLSH) scripts/netlist_logic.tcl
+
+$(LOGIC_BUILD)/turc_logic.vvp: $(LOGIC_RTL)
+	@mkdir -p $(LOGIC_BUILD)
+	$(IVERILOG) -g2012 -o $@ $(LOGIC_RTL)
+
+# Logic tests
+# Each testbench prints its own cases and a closing count. A failing case does
+# not stop the run, so the summary line is the result to read.
+test-logic: $(LOGIC_TESTS:tests/logic/%.sv=$(LOGIC_BUILD)/tests/%.log)
+	@cat $^ | grep -E "^(PASS|FAIL)" || true
+	@cat $^ | awk '/ passed, .* failed$$/ { passed += $$1; failed += $$3 } \
+		END { printf "test-logic: %d passed, %d failed\n", passed, failed }'
+
+$(LOGIC_BUILD)/tests/%.log: tests/logic/%.sv $(LOGIC_TEST_MODEL) $(LOGIC_TEST_BENCH) $(LOGIC_RTL)
+	@mkdir -p $(LOGIC_BUILD)/tests
+	$(IVERILOG) -g2012 -I tests/logic -o $(LOGIC_BUILD)/tests/$*.vvp -s $* $(LOGIC_RTL) $(LOGIC_TEST_MODEL) $<
+	$(VVP) -n $(LOGIC_BUILD)/tests/$*.vvp > $@.part
+	@grep -q " passed, .* failed$$" $@.part || { cat $@.part; echo "$*: no closing line"; exit 1; }
+	@mv $@.part $@
+
+# The same testbenches on the synthesised netlist, with the kit's functional
+# cell models
+test-logic-gates: $(LOGIC_TESTS:tests/logic/%.sv=$(LOGIC_BUILD)/tests_gates/%.log)
+	@cat $^ | grep -E "^(PASS|FAIL)" || true
+	@cat $^ | awk '/ passed, .* failed$$/ { passed += $$1; failed += $$3 } \
+		END { printf "test-logic-gates: %d passed, %d failed\n", passed, failed }'
+
+$(LOGIC_BUILD)/tests_gates/%.log: tests/logic/%.sv $(LOGIC_TEST_MODEL) $(LOGIC_TEST_BENCH) $(LOGIC_BUILD)/turc_logic.v
+	@mkdir -p $(LOGIC_BUILD)/tests_gates
+	$(IVERILOG) -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0.05 -I tests/logic -o $(LOGIC_BUILD)/tests_gates/$*.vvp -s $* \
+		$(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v $(LOGIC_BUILD)/turc_logic.v \
+		$(LOGIC_TEST_MODEL) $<
+	$(VVP) -n $(LOGIC_BUILD)/tests_gates/$*.vvp > $@.part
+	@grep -q " passed, .* failed$$" $@.part || { cat $@.part; echo "$*: no closing line"; exit 1; }
+	@mv $@.part $@
+
+# Bench logic: turc_logic with the offset bench's input search, one Icarus run
+BENCH_BUILD := build/bench
+
+benches: $(BENCH_BUILD)/offset_bench.vvp
+
+$(BENCH_BUILD)/offset_bench.vvp: $(LOGIC_RTL) benches/offset_bench.sv
+	@mkdir -p $(BENCH_BUILD)
+	$(IVERILOG) -g2012 -o $@ $(LOGIC_RTL) benches/offset_bench.sv
+
+# Tests of the project's own measurement code
+test-bench: $(BENCH_BUILD)/test_offset_search.log
+	@grep -E "^(PASS|FAIL)" $< || true
+	@awk '/ passed, .* failed$$/ { printf "test-bench: %s\n", $$0 }' $<
+
+$(BENCH_BUILD)/test_offset_search.log: tests/bench/test_offset_search.sv benches/offset_bench.sv $(LOGIC_RTL)
+	@mkdir -p $(BENCH_BUILD)
+	$(IVERILOG) -g2012 -o $(BENCH_BUILD)/test_offset_search.vvp -s test_offset_search \
+		$(LOGIC_RTL) benches/offset_bench.sv tests/bench/test_offset_search.sv
+	$(VVP) -n $(BENCH_BUILD)/test_offset_search.vvp > $@.part
+	@grep -q " passed, .* failed$$" $@.part || { cat $@.part; echo "test_offset_search: no closing line"; exit 1; }
+	@mv $@.part $@
+
+test-scripts:
+	@mkdir -p build
+	@$(TCLSH) tests/scripts.test | tee build/test_scripts.log
+	@awk '/Total/ { printf "test-scripts: %d passed, %d failed\n", $$5, $$9 }' build/test_scripts.log
+
+# Generated netlists must equal what their generator writes now
+test-generated:
+	@mkdir -p build/generated
+	$(TCLSH) scripts/divider.tcl build/generated/turc_divider.spice
+	@cmp circuits/turc_divider.spice build/generated/turc_divider.spice && \
+		echo "test-generated: 1 passed, 0 failed"
+
+# The whole circuit at tt: ratio outputs over the VBAT staircase
+run: setup all
+	signoff sim signoff/turc.toml function --corner tt --samples 0
+
+# Project tests, then the whole sign-off run
+test: setup all test-generated test-scripts test-logic test-logic-gates test-bench
+	signoff run signoff/turc.toml | tee build/signoff.log
+	@tail -n 1 build/signoff.log | grep -Eq "^SIGNOFF (PASS|OPEN)" || \
+		{ echo "test: sign-off did not pass"; exit 1; }
+
+clean:
+	rm -rf build

@@ -1,0 +1,122 @@
+* TURC offset: residual input offset of one comparator after calibration
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../circuits/turc_bias.spice
+.include ../circuits/turc_clkbuf.spice
+.include ../circuits/turc_inswitch.spice
+.include ../circuits/turc_preamp.spice
+.include ../circuits/turc_trimdac.spice
+.include ../circuits/turc_latch.spice
+.include ../circuits/turc_buffer.spice
+.include ../circuits/turc_comp.spice
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.param vdd=1.8
+* input step of the search, 10 bits for plus and minus 8.2 mV
+.param lsb=16u
+.param offset_vvp="$ROOT/build/bench/offset_bench.vvp"
+* designed trim step, used only for the untrimmed estimate
+.param step=1.03m
+
+* supply, reference, clock and reset
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.5
+vreference reference 0 0.9
+rreference reference vref 100
+vclock clock 0 pulse(0 {vdd} 5n 50p 50p 2.45n 5n)
+rclock clock clk 50
+vrst reset 0 pwl(0 0 52.45n 0 52.55n {vdd})
+rreset reset rst_n 1k
+
+* bias and clock buffer, with the loads of the other two comparators
+xbias vdd 0 ib1 ib2 ib3 bias_ok turc_bias
+xdiode1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xdiode3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xclock clk ck1 ck2 ck3 ckl vdd 0 turc_clkbuf
+cck1 ck1 0 20f
+cck3 ck3 0 20f
+
+* comparator 2, its input from the search through the tap filter
+xcomp tap vref ck2 cal trim2_4 trim2_3 trim2_2 trim2_1 trim2_0 ib2 raw2 vdd 0 turc_comp
+rsearch search tap 2k
+xfilter tap 0 sky130_fd_pr__cap_mim_m3_1 w=12.8 l=12.8
+ctrim2 trim2_4 0 12f
+ccal cal 0 30f
+craw2 raw2 0 12f
+
+* Search input, a bench instrument
+* The tenth bit set alone gives VREF, so codes below 512 are negative inputs.
+bsearch search 0 v = v(vref) + lsb * ((v(s9) * 512 + v(s8) * 256 + v(s7) * 128
++ + v(s6) * 64 + v(s5) * 32 + v(s4) * 16 + v(s3) * 8 + v(s2) * 4 + v(s1) * 2
++ + v(s0)) / vdd - 512)
+
+* logic interface cells
+xin_clk ckl 0 0 vdd vdd clk_a sky130_fd_sc_hd__buf_1
+xin_rst rst_n 0 0 vdd vdd rst_n_a sky130_fd_sc_hd__buf_1
+xin_bias bias_ok 0 0 vdd vdd bias_ok_a sky130_fd_sc_hd__buf_1
+xin_raw2 raw2 0 0 vdd vdd raw2_a sky130_fd_sc_hd__buf_1
+xtie 0 0 vdd vdd tie_hi tie_lo sky130_fd_sc_hd__conb_1
+
+* parameters read back in the control section
+vlsb lsb_node 0 {lsb}
+vstep step_node 0 {step}
+rlsb lsb_node 0 1meg
+rstep step_node 0 1meg
+
+abridge_in [clk_a rst_n_a bias_ok_a tie_lo raw2_a tie_lo]
++ [clk_d rst_n_d bias_ok_d raw3_d raw2_d raw1_d] logic_input
+.model logic_input adc_bridge in_low={vdd/2} in_high={vdd/2}
++ rise_delay=20p fall_delay=20p
+
+* turc_logic with the search, in one Icarus run
+alogic [clk_d rst_n_d bias_ok_d raw3_d raw2_d raw1_d]
++ [cal_d t1_4 t1_3 t1_2 t1_1 t1_0 trim2_4_d trim2_3_d trim2_2_d trim2_1_d trim2_0_d
++ t3_4 t3_3 t3_2 t3_1 t3_0 a3 a2 a1 uv_d r43_d r32_d r21_d cal_done_d
++ s9_d s8_d s7_d s6_d s5_d s4_d s3_d s2_d s1_d s0_d search_done_d] logic_rtl
+.model logic_rtl d_cosim simulation="ivlng" sim_args=[{offset_vvp}] delay=30p
+
+abridge_out [cal_d trim2_4_d trim2_3_d trim2_2_d trim2_1_d trim2_0_d cal_done_d]
++ [cal_a trim2_4_a trim2_3_a trim2_2_a trim2_1_a trim2_0_a cal_done] logic_output
+.model logic_output dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
++ t_rise=30p t_fall=30p
+abridge_search [s9_d s8_d s7_d s6_d s5_d s4_d s3_d s2_d s1_d s0_d search_done_d]
++ [s9 s8 s7 s6 s5 s4 s3 s2 s1 s0 search_done] logic_output
+xout_cal cal_a 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2
+xout_trim4 trim2_4_a 0 0 vdd vdd trim2_4 sky130_fd_sc_hd__buf_2
+xout_trim3 trim2_3_a 0 0 vdd vdd trim2_3 sky130_fd_sc_hd__buf_2
+xout_trim2 trim2_2_a 0 0 vdd vdd trim2_2 sky130_fd_sc_hd__buf_2
+xout_trim1 trim2_1_a 0 0 vdd vdd trim2_1 sky130_fd_sc_hd__buf_2
+xout_trim0 trim2_0_a 0 0 vdd vdd trim2_0 sky130_fd_sc_hd__buf_2
+
+.control
+set num_threads=1
+save v(search) v(vref) v(search_done) v(cal_done) v(trim2_4) v(trim2_3) v(trim2_2) v(trim2_1) v(trim2_0)
+tran 20p 460n
+
+* result at the end of the search
+meas tran finished when v(search_done)=0.9 rise=1
+let sample = finished + 2e-9
+meas tran input find v(search) at=$&sample
+meas tran reference find v(vref) at=$&sample
+
+* The trip lies between the last code and the next one up.
+let lsb_v = @vlsb[dc]
+let step_v = @vstep[dc]
+let half = @vsupply[dc] / 2
+let residual_signed_mv = (input - reference + lsb_v / 2) * 1e3
+let residual_mv = abs(residual_signed_mv)
+
+* calibrated code, and the untrimmed offset it implies
+meas tran bit4 find v(trim2_4) at=$&sample
+meas tran bit3 find v(trim2_3) at=$&sample
+meas tran bit2 find v(trim2_2) at=$&sample
+meas tran bit1 find v(trim2_1) at=$&sample
+meas tran bit0 find v(trim2_0) at=$&sample
+let code = 16 * (bit4 gt half) + 8 * (bit3 gt half) + 4 * (bit2 gt half) + 2 * (bit1 gt half) + (bit0 gt half)
+let untrimmed_mv = residual_signed_mv - (code - 15.5) * step_v * 1e3
+
+echo "code = $&code"
+echo "residual_signed_mv = $&residual_signed_mv"
+echo "untrimmed_estimate_mv = $&untrimmed_mv"
+echo "residual_mv = $&residual_mv"
+.endc
+.end

@@ -1,0 +1,59 @@
+`timescale 1ns / 1ps
+
+// Offset bench logic: the product's turc_logic calibrates the comparators,
+// then a successive-approximation search on the bench input finds the input
+// at which comparator 2 changes its decision. Each trial holds its input for
+// HOLD cycles and uses the last decision, so the input has settled.
+module offset_bench #(
+    parameter int BITS = 10,
+    parameter int HOLD = 3
+) (
+    input  logic            clk,
+    input  logic            rst_n,
+    input  logic            bias_ok,
+    input  logic [3:1]      above_raw,
+    output logic            cal,
+    output logic [4:0]      trim1,
+    output logic [4:0]      trim2,
+    output logic [4:0]      trim3,
+    output logic [3:1]      above,
+    output logic            uv,
+    output logic            r43,
+    output logic            r32,
+    output logic            r21,
+    output logic            cal_done,
+    output logic [BITS-1:0] search_code,
+    output logic            search_done
+);
+
+    turc_logic logic_under_test (.*);
+
+    // Input search
+    // A high decision means the input is above the trip point, so the bit
+    // under trial is cleared.
+    logic [$clog2(BITS)-1:0] bit_index;
+    logic [$clog2(HOLD)-1:0] wait_count;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            search_code <= BITS'(1) << (BITS - 1);
+            search_done <= 1'b0;
+            bit_index   <= ($clog2(BITS))'(BITS - 1);
+            wait_count  <= '0;
+        end else if (cal_done && !search_done) begin
+            if (wait_count != HOLD - 1) begin
+                wait_count <= wait_count + 1'b1;
+            end else begin
+                wait_count <= '0;
+                if (above_raw[2]) search_code[bit_index] <= 1'b0;
+                if (bit_index == 0) begin
+                    search_done <= 1'b1;
+                end else begin
+                    search_code[bit_index - 1] <= 1'b1;
+                    bit_index <= bit_index - 1'b1;
+                end
+            end
+        end
+    end
+
+endmodule

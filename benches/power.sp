@@ -1,0 +1,36 @@
+* TURC power: 20 cycles after CAL_DONE at VBAT 3.7 V, logic as kit cells at transistor level
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include turc_harness.spice
+.include ../build/logic/turc_logic.spice
+
+.param vdd=1.8
+.param tclock=5n
+
+vsupply supply 0 {vdd}
+vrst reset 0 pwl(0 0 52.45n 0 52.55n {vdd})
+vbat battery 0 3.7
+
+.control
+set num_threads=1
+save v(cal_done) v(supply) i(vsupply) i(vbat) i(vreference)
+tran 20p 400n
+
+* window of 20 cycles, starting one cycle after CAL_DONE
+meas tran done when v(cal_done)=0.9 rise=1
+let start = done + 5e-9
+let stop = done + 105e-9
+meas tran supply_current avg i(vsupply) from=$&start to=$&stop
+meas tran battery_current avg i(vbat) from=$&start to=$&stop
+meas tran reference_current avg i(vreference) from=$&start to=$&stop
+meas tran supply_volts avg v(supply) from=$&start to=$&stop
+
+let vdd_mw = -supply_current * supply_volts * 1e3
+let divider_mw = -battery_current * 3.7 * 1e3
+let vref_uw = -reference_current * 0.9 * 1e6
+let total_mw = vdd_mw + divider_mw
+echo "vdd_mw = $&vdd_mw"
+echo "divider_mw = $&divider_mw"
+echo "vref_uw = $&vref_uw"
+echo "total_mw = $&total_mw"
+.endc
+.end

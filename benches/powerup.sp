@@ -1,0 +1,38 @@
+* TURC power-up with the battery present: current into VDD held at zero, then function at 5.5 V
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include turc_harness.spice
+.include turc_logic_cosim.spice
+
+.param vdd=1.8
+.param ramp=100n
+.param ton=300n
+.param trelease={ton + ramp + 2u}
+.param tclock={trelease - 52.5n}
+
+* VDD held at zero for ton, then ramped; RST_N released 2 us after the ramp
+vsupply supply 0 pwl(0 0 {ton} 0 {ton + ramp} {vdd})
+vbat battery 0 5.5
+vrst reset 0 pwl(0 0 {trelease - 0.05n} 0 {trelease + 0.05n} {vdd})
+
+* run length, read back in the control section
+vlength length 0 {trelease + 350n}
+rlength length 0 1meg
+
+* The clock starts ten cycles before the release. While it is held low the
+* latches stay in reset, so the long ramp costs little CPU time.
+.control
+set num_threads=1
+save v(clk) v(vbat) v(cal_done) v(uv) v(r43) v(r32) v(r21) v(above1) v(above2) v(above3) i(vsupply)
+let stop = @vlength[dc]
+tran 1n $&stop
+
+* back-powering of VDD: current that the circuit pushes into the held supply
+meas tran back_current avg i(vsupply) from=100n to=290n
+let vdd_back_ua = abs(back_current) * 1e6
+echo "vdd_back_ua = $&vdd_back_ua"
+
+set wr_singlescale
+set wr_vecnames
+wrdata powerup.dat v(clk) v(vbat) v(cal_done) v(uv) v(r43) v(r32) v(r21) v(above1) v(above2) v(above3)
+.endc
+.end
