@@ -90,7 +90,7 @@ xout_trim0 trim2_0_a 0 0 vdd vdd trim2_0 sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 save v(search) v(vref) v(search_done) v(cal_done) v(trim2_4) v(trim2_3) v(trim2_2) v(trim2_1) v(trim2_0)
-tran 20p 460n
+tran 100p 460n
 
 * result at the end of the search
 meas tran finished when v(search_done)=0.9 rise=1

@@ -7,13 +7,14 @@
 .param tclock=5n
 
 vsupply supply 0 {vdd}
+vreference reference 0 0.9
 vrst reset 0 pwl(0 0 52.45n 0 52.55n {vdd})
 vbat battery 0 3.7
 
 .control
 set num_threads=1
 save v(cal_done) v(supply) i(vsupply) i(vbat) i(vreference)
-tran 20p 400n
+tran 100p 400n
 
 * window of 20 cycles, starting one cycle after CAL_DONE
 meas tran done when v(cal_done)=0.9 rise=1

@@ -11,6 +11,11 @@
 
 * VDD held at zero for ton, then ramped; RST_N released 2 us after the ramp
 vsupply supply 0 pwl(0 0 {ton} 0 {ton + ramp} {vdd})
+
+* The reference comes up with VDD, as one powered from VDD would. Driven
+* while VDD is held at zero, it forward-biases the p+ junctions of the VREF
+* gates in their VDD wells (235 uA into VDD at tt).
+vreference reference 0 pwl(0 0 {ton} 0 {ton + ramp} 0.9)
 vbat battery 0 5.5
 vrst reset 0 pwl(0 0 {trelease - 0.05n} 0 {trelease + 0.05n} {vdd})
 

@@ -13,8 +13,8 @@ vsupply vdd 0 {vdd}
 vrefsource vrefsrc 0 0.9
 rrefsource vrefsrc vref 100
 
-* tap, VREF plus vin through the divider Thevenin and C_f
-vin tapsrc vrefsrc 0
+* tap, VREF pin plus vin through the divider Thevenin and C_f
+vin tapsrc vref 0
 xrtap tapsrc tap 0 sky130_fd_pr__res_high_po w=1 l=61
 xcf tap 0 sky130_fd_pr__cap_mim_m3_1 w=12.8 l=12.8
 
@@ -59,69 +59,99 @@ let supply = op1.v(vdd)
 let null = vector(32)
 let nullcold = vector(32)
 let nullhot = vector(32)
+let nullcal = 0
 let failed = 0
+let code = 0
+let levelcal = 0
+let found = 0
+let estimate = 0
+let value = 0
+let low = 0
+let high = 0
 
-* nulls at the corner temperature, then at both ends of the range
-* The code 16 run with the DAC in calibration sits between the first pass and
-* the temperature passes, because the corner temperature is not known here.
-let pass = 0
-while pass < 4
-  if pass = 1
-    alter vbit4 dc = $&supply
-    alter vbit3 dc = 0
-    alter vbit2 dc = 0
-    alter vbit1 dc = 0
-    alter vbit0 dc = 0
-    alter vdaccal dc = $&supply
-    dc vin -0.04 0.04 0.001
-    let found = 999
-    meas dc found when v(outp)=v(outn)
-    if found > 1
-      let const.failed = const.failed + 1
-    end
-    let const.nullcal = found
-    alter vdaccal dc = 0
+* jobs 0 to 31 at the corner temperature, 32 is code 16 with the DAC in
+* calibration, 33 to 64 at -40 C and 65 to 96 at 125 C
+* Each null is bracketed by a coarse sweep and then interpolated on a 0.5 mV
+* sweep of three points, which keeps the run short and prints nothing from meas.
+let job = 0
+while job < 97
+  let const.code = job
+  if job > 31
+    let const.code = 16
+  end
+  if job > 32
+    let const.code = job - 33
+  end
+  if job > 64
+    let const.code = job - 65
+  end
+  if job = 33
     option temp=-40
   end
-  if pass = 2
-    option temp=-40
-  end
-  if pass = 3
+  if job = 65
     option temp=125
   end
-  if pass = 1
-    let const.pass = 2
+  let level0 = supply*(code - 2*floor(code/2))
+  let level1 = supply*(floor(code/2) - 2*floor(code/4))
+  let level2 = supply*(floor(code/4) - 2*floor(code/8))
+  let level3 = supply*(floor(code/8) - 2*floor(code/16))
+  let level4 = supply*floor(code/16)
+  let const.levelcal = 0
+  if job = 32
+    let const.levelcal = supply
   end
-  let code = 0
-  while code < 32
-    let level0 = supply*(code - 2*floor(code/2))
-    let level1 = supply*(floor(code/2) - 2*floor(code/4))
-    let level2 = supply*(floor(code/4) - 2*floor(code/8))
-    let level3 = supply*(floor(code/8) - 2*floor(code/16))
-    let level4 = supply*floor(code/16)
-    alter vbit0 dc = $&level0
-    alter vbit1 dc = $&level1
-    alter vbit2 dc = $&level2
-    alter vbit3 dc = $&level3
-    alter vbit4 dc = $&level4
-    dc vin -0.04 0.04 0.001
-    let found = 999
-    meas dc found when v(outp)=v(outn)
-    if found > 1
-      let const.failed = const.failed + 1
+  alter vbit0 dc = $&level0
+  alter vbit1 dc = $&level1
+  alter vbit2 dc = $&level2
+  alter vbit3 dc = $&level3
+  alter vbit4 dc = $&level4
+  alter vdaccal dc = $&levelcal
+
+  * coarse bracket, 8 mV steps
+  let const.found = 0
+  dc vin -0.04 0.0401 0.008
+  let diff = v(outp) - v(outn)
+  let count = mean(diff lt 0)*length(diff)
+  let const.estimate = 0
+  if count > 0
+    if count < length(diff)
+      let const.estimate = -0.04 + 0.008*(count - 1) - 0.008*diff[count - 1]/(diff[count] - diff[count - 1])
+      let const.found = 1
     end
-    if const.pass = 0
-      let const.null[const.code] = found
-    end
-    if const.pass = 2
-      let const.nullcold[const.code] = found
-    end
-    if const.pass = 3
-      let const.nullhot[const.code] = found
-    end
-    let const.code = const.code + 1
   end
-  let const.pass = const.pass + 1
+
+  * fine interpolation
+  let const.low = estimate - 0.0005
+  let const.high = estimate + 0.0011
+  dc vin $&low $&high 0.0005
+  let diff = v(outp) - v(outn)
+  let count = mean(diff lt 0)*length(diff)
+  let const.value = 0
+  if count > 0
+    if count < length(diff)
+      let const.value = low + 0.0005*(count - 1) - 0.0005*diff[count - 1]/(diff[count] - diff[count - 1])
+      let const.found = const.found + 1
+    end
+  end
+  if found < 2
+    let const.failed = const.failed + 1
+  end
+
+  if job < 32
+    let const.null[const.code] = value
+  end
+  if job = 32
+    let const.nullcal = value
+  end
+  if job > 32
+    if job < 65
+      let const.nullcold[const.code] = value
+    end
+  end
+  if job > 64
+    let const.nullhot[const.code] = value
+  end
+  let const.job = const.job + 1
 end
 
 * figures in mV, printed only when every null was found

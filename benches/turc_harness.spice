@@ -11,13 +11,13 @@
 .include ../circuits/turc.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* The deck defines the sources vsupply (node supply), vbat (node battery) and
-* vrst (node reset) and the parameters vdd and tclock.
+* The deck defines the sources vsupply (node supply), vbat (node battery),
+* vreference (node reference) and vrst (node reset), and the parameters vdd
+* and tclock.
 
 * source impedances
 rsupply supply vdd 0.5
 rbattery battery vbat 0.2
-vreference reference 0 0.9
 rreference reference vref 100
 vclock clock 0 pulse(0 {vdd} {tclock} 50p 50p 2.45n 5n)
 rclock clock clk 50

@@ -108,7 +108,9 @@ Second round
        VREF and the first ratio with CAL_DONE high is R32 instead of R21.
      - serious
      - CAL_DONE and the decision register now come 18 cycles after CAL falls,
-       45 cycles from release in all.
+       45 cycles from release in all. The case held: the handover bench at tt
+       and 4.3 V with the logic built for a two-edge wait showed R32 on the
+       first 8 of 36 checked edges, and none with 18 cycles.
      - handover row at VBAT 2.65 V and 4.3 V
    * - S2
      - The whole-circuit benches use nominal devices, so crossed trim buses

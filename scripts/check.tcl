@@ -3,10 +3,11 @@
 #   tclsh scripts/check.tcl ratio FILE ?SETTLE_NS?   ratio outputs against VBAT
 #   tclsh scripts/check.tcl trip FILE                trip point of one threshold
 #   tclsh scripts/check.tcl calibration FILE         cycles to CAL_DONE and codes
-#   tclsh scripts/check.tcl early_reset FILE         codes of an early and a late release
+#   tclsh scripts/check.tcl early_reset FILE STEP_MV codes of an early and a late release
 #
 # FILE is read from $SIGNOFF_DIR when that is set. The supply comes from
-# SIGNOFF_VDD and the threshold of the trip check from SIGNOFF_VTH.
+# SIGNOFF_VDD, the threshold of the trip check from SIGNOFF_VTH and the
+# offsets given to the comparators from SIGNOFF_OFFSET1 to 3 (volts).
 
 source [file join [file dirname [info script]] wave.tcl]
 
@@ -222,7 +223,12 @@ proc check::calibration {data vdd} {
 }
 
 # the first release comes early, the second long after the bias is up
-proc check::early_reset {data vdd} {
+# With the offsets given to the three comparators (mV) and the designed trim
+# step (mV), the late codes also give each comparator's residual estimate.
+proc check::early_reset {data vdd offsets step} {
+    if {[llength $offsets] != 3 || $step <= 0} {
+        error "early_reset needs three offsets and a positive step"
+    }
     set runs [check::calibrations $data $vdd]
     if {[llength $runs] < 2} {
         error "the bench needs an early and a late release, found [llength $runs]"
@@ -230,18 +236,25 @@ proc check::early_reset {data vdd} {
     lassign [lindex $runs 0] release done early_cycles early
     lassign [lindex $runs 1] release done late_cycles late
     set difference 0
-    foreach k {1 2 3} a $early b $late {
+    set worst 0
+    foreach k {1 2 3} a $early b $late offset $offsets {
         puts "code${k}_early = $a"
         puts "code${k}_late = $b"
         set difference [expr {max($difference, abs($a - $b))}]
+
+        # a code above mid-scale moves the trip point up by one step a code
+        set residual [expr {$offset + ($b - 15.5) * $step}]
+        puts "residual${k}_mv = [format %.3f $residual]"
+        set worst [expr {max($worst, abs($residual))}]
     }
     puts "cycles_early = $early_cycles"
     puts "cycles_late = $late_cycles"
     puts "code_difference = $difference"
+    puts "worst_residual_mv = [format %.3f $worst]"
 }
 
 proc check::main {arguments} {
-    set usage "usage: check.tcl ratio FILE ?SETTLE_NS? | trip FILE | calibration FILE | early_reset FILE"
+    set usage "usage: check.tcl ratio FILE ?SETTLE_NS? | trip FILE | calibration FILE | early_reset FILE STEP_MV"
     if {[llength $arguments] < 2} {
         error $usage
     }
@@ -262,7 +275,15 @@ proc check::main {arguments} {
             check::calibration $data $vdd
         }
         early_reset {
-            check::early_reset $data $vdd
+            # third argument: designed trim step in mV
+            if {$settle_ns eq ""} {
+                error $usage
+            }
+            set offsets {}
+            foreach k {1 2 3} {
+                lappend offsets [expr {[check::environment SIGNOFF_OFFSET$k] * 1e3}]
+            }
+            check::early_reset $data $vdd $offsets $settle_ns
         }
         default {
             error $usage

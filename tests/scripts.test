@@ -228,18 +228,41 @@ test calibration-never {a release without CAL_DONE fails} -body {
 
 test early-late-higher {the late codes higher by 2 on comparator 3} -body {
     set data [wave::read [calibration_table $scratch/e1.dat 1.8 {{52.5 275.6 {21 16 9}} {352.5 575.6 {21 16 11}}}]]
-    set text [capture { check::early_reset $data 1.8 }]
+    set text [capture { check::early_reset $data 1.8 {-7 7 3} 1.0 }]
     list [figure $text code_difference] [figure $text cycles_late]
 } -result {2 45}
 
 test early-late-lower {the late codes lower by 3 on comparator 1} -body {
     set data [wave::read [calibration_table $scratch/e2.dat 1.8 {{52.5 275.6 {21 16 9}} {352.5 575.6 {18 17 9}}}]]
-    figure [capture { check::early_reset $data 1.8 }] code_difference
+    figure [capture { check::early_reset $data 1.8 {-7 7 3} 1.0 }] code_difference
 } -result 3
 
 test early-single {one calibration is not enough} -body {
     set data [wave::read [calibration_table $scratch/e3.dat 1.8 {{52.5 275.6 {21 16 9}}}]]
-    check::early_reset $data 1.8
+    check::early_reset $data 1.8 {-7 7 3} 1.0
 } -returnCodes error -match glob -result {*early and a late*}
+
+test early-residual-first {the worst residual is on comparator 1} -body {
+    # codes 21 16 9 with a 1 mV step leave -1.5, +0.5 and -0.5 mV
+    set data [wave::read [calibration_table $scratch/e4.dat 1.8 {{52.5 275.6 {21 16 9}} {352.5 575.6 {21 16 9}}}]]
+    set text [capture { check::early_reset $data 1.8 {-7.0 0.0 6.0} 1.0 }]
+    list [figure $text residual1_mv] [figure $text worst_residual_mv]
+} -result {-1.500 1.500}
+
+test early-residual-last {the worst residual is on comparator 3} -body {
+    set data [wave::read [calibration_table $scratch/e5.dat 1.8 {{52.5 275.6 {21 16 9}} {352.5 575.6 {21 16 9}}}]]
+    set text [capture { check::early_reset $data 1.8 {-5.5 0.0 9.0} 1.0 }]
+    list [figure $text residual3_mv] [figure $text worst_residual_mv]
+} -result {2.500 2.500}
+
+test early-crossed {crossed codes leave a large residual} -body {
+    set data [wave::read [calibration_table $scratch/e6.dat 1.8 {{52.5 275.6 {9 22 13}} {352.5 575.6 {9 22 13}}}]]
+    figure [capture { check::early_reset $data 1.8 {-7.0 7.0 3.0} 1.0 }] worst_residual_mv
+} -result {13.500}
+
+test early-offsets {a missing offset fails} -body {
+    set data [wave::read [calibration_table $scratch/e7.dat 1.8 {{52.5 275.6 {21 16 9}} {352.5 575.6 {21 16 9}}}]]
+    check::early_reset $data 1.8 {-7.0 0.0} 1.0
+} -returnCodes error -match glob -result {*three offsets*}
 
 cleanupTests
