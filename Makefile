@@ -73,6 +73,10 @@ $(BENCH_BUILD)/offset_bench.vvp: $(LOGIC_RTL) benches/offset_bench.sv
 	@mkdir -p $(BENCH_BUILD)
 	$(IVERILOG) -g2012 -o $@ $(LOGIC_RTL) benches/offset_bench.sv
 
+# Reset test on the RTL, as the command bench of the logic_reset row
+reset: $(LOGIC_BUILD)/tests/test_reset.log
+	@cat $<
+
 # Tests of the project's own measurement code
 test-bench: $(BENCH_BUILD)/test_offset_search.log
 	@grep -E "^(PASS|FAIL)" $< || true

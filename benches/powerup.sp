@@ -29,7 +29,7 @@ rlength length 0 1meg
 set num_threads=1
 save v(clk) v(vbat) v(cal_done) v(uv) v(r43) v(r32) v(r21) v(above1) v(above2) v(above3) i(vsupply)
 let stop = @vlength[dc]
-tran 1n $&stop
+tran 10n $&stop
 
 * back-powering of VDD: current that the circuit pushes into the held supply
 meas tran back_current avg i(vsupply) from=100n to=290n

@@ -66,13 +66,13 @@ let levelcal = 0
 let found = 0
 let estimate = 0
 let value = 0
-let low = 0
-let high = 0
+let sweepstart = 0
+let sweepstop = 0
+let predicted = 0
+let attempt = 0
 
 * jobs 0 to 31 at the corner temperature, 32 is code 16 with the DAC in
 * calibration, 33 to 64 at -40 C and 65 to 96 at 125 C
-* Each null is bracketed by a coarse sweep and then interpolated on a 0.5 mV
-* sweep of three points, which keeps the run short and prints nothing from meas.
 let job = 0
 while job < 97
   let const.code = job
@@ -107,34 +107,52 @@ while job < 97
   alter vbit4 dc = $&level4
   alter vdaccal dc = $&levelcal
 
-  * coarse bracket, 8 mV steps
+  * null search
+  * A null is predicted from the code before it and interpolated on a 0.5 mV
+  * sweep of five points. Where that sweep does not bracket it, or there is no
+  * prediction, a coarse 8 mV sweep brackets it first. This keeps the run
+  * short and prints nothing from meas.
+  let const.predicted = 0
+  if code > 0
+    let const.predicted = 1
+    let const.estimate = value + 0.00103
+  end
+  if job = 32
+    let const.predicted = 1
+    let const.estimate = null[16] - 0.00052
+  end
   let const.found = 0
-  dc vin -0.04 0.0401 0.008
-  let diff = v(outp) - v(outn)
-  let count = mean(diff lt 0)*length(diff)
-  let const.estimate = 0
-  if count > 0
-    if count < length(diff)
-      let const.estimate = -0.04 + 0.008*(count - 1) - 0.008*diff[count - 1]/(diff[count] - diff[count - 1])
-      let const.found = 1
+  let const.attempt = 0
+  while attempt < 2
+    if predicted = 0
+      dc vin -0.04 0.0401 0.008
+      let diff = v(outp) - v(outn)
+      let count = mean(diff lt 0)*length(diff)
+      let const.estimate = 0
+      if count > 0
+        if count < length(diff)
+          let const.estimate = -0.04 + 0.008*(count - 1) - 0.008*diff[count - 1]/(diff[count] - diff[count - 1])
+        end
+      end
+    end
+    let const.sweepstart = estimate - 0.001
+    let const.sweepstop = estimate + 0.00101
+    dc vin $&sweepstart $&sweepstop 0.0005
+    let diff = v(outp) - v(outn)
+    let count = mean(diff lt 0)*length(diff)
+    let const.attempt = const.attempt + 1
+    let const.predicted = 0
+    if count > 0
+      if count < length(diff)
+        let const.value = sweepstart + 0.0005*(count - 1) - 0.0005*diff[count - 1]/(diff[count] - diff[count - 1])
+        let const.found = 1
+        let const.attempt = 2
+      end
     end
   end
-
-  * fine interpolation
-  let const.low = estimate - 0.0005
-  let const.high = estimate + 0.0011
-  dc vin $&low $&high 0.0005
-  let diff = v(outp) - v(outn)
-  let count = mean(diff lt 0)*length(diff)
-  let const.value = 0
-  if count > 0
-    if count < length(diff)
-      let const.value = low + 0.0005*(count - 1) - 0.0005*diff[count - 1]/(diff[count] - diff[count - 1])
-      let const.found = const.found + 1
-    end
-  end
-  if found < 2
+  if found = 0
     let const.failed = const.failed + 1
+    let const.value = 0
   end
 
   if job < 32

@@ -6,6 +6,7 @@ module test_reset;
     `include "turc_logic_bench.svh"
 
     int unknown_samples = 0;
+    logic [23:0] ever_unknown = '0;
     int samples = 0;
     time first_unknown = 0;
     bit watching = 1'b0;
@@ -24,6 +25,9 @@ module test_reset;
             if ($isunknown(outputs)) begin
                 if (unknown_samples == 0) first_unknown = $time;
                 unknown_samples++;
+            end
+            for (int i = 0; i < 24; i++) begin
+                if ($isunknown(outputs[i])) ever_unknown[i] = 1'b1;
             end
         end
     end
@@ -92,6 +96,13 @@ module test_reset;
         report("unknown outputs", watching && unknown_samples == 0,
                $sformatf("%0d unknown samples of %0d, first at %0t", unknown_samples, samples,
                          first_unknown));
+
+        // figure for the sign-off row: output bits that were ever unknown
+        begin
+            int count = 0;
+            for (int i = 0; i < 24; i++) count += ever_unknown[i];
+            $display("unknowns = %0d", watching ? count : 24);
+        end
         finish_tests();
     end
 

@@ -1,0 +1,13 @@
+# Design failures met at the top level
+
+The blocks keep their own failures in doc/bias.md, doc/comparator.md and doc/logic.md. These are the ones met while putting the whole circuit and its benches together.
+
+| failure | cause | fix |
+|---|---|---|
+| R32 selected for five edges at VBAT 3.1 V in the function bench | the staircase stepped from 5.5 V to 3.1 V and the check skipped only 60 ns after a step, while the tap filters need about 90 ns at ss_cold to bring TAP2 within its 55 mV margin | levels of 150 ns, and the check skips 110 ns after each step |
+| wrong first ratio (R32 for R21) at VBAT 4.3 V with a two-edge wait after CAL falls | the input nodes share their VREF charge with the taps when CAL falls, and the string needs several of its 20 ns time constants to recover | CAL_DONE and the decision register 18 cycles after CAL falls (handover row) |
+| 235 uA into VDD while VDD is held at zero at VBAT 5.5 V | the bench drove VREF at 0.9 V with VDD off, which forward-biases the p+ junctions of the VREF-side gates in their VDD wells; the taps alone push 2 pA | the powerup bench brings VREF up with VDD, and the case with VREF on stays open in signoff/pending |
+| no CAL_DONE after an early release in the first early_reset bench | the logic waits for BIAS_OK, which comes 0.4 us after the 1.62 V crossing at tt and up to 1 us at ss_cold, and the late release came at 460 ns | late release at 1.65 us |
+| a second d_cosim instance for the offset search stopped the run ("This VVP simulation has already run") | ngspice runs one Icarus instance a simulation | the offset bench compiles turc_logic and its search into one module |
+| ngspice crashed when device parameters were read before the first analysis | the devices are not set up until an analysis or a reset | the early_reset bench calls reset before it reads and alters the thresholds |
+| the whole-circuit benches ran at 0.76 s of CPU per ns | a 20 ps print step caps ngspice's internal step | 100 ps print step, 0.47 s per ns with the same result on the handover bench |

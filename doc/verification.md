@@ -1,0 +1,35 @@
+# Verification
+
+Every row of the specification and every row of our own is a [[spec]] entry in signoff/turc.toml, judged by `signoff run` at the three corners (tt, ss_cold, ff_hot). The decks are plain ngspice. The sign-off tool replaces their .lib and cell includes with its own models and cells, sets the corner, and runs the post script named in the bench entry, which reads the waveform that the deck wrote.
+
+## Whole-circuit benches
+
+These instantiate turc through benches/turc_harness.spice, which adds the source impedances (0.5 Ohm supply, 0.2 Ohm battery, 100 Ohm reference, 50 Ohm clock with 50 ps edges, 1 kOhm reset) and loads every output with a kit buffer input. The logic is either the RTL in Icarus through d_cosim (benches/turc_logic_cosim.spice, kit cells on every pin) or the synthesised netlist of kit cells at transistor level (build/logic/turc_logic.spice).
+
+| bench | logic | stimulus | figure |
+|---|---|---|---|
+| function | RTL | VBAT at 2.5 V through calibration, then 3.0, 3.8, 4.8, 5.5 and 3.1 V, 150 ns each | errors: clock edges from the first one after CAL_DONE whose ratio or ABOVE outputs differ from VBAT, skipping 110 ns after each step |
+| handover | RTL | VBAT held at 2.65 V or 4.3 V, so calibration ends near a threshold | errors, as above, every edge after CAL_DONE |
+| trip | RTL | calibrated at 0.97 vth, then a ramp of 6% of vth per us, stopped 0.7 us in | error_pct: VBAT at the first rise of ABOVE for that threshold, against vth |
+| calibration | transistor | VBAT 3.7 V, RST_N released at 52.5 ns with the bias up | cycles: clock edges from the release to CAL_DONE, and the three codes |
+| power | transistor | VBAT 3.7 V | total_mw: VDD power plus VBAT current times 3.7 V over 20 cycles after CAL_DONE |
+| early_reset | RTL | 100 ns VDD ramp, RST_N released at the 1.62 V crossing, then a late release at 1.65 us; comparators given offsets of +7, -7 and +3 mV | code_difference between the two calibrations; worst_residual_mv, each comparator's offset plus its code's correction with the designed step |
+| powerup | RTL | VBAT at 5.5 V, VDD held at zero for 300 ns, then a 100 ns or 100 us ramp; reset released 2 us later | vdd_back_ua while VDD is held; errors after calibration |
+
+The offsets of the early_reset bench are given by raising the threshold of every INP-side finger of a main pair in the control section, on top of the corner's own shift. Crossed trim buses between two comparators then leave over 10 mV of residual, where the nominal wiring leaves under a step.
+
+## Block benches
+
+| bench | circuit | figure |
+|---|---|---|
+| offset | one comparator with bias, clock buffer, kit cells and the RTL, 20 mismatch seeds a corner | residual_mv: after calibration, a 10-bit successive-approximation search on the input (16 uV steps, three cycles each) finds where the decision changes |
+| delay | turc_comp with turc_clkbuf and turc_bias, code 16, 5 mV of overdrive of alternating sign | delay_ns, the worse polarity |
+| noise | tap resistance and C_f, input switch, preamp with trim DAC, latch as load | input_mv_rms, output noise to 1 GHz over the low-frequency gain, with a stated latch estimate |
+| trim | input switch, trim DAC, preamp, latch as load | step, range, monotonicity, half step, drift from -40 C to 125 C |
+| startup | turc_bias on 100 ns and 100 us ramps | settle_us |
+
+The offset bench runs the product's turc_logic and the bench's search (benches/offset_bench.sv) in one Icarus run, because ngspice takes one Icarus instance a simulation.
+
+## Checks and their tests
+
+scripts/check.tcl reads the waveform tables and prints the figures of the whole-circuit benches. tests/scripts.test runs it on synthetic tables with known answers: a wrong cycle counted once, a trip 0.5% high and one 1% low on its own output, crossed codes, the worst residual on either comparator, and missing, garbled or short inputs, which must fail. tests/bench/test_offset_search.sv runs the offset search against a comparator with a known trip point. tests/logic holds the tests of the logic.
