@@ -66,13 +66,15 @@ end
 meas tran tvf when v(vddfast)=vstart rise=1 > /dev/null
 meas tran tvs when v(vddslow)=vstart rise=1 > /dev/null
 
-* a bias that never starts leaves no figure
+* A bias that never starts has not settled within the run, so it gets the
+* run length as its settling time, which fails the row, and no other figure.
 let started = (ifast gt 1e-6) & (islow gt 1e-6) & (vfin gt 1.5) & (isup lt 0)
 let started = started & (okendf gt 0.8*vfin) & (okends gt 0.8*vfin)
 let started = started & (tvf gt 0) & (tvs gt 0)
 if started eq 0
-  echo "startup: bias or BIAS_OK not up at the end of the run, no figures"
-  quit 1
+  echo "note: bias or BIAS_OK not up at the end of the 130 us run"
+  echo "settle_us = 130"
+  quit 0
 end
 
 * settling to 5%

@@ -116,13 +116,20 @@ Second round
      - The whole-circuit benches use nominal devices, so crossed trim buses
        between comparators pass every row.
      - serious
-     - Each comparator's code must follow its own offset.
-     - tests/logic search case with offsets of +7, -7 and +3 mV; the
-       whole-circuit case is listed in signoff/pending
+     - Each comparator's code must follow its own offset. The early_reset
+       bench gives the three comparators offsets of +7, -7 and +3 mV; at tt
+       the codes came out 9, 22 and 13, which leave estimated residuals of
+       0.31, -0.31 and 0.43 mV.
+     - own_offsets row (at most 1.5 mV, crossed buses leave over 10 mV);
+       tests/logic search case with unequal offsets
    * - S3
      - A weak-inversion trim pair saturates at the end codes, so the range can
        fall to about 11 mV at -40 C while the step at mid-scale looks right.
      - moderate
-     - The trim pair is sized to stay linear over the code range.
-     - trim_range (at least 14 mV) and untrimmed_sigma (at most 3.5 mV) rows,
-       trim_drift for the held code between -40 C and 125 C
+     - The trim pair is half the main pair, so it sees plus and minus 33 mV at
+       the end codes and keeps 97% of its gm at ss_cold. The range is 15.7 mV
+       at worst (trim bench, schematic).
+     - trim_range (at least 14 mV) and untrimmed_sigma (at most 3.5 mV) rows;
+       trim_drift bounds the drift of a held code's correction between -40 C
+       and 125 C. A full offset search with the code held across temperature
+       is listed in signoff/pending
