@@ -15,9 +15,16 @@ LOGIC_TEST_MODEL := tests/logic/turc_comparator_model.sv
 LOGIC_TEST_BENCH := tests/logic/turc_logic_bench.svh
 CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-.PHONY: all logic test-logic test-logic-gates clean
+.PHONY: all setup logic benches reset test-logic test-logic-gates test-bench test-scripts test-generated test run clean
 
-all: logic
+all: logic benches
+
+# Tools of the machine image, checked rather than installed
+setup:
+	@for tool in ngspice $(IVERILOG) $(VVP) $(YOSYS) $(TCLSH) signoff; do \
+		command -v $$tool >/dev/null || { echo "setup: $$tool is not on the PATH"; exit 1; }; done
+	@echo 'package require json' | $(TCLSH) >/dev/null 2>&1 || \
+		{ echo "setup: tcllib is missing (apt-get install tcllib)"; exit 1; }
 
 # Logic views
 logic: $(LOGIC_BUILD)/turc_logic.spice $(LOGIC_BUILD)/turc_logic.vvp
