@@ -1,11 +1,6 @@
-# Checks of the whole-circuit benches, run by the sign-off tool after a deck
+# Figures of the whole-circuit benches, from the waveform tables they write
 #
-#   tclsh scripts/check.tcl ratio FILE ?SETTLE_NS?   ratio outputs against VBAT
-#   tclsh scripts/check.tcl trip FILE                trip point of one threshold
-#   tclsh scripts/check.tcl calibration FILE         cycles to CAL_DONE and codes
-#   tclsh scripts/check.tcl early_reset FILE STEP_MV codes of an early and a late release
-#
-# FILE is read from $SIGNOFF_DIR when that is set. The supply comes from
+# The file is read from $SIGNOFF_DIR when that is set, the supply from
 # SIGNOFF_VDD, the threshold of the trip check from SIGNOFF_VTH and the
 # offsets given to the comparators from SIGNOFF_OFFSET1 to 3 (volts).
 
