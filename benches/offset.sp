@@ -72,7 +72,9 @@ alogic [clk_d rst_n_d bias_ok_d raw3_d raw2_d raw1_d]
 + [cal_d t1_4 t1_3 t1_2 t1_1 t1_0 trim2_4_d trim2_3_d trim2_2_d trim2_1_d trim2_0_d
 + t3_4 t3_3 t3_2 t3_1 t3_0 a3 a2 a1 uv_d r43_d r32_d r21_d cal_done_d
 + s9_d s8_d s7_d s6_d s5_d s4_d s3_d s2_d s1_d s0_d search_done_d] logic_rtl
-.model logic_rtl d_cosim simulation="ivlng" sim_args=[{offset_vvp}] delay=30p
+* Output delay as in benches/turc_logic_cosim.spice: near a kit flip-flop
+* with its output buffer, and longer than any analog step
+.model logic_rtl d_cosim simulation="ivlng" sim_args=[{offset_vvp}] delay=200p
 
 abridge_out [cal_d trim2_4_d trim2_3_d trim2_2_d trim2_1_d trim2_0_d cal_done_d]
 + [cal_a trim2_4_a trim2_3_a trim2_2_a trim2_1_a trim2_0_a cal_done] logic_output

@@ -131,5 +131,7 @@ Second round
        at worst (trim bench, schematic).
      - trim_range (at least 14 mV) and untrimmed_sigma (at most 3.5 mV) rows;
        trim_drift bounds the drift of a held code's correction between -40 C
-       and 125 C. A full offset search with the code held across temperature
-       is listed in signoff/pending
+       and 125 C. In the CI run of 2026-12-24 the range is 15.7 mV and the
+       sigma 3.62 mV at ss_cold, 4.3 sigma, but the sigma misses its 3.5 mV
+       target and is listed in signoff/pending, as is a full offset search
+       with the code held across temperature
