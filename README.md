@@ -15,7 +15,37 @@ TURC is a self-calibrating three-threshold ratio selector for a SKY130 power-man
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one run: `signoff run signoff/turc.toml`, called by `.ci/run` on a clean clone of commit 665ba85 on 2026-12-24 (8 cores). Every block is a schematic with estimated wire capacitances; nothing is drawn or extracted yet. In the logic column, RTL means turc_logic ran as SystemVerilog in Icarus through d_cosim, cells means the synthesised logic ran as kit cells at transistor level, and none means the bench has no logic. The sign-off's last line in that run was SIGNOFF OPEN: everything that failed is on the pending list, so TURC is not signed off.
+
+| row | limit | tt | ss_cold | ff_hot | logic | status |
+|---|---|---|---|---|---|---|
+| function_tt, wrong ratio outputs over the staircase | 0 errors | 0 | | | RTL | met |
+| function, the same at every corner | 0 errors | 0 | 0 | 0 | RTL | met |
+| calibration, release to CAL_DONE | at most 48 cycles | 45 | 45 | 45 | cells | met |
+| trip, error at 2.7 / 3.3 / 4.2 V | at most 1 % | 0.24 / 0.27 / 0.27 | 0.18 / 0.21 / 0.24 | 0.18 / 0.21 / 0.21 | RTL | met |
+| offset, residual after calibration, worst of 20 seeds | at most 2 mV (stretch 1) | 0.78 | 0.74 | 0.81 | RTL | met on the schematic |
+| delay, 5 mV overdrive, worse polarity | at most 2.5 ns (stretch 1.5), extracted | 0.48 | 0.67 | 0.43 | none | met on the schematic; no extracted layout yet |
+| noise, input-referred | at most 0.6 mV rms | 0.33 | 0.31 | 0.38 | none | met |
+| power at VBAT 3.7 V | at most 2 mW | 1.07 | | | cells | met |
+| startup, bias within 5 % | at most 2 us | 0.52 | 0.64 | 0.23 | none | met |
+| logic_reset, unknown outputs after reset | 0 | 0 (Icarus, no corner) | | | RTL | met |
+| model_delay | at most 15 % | | | | | unmet: no model yet |
+| logic_bench | 0 failures | | | | | unmet: no model bench yet |
+| flow_setup, flow_hold, flow_route | slack at least 0, 0 violations | | | | | unmet: no flow yet |
+| handover, errors when calibration ends at 2.65 V and 4.3 V (own row) | 0 errors | 0 / 0 | 0 / 0 | 0 / 0 | RTL | met |
+| trim_step, input-referred (own) | 0.9 to 1.2 mV | 1.027 | 1.016 | 1.035 | none | met |
+| trim_monotonic (own) | 0 codes | 0 | 0 | 0 | none | met |
+| trim_half_step (own) | 0.4 to 0.65 mV | 0.523 | 0.522 | 0.523 | none | met |
+| trim_step_min (own) | at least 0.5 mV | 0.99 | 0.96 | 1.01 | none | met |
+| trim_range, smaller side (own) | at least 14 mV | 15.9 | 15.7 | 16.0 | none | met |
+| trim_drift, -40 C to 125 C (own) | at most 1 mV | 0.25 | 0.27 | 0.23 | none | met |
+| untrimmed_sigma, 20 seeds (own) | at most 3.5 mV | 3.59 | 3.62 | 3.60 | RTL | unmet, in signoff/pending |
+| powerup_back, current into VDD held at zero (own) | at most 1 uA | 2.3e-6 | 7.8e-7 | 4.5e-4 | RTL | met |
+| powerup_function, after 100 ns and 100 us ramps (own) | 0 errors | 0 | 0 | 0 | RTL | met |
+| early_reset, code difference (own) | at most 1 code | 0 | 0 | 0 | RTL | met |
+| own_offsets, worst residual with +7, -7, +3 mV (own) | at most 1.5 mV | 0.43 | 0.43 | 0.43 | RTL | met |
+
+The untrimmed sigma misses the plan's 3.5 mV target, while the trim range still covers 4.3 sigma at ss_cold (doc/comparator.md). The planted fault bias_no_kick made the startup row fail, as it should, in the same run.
 
 ## Using it
 
@@ -40,4 +70,23 @@ The project needs the `signoff` command of this machine. It is the project's sig
 | tests/ | tests of the logic, the offset search and the checks; tests/cases holds the inputs we wrote, tests/faults the planted faults |
 | doc/ | design notes of the blocks, the design review and the design failures met |
 
-CPU_TABLE
+## Run times
+
+Times of the CI run of 2026-12-24 on 8 cores. The sign-off runs each ngspice simulation on one thread, eight at a time; a run's time is from its deck being written to its log being closed, so it is wall time on a loaded machine, close to its CPU time.
+
+| bench | runs | time of all runs | longest run |
+|---|---|---|---|
+| trip | 9 | 6238 s | 721 s |
+| offset | 60 | 3666 s | 85 s |
+| early_reset | 3 | 2746 s | 956 s |
+| function | 3 | 2318 s | 802 s |
+| calibration | 3 | 2042 s | 749 s |
+| powerup | 6 | 1751 s | 360 s |
+| handover | 6 | 1522 s | 299 s |
+| power | 1 | 904 s | 904 s |
+| trim | 3 | 191 s | 67 s |
+| delay | 3 | 41 s | 19 s |
+| startup | 3 | 9 s | 3 s |
+| noise | 3 | 3 s | 1 s |
+
+CI took 53 min of wall time (355 min of user CPU), of which the sign-off's spec check took 3162 s. That is over the 30-minute aim on 8 cores. The long runs are the whole-circuit benches with the logic in them; the trip bench's nine runs alone are 104 CPU-minutes.
