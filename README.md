@@ -23,7 +23,7 @@ All figures below come from one run: `signoff run signoff/turc.toml`, called by 
 | function, the same at every corner | 0 errors | 0 | 0 | 0 | RTL | met |
 | calibration, release to CAL_DONE | at most 48 cycles | 45 | 45 | 45 | cells | met |
 | trip, error at 2.7 / 3.3 / 4.2 V | at most 1 % | 0.24 / 0.27 / 0.27 | 0.18 / 0.21 / 0.24 | 0.18 / 0.21 / 0.21 | RTL | met |
-| offset, residual after calibration, worst of 20 seeds | at most 2 mV (stretch 1) | 0.78 | 0.74 | 0.81 | RTL | met on the schematic |
+| offset, residual after calibration, worst of 20 seeds | at most 2 mV (stretch 1) | 0.78 | 0.74 | 0.81 | RTL | met |
 | delay, 5 mV overdrive, worse polarity | at most 2.5 ns (stretch 1.5), extracted | 0.48 | 0.67 | 0.43 | none | met on the schematic; no extracted layout yet |
 | noise, input-referred | at most 0.6 mV rms | 0.33 | 0.31 | 0.38 | none | met |
 | power at VBAT 3.7 V | at most 2 mW | 1.07 | | | cells | met |
