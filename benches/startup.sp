@@ -1,6 +1,7 @@
 turc startup: turc_bias on a 100 ns and a 100 us supply ramp
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/turc_bias.spice
+.include ../circuits/turc_preamp.spice
 .param vdd=1.8
 
 * supplies, 2 ohm source impedance
@@ -9,21 +10,35 @@ rsupfast supfast vddfast 2
 vsupslow supslow 0 pwl(0 0 10n 0 100.01u {vdd})
 rsupslow supslow vddslow 2
 
+* Each output drives what it drives in turc: the bias diode and the nine tail
+* gates of a turc_preamp. The preamps have supplies of their own with the same
+* ramps, so that the supply current read below is the bias's alone. Their
+* inputs sit on a reference that comes up with the supply, through the
+* 100 Ohm of the whole-circuit harness.
+vpfast pfast 0 pwl(0 0 10n 0 110n {vdd})
+rpfast pfast vddpf 2
+vpslow pslow 0 pwl(0 0 10n 0 100.01u {vdd})
+rpslow pslow vddps 2
+vreffast reffast 0 pwl(0 0 10n 0 110n 0.9)
+rreffast reffast vreff 100
+vrefslow refslow 0 pwl(0 0 10n 0 100.01u 0.9)
+rrefslow refslow vrefs 100
+
 * fast ramp
 xfast vddfast 0 ibf1 ibf2 ibf3 okfast turc_bias
 vprobefast ibf1 loadf1 0
-xloadf1 loadf1 loadf1 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xloadf2 ibf2 ibf2 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xloadf3 ibf3 ibf3 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpref1 vreff vreff vreff vreff loadf1 pf1p pf1n vddpf 0 turc_preamp
+xpref2 vreff vreff vreff vreff ibf2 pf2p pf2n vddpf 0 turc_preamp
+xpref3 vreff vreff vreff vreff ibf3 pf3p pf3n vddpf 0 turc_preamp
 * logic input and its wire on BIAS_OK
 cokfast okfast 0 5f
 
 * slow ramp
 xslow vddslow 0 ibs1 ibs2 ibs3 okslow turc_bias
 vprobeslow ibs1 loads1 0
-xloads1 loads1 loads1 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xloads2 ibs2 ibs2 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xloads3 ibs3 ibs3 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xpres1 vrefs vrefs vrefs vrefs loads1 ps1p ps1n vddps 0 turc_preamp
+xpres2 vrefs vrefs vrefs vrefs ibs2 ps2p ps2n vddps 0 turc_preamp
+xpres3 vrefs vrefs vrefs vrefs ibs3 ps3p ps3n vddps 0 turc_preamp
 cokslow okslow 0 5f
 
 .save v(vddfast) v(vddslow) v(okfast) v(okslow) i(vprobefast) i(vprobeslow) i(vsupslow)

@@ -108,18 +108,20 @@ Second round
        VREF and the first ratio with CAL_DONE high is R32 instead of R21.
      - serious
      - CAL_DONE and the decision register now come 18 cycles after CAL falls,
-       45 cycles from release in all. The case held: the handover bench at tt
-       and 4.3 V with the logic built for a two-edge wait showed R32 on the
-       first 8 of 36 checked edges, and none with 18 cycles.
+       45 cycles from release in all. The case held: a handover run at tt
+       and 4.3 V, made while designing with the logic built for a two-edge
+       wait, showed R32 on the first 8 of 36 checked edges. In the CI run of
+       2026-12-24, with 18 cycles, the handover row had 0 errors at every
+       corner.
      - handover row at VBAT 2.65 V and 4.3 V
    * - S2
      - The whole-circuit benches use nominal devices, so crossed trim buses
        between comparators pass every row.
      - serious
      - Each comparator's code must follow its own offset. The early_reset
-       bench gives the three comparators offsets of +7, -7 and +3 mV; at tt
-       the codes came out 9, 22 and 13, which leave estimated residuals of
-       0.31, -0.31 and 0.43 mV.
+       bench gives the three comparators offsets of +7, -7 and +3 mV; in the
+       CI run of 2026-12-24 the codes came out 9, 22 and 13 at every corner,
+       which leave estimated residuals of 0.31, -0.31 and 0.43 mV.
      - own_offsets row (at most 1.5 mV, crossed buses leave over 10 mV);
        tests/logic search case with unequal offsets
    * - S3
@@ -128,7 +130,7 @@ Second round
      - moderate
      - The trim pair is half the main pair, so it sees plus and minus 33 mV at
        the end codes and keeps 97% of its gm at ss_cold. The range is 15.7 mV
-       at worst (trim bench, schematic).
+       at worst (trim bench, schematic, CI run of 2026-12-24).
      - trim_range (at least 14 mV) and untrimmed_sigma (at most 3.5 mV) rows;
        trim_drift bounds the drift of a held code's correction between -40 C
        and 125 C. In the CI run of 2026-12-24 the range is 15.7 mV and the

@@ -58,7 +58,7 @@ That is a spread of 2.1 from ss_cold to ff_hot. The comparators should be design
 
 At power-up the core can stay at zero current. The node kick is pulled up by two long PMOS in series (pfet_01v8, 1/20 each, about 0.5 uA) and pulled down by xnkick, a copy of xn1. While the core is off, kick is high and xkick conducts from pgate into ngate, which turns both halves of the loop on. Once the core carries a tenth or so of its final current, xnkick overpowers the pull-up and kick falls to a few millivolts. xkick then has its gate below its source and is off. In steady state the start-up draws only the 0.5 uA of the pull-up.
 
-Removing xkick leaves the bias below 1 nA on both ramps at tt, with BIAS_OK low, and the startup bench then prints no figures and exits with an error. This makes a good planted fault for the startup row.
+Removing xkick leaves the bias below 1 nA on both ramps at tt, with BIAS_OK low. The startup bench then prints the run length, 130 us, as settle_us, which misses the 2 us row. This is the planted fault bias_no_kick (tests/faults).
 
 ### BIAS_OK
 
@@ -70,7 +70,7 @@ The startup bench prints ib_at_ok_pct, IB1 at the BIAS_OK edge as a percentage o
 
 ### Start-up bench
 
-benches/startup.sp runs two copies of turc_bias in one transient, one on a 100 ns supply ramp and one on a 100 us ramp, each from a PWL source through 2 Ohm. Each output drives an nfet_01v8 diode of 20/1 (0.61 V at 10 uA, tt) and IB1 is read through a zero-volt probe. The run lasts 130 us and its final values are averaged over the last 5 us.
+benches/startup.sp runs two copies of turc_bias in one transient, one on a 100 ns supply ramp and one on a 100 us ramp, each from a PWL source through 2 Ohm. Each output drives a turc_preamp, whose bias diode and nine tail gates are the load IB sees in turc; the preamps have their own supplies with the same ramps, so the supply current read is the bias alone. IB1 is read through a zero-volt probe. The run lasts 130 us and its final values are averaged over the last 5 us.
 
 | figure | meaning |
 |---|---|
@@ -81,21 +81,21 @@ benches/startup.sp runs two copies of turc_bias in one transient, one on a 100 n
 | ib_ua | final IB1 |
 | power_uw | final supply power of one turc_bias |
 
-At ss_cold VDD settles at 1.62 V, so the start point there is taken at 99.9% of the final supply. A time that falls before the start point (on the slow ramp the current is settled before VDD reaches 1.62 V) is printed as zero. If the bias or BIAS_OK is not up at the end, or any crossing is missing, the deck prints no figures and quits with status 1.
+At ss_cold VDD settles at 1.62 V, so the start point there is taken at 99.9% of the final supply. A time that falls before the start point (on the slow ramp the current is settled before VDD reaches 1.62 V) is printed as zero. If the bias or BIAS_OK is not up at the end, the bias has not settled within the run, and the deck prints only settle_us = 130, the run length, as a lower bound that fails the row. If a crossing is missing after a good start, it prints no figures and quits with status 1.
 
-Results from `signoff sim signoff/turc.toml startup --corner CORNER --samples 0`:
+Results from `signoff sim signoff/turc.toml startup --corner CORNER --samples 0` on 2026-12-24, with the preamp loads:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | settle_fast_us | 0.52 | 0.64 | 0.23 |
 | settle_slow_us | 0 | 0 | 0 |
 | settle_us (limit 2 us) | 0.52 | 0.64 | 0.23 |
-| bias_ok_us | 0.42 | 0.96 | 0.34 |
-| ib_at_ok_pct | 95.6 | 97.1 | 94.9 |
-| ib_ua | 10.07 | 7.12 | 15.05 |
-| power_uw | 81.9 | 52.1 | 134.3 |
+| bias_ok_us | 0.40 | 0.95 | 0.34 |
+| ib_at_ok_pct | 95.5 | 97.1 | 94.7 |
+| ib_ua | 10.06 | 7.11 | 15.03 |
+| power_uw | 81.8 | 52.0 | 134.2 |
 
-A run takes about 3 s of CPU. We also ran the deck in plain ngspice at the crossings (ff at 125 C and 1.62 V, ss at 125 C and 1.62 V, ss with low R and C at -40 C, ff with high R and C at 125 C and at -40 C, tt at -40 C and 1.62 V, ff at -40 C and 1.98 V). settle_us stayed between 0.48 us and 0.69 us and bias_ok_us at or below 0.92 us. With mismatch on, bias_ok_us reached 1.28 us at ss_cold, still inside the 2 us that RST_N is held low.
+A run takes about 3 s of CPU. With the earlier load, a 20/1 diode on each output, we also ran the deck in plain ngspice at the crossings (ff at 125 C and 1.62 V, ss at 125 C and 1.62 V, ss with low R and C at -40 C, ff with high R and C at 125 C and at -40 C, tt at -40 C and 1.62 V, ff at -40 C and 1.98 V). settle_us stayed between 0.48 us and 0.69 us and bias_ok_us at or below 0.92 us. With mismatch on, bias_ok_us reached 1.28 us at ss_cold, still inside the 2 us that RST_N is held low.
 
 ## Clock buffer (turc_clkbuf)
 
