@@ -111,7 +111,7 @@ Second round
        45 cycles from release in all. The case held: a handover run at tt
        and 4.3 V, made while designing with the logic built for a two-edge
        wait, showed R32 on the first 8 of 36 checked edges. In the CI run of
-       2026-12-24, with 18 cycles, the handover row had 0 errors at every
+       2026-12-24 at commit a60a709, with 18 cycles, the handover row had 0 errors at every
        corner.
      - handover row at VBAT 2.65 V and 4.3 V
    * - S2
@@ -120,7 +120,7 @@ Second round
      - serious
      - Each comparator's code must follow its own offset. The early_reset
        bench gives the three comparators offsets of +7, -7 and +3 mV; in the
-       CI run of 2026-12-24 the codes came out 9, 22 and 13 at every corner,
+       CI run of 2026-12-24 at commit a60a709 the codes came out 9, 22 and 13 at every corner,
        which leave estimated residuals of 0.31, -0.31 and 0.43 mV.
      - own_offsets row (at most 1.5 mV, crossed buses leave over 10 mV);
        tests/logic search case with unequal offsets
@@ -130,10 +130,10 @@ Second round
      - moderate
      - The trim pair is half the main pair, so it sees plus and minus 33 mV at
        the end codes and keeps 97% of its gm at ss_cold. The range is 15.7 mV
-       at worst (trim bench, schematic, CI run of 2026-12-24).
+       at worst (trim bench, schematic, CI run of 2026-12-24 at commit a60a709).
      - trim_range (at least 14 mV) and untrimmed_sigma (at most 3.5 mV) rows;
        trim_drift bounds the drift of a held code's correction between -40 C
-       and 125 C. In the CI run of 2026-12-24 the range is 15.7 mV and the
+       and 125 C. In the CI run of 2026-12-24 at commit a60a709 the range is 15.7 mV and the
        sigma 3.62 mV at ss_cold, 4.3 sigma, but the sigma misses its 3.5 mV
        target and is listed in signoff/pending, as is a full offset search
        with the code held across temperature

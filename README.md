@@ -15,7 +15,7 @@ TURC is a self-calibrating three-threshold ratio selector for a SKY130 power-man
 
 ## Results
 
-All figures below come from one run: `signoff run signoff/turc.toml`, called by `.ci/run` on a clean clone of commit 665ba85 on 2026-12-24 (8 cores). Every block is a schematic with estimated wire capacitances; nothing is drawn or extracted yet. In the logic column, RTL means turc_logic ran as SystemVerilog in Icarus through d_cosim, cells means the synthesised logic ran as kit cells at transistor level, and none means the bench has no logic. The sign-off's last line in that run was SIGNOFF OPEN: everything that failed is on the pending list, so TURC is not signed off.
+All figures below come from one run: `signoff run signoff/turc.toml`, called by `.ci/run` on a clean clone of commit a60a709 on 2026-12-24 (8 cores). Every block is a schematic with estimated wire capacitances; nothing is drawn or extracted yet. In the logic column, RTL means turc_logic ran as SystemVerilog in Icarus through d_cosim, cells means the synthesised logic ran as kit cells at transistor level, and none means the bench has no logic. The sign-off's last line in that run was SIGNOFF OPEN: everything that failed is on the pending list, so TURC is not signed off.
 
 | row | limit | tt | ss_cold | ff_hot | logic | status |
 |---|---|---|---|---|---|---|
@@ -72,21 +72,21 @@ The project needs the `signoff` command of this machine. It is the project's sig
 
 ## Run times
 
-Times of the CI run of 2026-12-24 on 8 cores. The sign-off runs each ngspice simulation on one thread, eight at a time; a run's time is from its deck being written to its log being closed, so it is wall time on a loaded machine, close to its CPU time.
+Times of the CI run of 2026-12-24 at commit a60a709 on 8 cores. The sign-off runs each ngspice simulation on one thread, eight at a time; a run's time is from its deck being written to its log being closed, so it is wall time on a loaded machine, close to its CPU time.
 
 | bench | runs | time of all runs | longest run |
 |---|---|---|---|
-| trip | 9 | 6238 s | 721 s |
-| offset | 60 | 3666 s | 85 s |
-| early_reset | 3 | 2746 s | 956 s |
-| function | 3 | 2318 s | 802 s |
-| calibration | 3 | 2042 s | 749 s |
-| powerup | 6 | 1751 s | 360 s |
-| handover | 6 | 1522 s | 299 s |
-| power | 1 | 904 s | 904 s |
-| trim | 3 | 191 s | 67 s |
-| delay | 3 | 41 s | 19 s |
-| startup | 3 | 9 s | 3 s |
+| trip | 9 | 6422 s | 750 s |
+| early_reset | 3 | 2893 s | 995 s |
+| offset | 60 | 2876 s | 54 s |
+| function | 3 | 2237 s | 774 s |
+| calibration | 3 | 2080 s | 762 s |
+| powerup | 6 | 1537 s | 324 s |
+| handover | 6 | 1336 s | 235 s |
+| power | 1 | 816 s | 816 s |
+| trim | 3 | 190 s | 67 s |
+| delay | 3 | 25 s | 9 s |
+| startup | 3 | 23 s | 8 s |
 | noise | 3 | 3 s | 1 s |
 
-CI took 53 min of wall time (355 min of user CPU), of which the sign-off's spec check took 3162 s. That is over the 30-minute aim on 8 cores. The long runs are the whole-circuit benches with the logic in them; the trip bench's nine runs alone are 104 CPU-minutes.
+CI took 52 min of wall time (340 min of user CPU), of which the sign-off's spec check took 3086 s. That is over the 30-minute aim on 8 cores. The long runs are the whole-circuit benches with the logic in them; the trip bench's nine runs alone are 107 CPU-minutes.

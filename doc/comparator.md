@@ -116,7 +116,7 @@ The untrimmed offset was estimated from mismatch samples in plain ngspice at tt,
 
 Seeds 1 and 16 gave identical preamp draws, so one of them was dropped.
 
-The offset row's own 20 seeds give a larger figure. There the kit's mismatch is drawn for the whole bench circuit, not only for the preamp and the latch, and the untrimmed offset is estimated from each sample's code and residual: 3.59 to 3.62 mV over the three corners (untrimmed_sigma row, CI run of 2026-12-24), above the 3.5 mV target. The end-code range is still 4.3 sigma at ss_cold (15.7 mV), so the specification's 4-sigma coverage holds in that run, but the design target is missed and stays in signoff/pending. Which devices add the difference has not been run yet; a larger main and trim pair is the first step to try.
+The offset row's own 20 seeds give a larger figure. There the kit's mismatch is drawn for the whole bench circuit, not only for the preamp and the latch, and the untrimmed offset is estimated from each sample's code and residual: 3.59 to 3.62 mV over the three corners (untrimmed_sigma row, CI run of 2026-12-24 at commit a60a709), above the 3.5 mV target. The end-code range is still 4.3 sigma at ss_cold (15.7 mV), so the specification's 4-sigma coverage holds in that run, but the design target is missed and stays in signoff/pending. Which devices add the difference has not been run yet; a larger main and trim pair is the first step to try.
 
 CPU time of each bench at tt, with signoff sim: delay 9 s, noise 2 s, trim 64 s.
 

@@ -11,4 +11,4 @@ The blocks keep their own failures in doc/bias.md, doc/comparator.md and doc/log
 | a second d_cosim instance for the offset search stopped the run ("This VVP simulation has already run") | ngspice runs one Icarus instance a simulation | the offset bench compiles turc_logic and its search into one module |
 | ngspice crashed when device parameters were read before the first analysis | the devices are not set up until an analysis or a reset | the early_reset bench calls reset before it reads and alters the thresholds |
 | the whole-circuit benches ran at 0.76 s of CPU per ns | a 20 ps print step caps ngspice's internal step | 100 ps print step, 0.47 s per ns with the same result on the handover bench |
-| early_reset at ss_cold stopped at 74.7 ns with "time reversal in Icarus Shim VPI" (CI run of 2026-12-24) | with a 30 ps d_cosim output delay, an RTL output that came late in a 100 ps analog step made d_cosim cut the step; a rejected step after the cut left ngspice behind Icarus, which cannot step back | d_cosim output delay 200 ps, longer than the analog step and near a kit flip-flop's clock-to-Q; an 80 ns run of the same deck passed with 100 ps and the whole run with 200 ps |
+| early_reset at ss_cold stopped at 74.7 ns with "time reversal in Icarus Shim VPI" (CI run of 2026-12-24 at commit 6f948e4) | with a 30 ps d_cosim output delay, an RTL output that came late in a 100 ps analog step made d_cosim cut the step; a rejected step after the cut left ngspice behind Icarus, which cannot step back | d_cosim output delay 200 ps, longer than the analog step and near a kit flip-flop's clock-to-Q; an 80 ns run of the same deck passed with 100 ps and the whole run with 200 ps |
