@@ -110,8 +110,15 @@ test-generated:
 		echo "test-generated: 1 passed, 0 failed"
 
 # The whole circuit at tt: ratio outputs over the VBAT staircase
+RUN_DIR := build/run/spec/function/tt
+
 run: setup all
-	signoff sim signoff/turc.toml function --corner tt --samples 0
+	signoff sim signoff/turc.toml function --corner tt --samples 0 --out build/run
+	@echo
+	@echo "Ratio selected at each VBAT level (clock edges after CAL_DONE, outside the"
+	@echo "settling time after each step and the 1% band around each threshold):"
+	@grep -E "^(VBAT|errors|checked|skipped)" $(RUN_DIR)/post.log
+	@echo "Waveform table: $(RUN_DIR)/function.dat (time, then the columns named in its first line)"
 
 # Project tests, then the whole sign-off run
 test: setup all test-generated test-scripts test-logic test-logic-gates test-bench

@@ -17,7 +17,7 @@ save v(clk) v(rst_n) v(cal_done)
 + v(xturc.trim1_4) v(xturc.trim1_3) v(xturc.trim1_2) v(xturc.trim1_1) v(xturc.trim1_0)
 + v(xturc.trim2_4) v(xturc.trim2_3) v(xturc.trim2_2) v(xturc.trim2_1) v(xturc.trim2_0)
 + v(xturc.trim3_4) v(xturc.trim3_3) v(xturc.trim3_2) v(xturc.trim3_1) v(xturc.trim3_0)
-tran 100p 310n
+tran 250p 310n
 set wr_singlescale
 set wr_vecnames
 wrdata calibration.dat v(clk) v(rst_n) v(cal_done)

@@ -20,7 +20,7 @@ vbat battery 0 pwl(0 2.5 330n 2.5 340n 3.0 480n 3.0 490n 3.8 630n 3.8
 .control
 set num_threads=1
 save v(clk) v(vbat) v(cal_done) v(uv) v(r43) v(r32) v(r21) v(above1) v(above2) v(above3)
-tran 100p 1080n
+tran 250p 1080n
 set wr_singlescale
 set wr_vecnames
 wrdata function.dat v(clk) v(vbat) v(cal_done) v(uv) v(r43) v(r32) v(r21) v(above1) v(above2) v(above3)

@@ -15,7 +15,7 @@ vbat battery 0 {vstart}
 .control
 set num_threads=1
 save v(clk) v(vbat) v(cal_done) v(uv) v(r43) v(r32) v(r21) v(above1) v(above2) v(above3)
-tran 100p 380n
+tran 250p 380n
 set wr_singlescale
 set wr_vecnames
 wrdata handover.dat v(clk) v(vbat) v(cal_done) v(uv) v(r43) v(r32) v(r21) v(above1) v(above2) v(above3)

@@ -33,6 +33,9 @@ xlatch low outp outn latp latn vdd 0 turc_latch
 
 .control
 set num_threads=1
+
+* KLU, set for the sign-off's transient runs, has no noise analysis
+option sparse
 setplot const
 let gainlow = 0
 let outtotal = 0

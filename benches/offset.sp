@@ -83,11 +83,23 @@ abridge_out [cal_d trim2_4_d trim2_3_d trim2_2_d trim2_1_d trim2_0_d cal_done_d]
 abridge_search [s9_d s8_d s7_d s6_d s5_d s4_d s3_d s2_d s1_d s0_d search_done_d]
 + [s9 s8 s7 s6 s5 s4 s3 s2 s1 s0 search_done] logic_output
 xout_cal cal_a 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2
-xout_trim4 trim2_4_a 0 0 vdd vdd trim2_4 sky130_fd_sc_hd__buf_2
-xout_trim3 trim2_3_a 0 0 vdd vdd trim2_3 sky130_fd_sc_hd__buf_2
-xout_trim2 trim2_2_a 0 0 vdd vdd trim2_2 sky130_fd_sc_hd__buf_2
-xout_trim1 trim2_1_a 0 0 vdd vdd trim2_1 sky130_fd_sc_hd__buf_2
-xout_trim0 trim2_0_a 0 0 vdd vdd trim2_0 sky130_fd_sc_hd__buf_2
+xout_trim4 trim2_4_b 0 0 vdd vdd trim2_4 sky130_fd_sc_hd__buf_2
+xout_trim3 trim2_3_b 0 0 vdd vdd trim2_3 sky130_fd_sc_hd__buf_2
+xout_trim2 trim2_2_b 0 0 vdd vdd trim2_2 sky130_fd_sc_hd__buf_2
+xout_trim1 trim2_1_b 0 0 vdd vdd trim2_1 sky130_fd_sc_hd__buf_2
+xout_trim0 trim2_0_b 0 0 vdd vdd trim2_0 sky130_fd_sc_hd__buf_2
+
+* Held code, a bench instrument
+* With held at 0 to 31 the trim pins keep that code whatever the logic finds,
+* so a code calibrated at one temperature can be searched at another
+* (scripts/held_code.tcl). The selector is there in every run, so that both
+* runs of a held-code pair draw the same mismatch.
+.param held=-1
+btrim4 trim2_4_b 0 v = {held} < 0 ? v(trim2_4_a) : {vdd} * (floor({held} / 16) - 2 * floor({held} / 32))
+btrim3 trim2_3_b 0 v = {held} < 0 ? v(trim2_3_a) : {vdd} * (floor({held} / 8) - 2 * floor({held} / 16))
+btrim2 trim2_2_b 0 v = {held} < 0 ? v(trim2_2_a) : {vdd} * (floor({held} / 4) - 2 * floor({held} / 8))
+btrim1 trim2_1_b 0 v = {held} < 0 ? v(trim2_1_a) : {vdd} * (floor({held} / 2) - 2 * floor({held} / 4))
+btrim0 trim2_0_b 0 v = {held} < 0 ? v(trim2_0_a) : {vdd} * ({held} - 2 * floor({held} / 2))
 
 .control
 set num_threads=1

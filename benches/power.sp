@@ -14,7 +14,7 @@ vbat battery 0 3.7
 .control
 set num_threads=1
 save v(cal_done) v(supply) i(vsupply) i(vbat) i(vreference)
-tran 100p 400n
+tran 250p 400n
 
 * window of 20 cycles, starting one cycle after CAL_DONE
 meas tran done when v(cal_done)=0.9 rise=1

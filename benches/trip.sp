@@ -11,13 +11,20 @@ vsupply supply 0 {vdd}
 vreference reference 0 0.9
 vrst reset 0 pwl(0 0 52.45n 0 52.55n {vdd})
 
-* The run stops 0.7 us into the ramp, at 1.012 vth, to save CPU time.
+* The run ends 0.7 us into the ramp, at 1.012 vth, or as soon as the
+* threshold's own ABOVE rises after CAL_DONE, since the rest of the ramp
+* cannot change the figure.
 vbat battery 0 pwl(0 {0.97*vth} 300n {0.97*vth} 1300n {1.03*vth})
+
+* stop probe, a bench measurement only, as a fraction of the supply
+btripped tripped 0 v = v(cal_done) > {vdd/2} ?
++ ({vth} < 3 ? v(above1) : ({vth} < 4 ? v(above2) : v(above3))) / {vdd} : 0
 
 .control
 set num_threads=1
-save v(clk) v(vbat) v(cal_done) v(uv) v(r43) v(r32) v(r21) v(above1) v(above2) v(above3)
-tran 100p 1000n
+save v(clk) v(vbat) v(cal_done) v(uv) v(r43) v(r32) v(r21) v(above1) v(above2) v(above3) v(tripped)
+stop when v(tripped) > 0.95
+tran 250p 1000n
 set wr_singlescale
 set wr_vecnames
 wrdata trip.dat v(clk) v(vbat) v(cal_done) v(uv) v(r43) v(r32) v(r21) v(above1) v(above2) v(above3)

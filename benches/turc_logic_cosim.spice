@@ -45,14 +45,14 @@ Alogic [clk_d rst_n_d bias_ok_d above_raw3_d above_raw2_d above_raw1_d]
 + trim2_4_d trim2_3_d trim2_2_d trim2_1_d trim2_0_d
 + trim3_4_d trim3_3_d trim3_2_d trim3_1_d trim3_0_d
 + above3_d above2_d above1_d uv_d r43_d r32_d r21_d cal_done_d] logic_rtl
-* Output delay 200 ps: with the bridge edge and the kit buf_2 behind each
-* output, about 0.3 ns, near the 0.28 ns clock-to-Q of a kit dfrtp_1 at tt in
-* the kit's Liberty. It also exceeds the largest analog step of the benches
-* that print every 100 ps: an RTL output later in an analog step than this
-* delay makes d_cosim cut that step, and a rejected step after the cut put
-* ngspice behind Icarus, which cannot step back (early_reset at ss_cold
-* stopped with "time reversal" when this delay was 30 ps).
-.model logic_rtl d_cosim simulation="ivlng" sim_args=[{turc_logic_vvp}] delay=200p
+* Output delay 300 ps: with the bridge edge and the kit buf_2 behind each
+* output, about 0.4 ns, between the clock-to-Q of a kit dfrtp_1 at tt and at
+* the slow corner in the kit's Liberty. It must also exceed the largest analog
+* step of the benches, which print every 250 ps: an RTL output later in an
+* analog step than this delay makes d_cosim cut that step, and a rejected step
+* after the cut put ngspice behind Icarus, which cannot step back (early_reset
+* at ss_cold stopped with "time reversal" when this delay was 30 ps).
+.model logic_rtl d_cosim simulation="ivlng" sim_args=[{turc_logic_vvp}] delay=300p
 
 * Bridges out of the RTL
 Abridge_out [cal_d trim1_4_d trim1_3_d trim1_2_d trim1_1_d trim1_0_d

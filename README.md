@@ -47,6 +47,19 @@ All figures below come from one run: `signoff run signoff/turc.toml`, called by 
 
 The untrimmed sigma misses the plan's 3.5 mV target, while the trim range still covers 4.3 sigma at ss_cold (doc/comparator.md). The planted fault bias_no_kick made the startup row fail, as it should, in the same run.
 
+## Pins
+
+| pin | direction | range | meaning |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V, -40 to 125 C | core supply and ground |
+| VBAT | analog in | 2.5 to 5.5 V | battery; may be present while VDD is off |
+| VREF | analog in | 0.9 V | reference from the bench; may be driven while VDD is off |
+| CLK | in | 200 MHz, VDD levels | the converter's phase clock; the comparators decide on its rising edge |
+| RST_N | in | VDD levels | asynchronous active-low reset, held low at least 2 us after VDD reaches 1.62 V; calibration starts at its release |
+| ABOVE3, ABOVE2, ABOVE1 | out | VDD levels | registered decisions, ABOVEk high when VBAT is above threshold k (2.7, 3.3, 4.2 V) |
+| UV, R43, R32, R21 | out | VDD levels | one-hot ratio select; UV below 2.7 V, then 4:3, 3:2 and 2:1 |
+| CAL_DONE | out | VDD levels | high once every trim code is found and ABOVE holds a decision made on the taps |
+
 ## Using it
 
 Two commands do everything on a fresh machine of this kind (the EDA tools of the machine image, with tcllib from the distribution):
