@@ -15,7 +15,7 @@ LOGIC_TEST_MODEL := tests/logic/turc_comparator_model.sv
 LOGIC_TEST_BENCH := tests/logic/turc_logic_bench.svh
 CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-.PHONY: all setup logic benches reset test-logic test-logic-gates test-bench test-scripts test-generated test run clean
+.PHONY: all setup logic benches reset test-logic test-logic-gates test-bench test-scripts test-generated test run crossings clean
 
 all: logic benches
 
@@ -125,6 +125,15 @@ test: setup all test-generated test-scripts test-logic test-logic-gates test-ben
 	signoff run signoff/turc.toml | tee build/signoff.log
 	@tail -n 1 build/signoff.log | grep -Eq "^SIGNOFF (PASS|OPEN)" || \
 		{ echo "test: sign-off did not pass"; exit 1; }
+
+# Each block's shortest bench at the crossings of the specification's ranges,
+# run once outside CI; the table lands in build/crossings/spec/table.md
+CROSSINGS := ff_hot_low,ss_hot,ss_lowrc,ff_highrc
+JOBS ?= 4
+
+crossings: setup all
+	signoff sim crossings/turc_crossings.toml startup clock delay noise trim offset \
+		--corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings
 
 clean:
 	rm -rf build

@@ -82,12 +82,8 @@ proc held::write_deck {path header netlist temp code} {
     close $channel
 }
 
-# name = value lines of one ngspice run
-proc held::run {path} {
-    set log "[file rootname $path].log"
-    if {[catch {exec ngspice -b $path > $log 2>@1} message]} {
-        error "ngspice failed on $path: $message"
-    }
+# name = value lines of one ngspice log, with the figures the offset bench prints
+proc held::figures {log} {
     set figures {}
     foreach line [split [held::read_file $log] "\n"] {
         if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value]
@@ -101,6 +97,14 @@ proc held::run {path} {
         }
     }
     return $figures
+}
+
+proc held::run {path} {
+    set log "[file rootname $path].log"
+    if {[catch {exec ngspice -b $path > $log 2>@1} message]} {
+        error "ngspice failed on $path: $message"
+    }
+    return [held::figures $log]
 }
 
 proc held::main {arguments} {

@@ -265,4 +265,58 @@ test early-offsets {a missing offset fails} -body {
     check::early_reset $data 1.8 {-7.0 0.0} 1.0
 } -returnCodes error -match glob -result {*three offsets*}
 
+# held-code offset driver
+source [file join $here .. scripts held_code.tcl]
+
+proc held_deck {temp code} {
+    set held::deck [file join $::cases held_deck.sp]
+    set path [file join $::scratch held_$code.sp]
+    held::write_deck $path [file join $::cases held_header.spice] \
+        [file join $::cases held_netlist.spice] $temp $code
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test held-temperature {the header's temperature is replaced} -body {
+    set text [held_deck 125 21]
+    list [regexp -line {^\.temp 125$} $text] [regexp -line {^\.temp 27$} $text]
+} -result {1 0}
+
+test held-code {the code is held and the header's supply stands} -body {
+    set text [held_deck -40 7]
+    list [regexp -line {^\.param held=7$} $text] [regexp -line {^\.param vdd=1\.8$} $text] \
+        [regexp -line {^\.param vdd=1\.62$} $text]
+} -result {1 0 1}
+
+test held-cells {cells in the netlist are dropped, others come from the circuits} -body {
+    set text [held_deck 125 0]
+    list [regexp {turc_comp\.spice} $text] [regexp -line {^\.include \S+/circuits/turc_bias\.spice$} $text] \
+        [regexp {\.lib} $text] [regexp {\$ROOT} $text]
+} -result {0 1 0 0}
+
+test held-no-temp {a header without .temp fails} -body {
+    set held::deck [file join $cases held_deck.sp]
+    held::write_deck [file join $scratch bad.sp] [file join $cases held_netlist.spice] \
+        [file join $cases held_netlist.spice] 125 3
+} -returnCodes error -match glob -result {*no .temp line*}
+
+test held-figures {figures are read from a log} -body {
+    set figures [held::figures [file join $cases held_log_ok.log]]
+    list [dict get $figures code] [dict get $figures residual_signed_mv] [dict get $figures residual_mv]
+} -result {21 -0.536 0.536}
+
+test held-garbled {a garbled figure fails} -body {
+    held::figures [file join $cases held_log_garbled.log]
+} -returnCodes error -match glob -result {*has no residual*}
+
+test held-missing {a missing log fails} -body {
+    held::figures [file join $cases no_such.log]
+} -returnCodes error -match glob -result {*no_such.log*}
+
+test held-temperature-range {a calibration temperature inside the range fails} -body {
+    held::main {27}
+} -returnCodes error -match glob -result {*neither -40 nor 125*}
+
 cleanupTests
