@@ -99,22 +99,22 @@ A run takes about 3 s of CPU. With the earlier load, a 20/1 diode on each output
 
 ## Clock buffer (turc_clkbuf)
 
-The buffer is two inverter stages, so every output has the polarity of CLK. A shared first stage (8/0.15 PMOS, 3/0.15 NMOS) drives four second-stage drivers, one per output. CK1, CK2 and CK3 use identical drivers (7/0.15 and 2.5/0.15) so that the three latch clocks see the same delay. CKL gets a larger driver (9/0.15 and 3.5/0.15) for the 30 fF of the logic clock tree. All devices have two fingers. The net between the stages carries a 5 fF wire estimate.
+The buffer is two inverter stages, so every output has the polarity of CLK. A shared first stage (8/0.15 PMOS, 3/0.15 NMOS in two fingers) drives four second-stage drivers, one per output. CK1, CK2 and CK3 use identical drivers (7/0.15 and 2.5/0.15 in two fingers) so that the three latch clocks see the same delay. CKL drives the clock pins of the synthesised logic (32 dfrtp_1 and 4 dfstp_1) and its wire with four fingers of 4/0.15 and 1.5/0.15. turc.spice adds a 10 fF wire estimate on each output, and the net between the stages carries 5 fF.
 
-The figures below come from a plain ngspice run of the buffer alone, with CLK from an 80 ps pulse through 100 Ohm, 25 fF on each of CK1 to CK3 and 30 fF on CKL, at 200 MHz. The project has no clock bench yet.
+The clock bench (benches/clock.sp) drives CLK as the harness does (50 ps edges through 50 Ohm) and loads CK1 to CK3 with a turc_latch each and CKL with the synthesised logic, held in reset so that only its clock tree moves. The figures below come from `signoff sim signoff/turc.toml clock` on 2026-12-24, schematic; the clock_edge row holds the slowest edge to 100 ps.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| CK1 rise, 10 to 90% | 61 ps | 82 ps | 53 ps |
+| CK1 rise, 10 to 90% | 61 ps | 76 ps | 58 ps |
 | CK1 fall | 55 ps | 65 ps | 52 ps |
-| CKL rise | 57 ps | 75 ps | 53 ps |
-| CKL fall | 50 ps | 54 ps | 64 ps |
-| CLK to CK1..3, rising | 105 ps | 136 ps | 87 ps |
-| CLK to CK1..3, falling | 113 ps | 156 ps | 94 ps |
-| CLK to CKL, rising | 101 ps | 131 ps | 87 ps |
-| supply power at 200 MHz | 126 uW | 100 uW | 165 uW |
+| CKL rise | 68 ps | 83 ps | 66 ps |
+| CKL fall | 58 ps | 64 ps | 58 ps |
+| CLK to CK1, rising | 105 ps | 136 ps | 89 ps |
+| CLK to CK1, falling | 116 ps | 164 ps | 94 ps |
+| CLK to CKL, rising | 109 ps | 141 ps | 94 ps |
+| supply power with the loads' clock pins, 200 MHz | 454 uW | 353 uW | 600 uW |
 
-CK1, CK2 and CK3 match exactly in the schematic. Their skew will come from layout and from the actual latch loads.
+The supply power includes the internal clock nodes of the 36 flip-flops, which the power row books under the logic. CK1, CK2 and CK3 match exactly in the schematic. Their skew will come from layout.
 
 ## Problems met on the way
 
@@ -128,4 +128,5 @@ CK1, CK2 and CK3 match exactly in the schematic. Their skew will come from layou
 | BIAS_OK rose at VDD = 0.82 V with IB1 at 69% of final (ff, 125 C, 1.62 V, slow ramp) | the detector compares the loop with itself and cannot see a headroom-starved state | PMOS cascode with its gate at VSS above the sense copy |
 | with the cascode, BIAS_OK rose only near 1.5 V at ss_cold | body effect raised the cascode VSG | cascode in its own well tied to its source, W raised to 16 um |
 | CK1 rise 105 ps and CKL rise 123 ps at ss_cold in the first sizing | PMOS too narrow for 25 fF and 30 fF | larger second-stage PMOS and a separate CKL driver |
+| CKL rise 102 ps at ss_cold once the clock bench loaded it with the synthesised logic | three driver fingers had been sized for an estimated 90 fF | a fourth finger, 83 ps |
 | TAP3 lag 34 ns at ss_cold against 22 ns planned | poly-to-substrate capacitance of the string itself | none yet, the trip budget still closes |
