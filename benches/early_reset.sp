@@ -8,11 +8,6 @@
 .param ramp=100n
 .param tcross={10n + ramp * 1.62 / vdd}
 
-* input offsets given to the three comparators, in volts
-.param offset1=0
-.param offset2=0
-.param offset3=0
-
 vsupply supply 0 pwl(0 0 10n 0 {10n + ramp} {vdd})
 vreference reference 0 pwl(0 0 10n 0 {10n + ramp} 0.9)
 vbat battery 0 3.7
@@ -22,31 +17,17 @@ vbat battery 0 3.7
 vrst reset 0 pwl(0 0 {tcross} 0 {tcross + 0.1n} {vdd}
 + 1.6u {vdd} 1.6001u 0 1.65245u 0 1.65255u {vdd})
 
-* offsets read back in the control section
-voffset1 offset_node1 0 {offset1}
-voffset2 offset_node2 0 {offset2}
-voffset3 offset_node3 0 {offset3}
-roffset1 offset_node1 0 1meg
-roffset2 offset_node2 0 1meg
-roffset3 offset_node3 0 1meg
-
 .control
 set num_threads=1
 
 * Offsets
-* Raising the threshold of every finger on the INP side of a main pair by
-* the same amount moves that comparator's trip point up by it, on top of
-* the corner's own shift, which is read first. The reset sets the devices up
-* so that their parameters can be read; without it ngspice crashes.
+* scripts/early_reset.tcl writes alter lines in place of the marker below.
+* They raise the threshold of every main-pair device on the INP side of each
+* comparator by its given offset, on top of the corner's own shift, so that
+* comparator's trip point moves up by it. The reset sets the devices up so
+* that their parameters can be read; without it ngspice crashes.
 reset
-foreach k 1 2 3
-  let shift = @voffset{$k}[dc]
-  foreach finger 1 2 3 4 5 6
-    let base = @m.xturc.xcomp{$k}.xpreamp.xmainp{$finger}.msky130_fd_pr__nfet_01v8_lvt[delvto]
-    let moved = base + shift
-    alter @m.xturc.xcomp{$k}.xpreamp.xmainp{$finger}.msky130_fd_pr__nfet_01v8_lvt[delvto] = $&moved
-  end
-end
+* main-pair offsets
 
 save v(clk) v(rst_n) v(cal_done)
 + v(xturc.trim1_4) v(xturc.trim1_3) v(xturc.trim1_2) v(xturc.trim1_1) v(xturc.trim1_0)

@@ -6,9 +6,10 @@
 #
 # usage: held_code.tcl CAL_TEMP, inside a sign-off command bench
 
+source [file join [file dirname [info script]] deck.tcl]
+
 namespace eval held {
-    variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable deck [file join $root benches offset.sp]
+    variable bench [file join $deck::root benches offset.sp]
 
     # operating temperature range, C
     variable coldest -40
@@ -22,75 +23,9 @@ proc held::environment {name} {
     return $::env($name)
 }
 
-proc held::read_file {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-# The offset deck with the sign-off's models, temperature and cells in place
-# of its own .lib and cell includes, and the code to hold.
-proc held::write_deck {path header netlist temp code} {
-    variable root
-    variable deck
-    set lines [split [held::read_file $deck] "\n"]
-    set out [list [lindex $lines 0]]
-
-    set temp_seen 0
-    set given {}
-    foreach line [split [held::read_file $header] "\n"] {
-        if {[regexp -nocase {^\.temp\s} $line]} {
-            set line ".temp $temp"
-            set temp_seen 1
-        }
-        if {[regexp -nocase {^\.param\s+(\w+)\s*=} $line -> name]} {
-            lappend given [string tolower $name]
-        }
-        lappend out $line
-    }
-    if {!$temp_seen} {
-        error "no .temp line in $header"
-    }
-    lappend out ".include $netlist"
-
-    foreach line [lrange $lines 1 end] {
-        if {[regexp -nocase {^\.lib\s} $line]} {
-            continue
-        }
-        if {[regexp -nocase {^\.include\s+\.\./circuits/(\S+)\.spice} $line -> cell]} {
-            # cells outside the sign-off's netlist come from their schematic
-            if {[regexp "(?n)^\\.subckt\\s+$cell\\s" [held::read_file $netlist]]} {
-                continue
-            }
-            set line ".include [file join $root circuits $cell.spice]"
-        }
-        if {[regexp -nocase {^\.param\s+(\w+)\s*=} $line -> name]} {
-            # the header's corner values stand
-            if {[string tolower $name] in $given} {
-                continue
-            }
-            if {$name eq "held"} {
-                set line ".param held=$code"
-            }
-        }
-        lappend out [string map [list {$ROOT} $root] $line]
-    }
-
-    set channel [open $path w]
-    puts $channel [join $out "\n"]
-    close $channel
-}
-
-# name = value lines of one ngspice log, with the figures the offset bench prints
+# figures of one offset run
 proc held::figures {log} {
-    set figures {}
-    foreach line [split [held::read_file $log] "\n"] {
-        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value]
-                && [string is double -strict $value]} {
-            dict set figures $name $value
-        }
-    }
+    set figures [deck::figures [deck::read_file $log]]
     foreach name {code residual_signed_mv residual_mv} {
         if {![dict exists $figures $name]} {
             error "$log has no $name"
@@ -99,15 +34,8 @@ proc held::figures {log} {
     return $figures
 }
 
-proc held::run {path} {
-    set log "[file rootname $path].log"
-    if {[catch {exec ngspice -b $path > $log 2>@1} message]} {
-        error "ngspice failed on $path: $message"
-    }
-    return [held::figures $log]
-}
-
 proc held::main {arguments} {
+    variable bench
     variable coldest
     variable hottest
     if {[llength $arguments] != 1} {
@@ -126,16 +54,16 @@ proc held::main {arguments} {
     set netlist [held::environment SIGNOFF_NETLIST]
 
     set first [file join $folder calibrate.sp]
-    held::write_deck $first $header $netlist $cal_temp -1
-    set calibrated [held::run $first]
+    deck::write $first $bench $header $netlist $cal_temp {held -1}
+    set calibrated [held::figures [deck::run $first]]
     set code [expr {int([dict get $calibrated code])}]
     if {$code < 0 || $code > 31} {
         error "calibrated code $code is outside 0 to 31"
     }
 
     set second [file join $folder held.sp]
-    held::write_deck $second $header $netlist $search_temp $code
-    set held [held::run $second]
+    deck::write $second $bench $header $netlist $search_temp [list held $code]
+    set held [held::figures [deck::run $second]]
     if {int([dict get $held code]) != $code} {
         error "the held run read code [dict get $held code], not $code"
     }

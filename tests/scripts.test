@@ -269,14 +269,10 @@ test early-offsets {a missing offset fails} -body {
 source [file join $here .. scripts held_code.tcl]
 
 proc held_deck {temp code} {
-    set held::deck [file join $::cases held_deck.sp]
     set path [file join $::scratch held_$code.sp]
-    held::write_deck $path [file join $::cases held_header.spice] \
-        [file join $::cases held_netlist.spice] $temp $code
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
+    deck::write $path [file join $::cases held_deck.sp] [file join $::cases held_header.spice] \
+        [file join $::cases held_netlist.spice] $temp [list held $code]
+    deck::read_file $path
 }
 
 test held-temperature {the header's temperature is replaced} -body {
@@ -292,14 +288,13 @@ test held-code {the code is held and the header's supply stands} -body {
 
 test held-cells {cells in the netlist are dropped, others come from the circuits} -body {
     set text [held_deck 125 0]
-    list [regexp {turc_comp\.spice} $text] [regexp -line {^\.include \S+/circuits/turc_bias\.spice$} $text] \
+    list [regexp {turc_comp\.spice} $text] [regexp -line "^\\.include [file join $deck::root circuits turc_bias.spice]\$" $text] \
         [regexp {\.lib} $text] [regexp {\$ROOT} $text]
 } -result {0 1 0 0}
 
 test held-no-temp {a header without .temp fails} -body {
-    set held::deck [file join $cases held_deck.sp]
-    held::write_deck [file join $scratch bad.sp] [file join $cases held_netlist.spice] \
-        [file join $cases held_netlist.spice] 125 3
+    deck::write [file join $scratch bad.sp] [file join $cases held_deck.sp] \
+        [file join $cases held_netlist.spice] [file join $cases held_netlist.spice] 125
 } -returnCodes error -match glob -result {*no .temp line*}
 
 test held-figures {figures are read from a log} -body {
@@ -318,5 +313,29 @@ test held-missing {a missing log fails} -body {
 test held-temperature-range {a calibration temperature inside the range fails} -body {
     held::main {27}
 } -returnCodes error -match glob -result {*neither -40 nor 125*}
+
+# main-pair search and offsets of the early reset bench
+source [file join $here .. scripts early_reset.tcl]
+
+test gate-devices {LVT gates on INP are found down the hierarchy, other models and gates are not} -body {
+    deck::gate_devices [file join $cases gate_netlist.spice] turc_comp INP sky130_fd_pr__nfet_01v8_lvt
+} -result {xpair.xa.msky130_fd_pr__nfet_01v8_lvt xtwice.xa.msky130_fd_pr__nfet_01v8_lvt xtwice.xb.msky130_fd_pr__nfet_01v8_lvt x8.msky130_fd_pr__nfet_01v8_lvt}
+
+test gate-devices-top {a missing top cell fails} -body {
+    deck::gate_devices [file join $cases gate_netlist.spice] turc_nokit INP sky130_fd_pr__nfet_01v8_lvt
+} -returnCodes error -match glob -result {*no subcircuit turc_nokit*}
+
+test early-alterations {each comparator's devices move by its own offset} -body {
+    set lines [early::alterations {x8.mnfet} {0.007 -0.007 0.003}]
+    list [llength $lines] [lindex $lines 1] [lindex $lines 5] [lindex $lines 8]
+} -result {9 {let moved = base + 0.007} {alter @m.xturc.xcomp2.x8.mnfet[delvto] = $&moved} {alter @m.xturc.xcomp3.x8.mnfet[delvto] = $&moved}}
+
+test early-no-devices {no device found fails} -body {
+    early::alterations {} {0.007 -0.007 0.003}
+} -returnCodes error -match glob -result {*no main-pair device*}
+
+test early-garbled-offset {an offset that is no number fails} -body {
+    early::alterations {x8.mnfet} {0.007 seven 0.003}
+} -returnCodes error -match glob -result {*offset 2*}
 
 cleanupTests
