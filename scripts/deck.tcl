@@ -118,9 +118,14 @@ proc deck::figures {text} {
     return $figures
 }
 
+# runs in the deck's folder, where its waveform tables are written
 proc deck::run {path} {
     set log "[file rootname $path].log"
-    if {[catch {exec ngspice -b $path > $log 2>@1} message]} {
+    set here [pwd]
+    cd [file dirname $path]
+    set failed [catch {exec ngspice -b $path > $log 2>@1} message]
+    cd $here
+    if {$failed} {
         error "ngspice failed on $path: $message"
     }
     return $log
