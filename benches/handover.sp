@@ -14,8 +14,27 @@ vbat battery 0 {vstart}
 
 .control
 set num_threads=1
-save v(clk) v(vbat) v(cal_done) v(uv) v(r43) v(r32) v(r21) v(above1) v(above2) v(above3)
+save v(clk) v(vbat) v(cal_done) v(uv) v(r43) v(r32) v(r21) v(above1) v(above2) v(above3) v(xturc.cal) v(xturc.tap3) v(vref)
 tran 100p 380n
+
+* TAP3 after CAL falls against its static level
+* While CAL is high the tap is off its switch and sits at its static level.
+* The input nodes, charged to VREF, then share charge with it, and the first
+* decisions 85 ns later see what is left.
+let half = @vsupply[dc] / 2
+let tap3diff = v(xturc.tap3) - v(vref)
+meas tran cal_fall when v(xturc.cal)=$&half fall=1
+let before = cal_fall - 2n
+let after = cal_fall + 85n
+meas tran static3 find tap3diff at=$&before
+meas tran recovered3 find tap3diff at=$&after
+let tap3_static_mv = static3 * 1e3
+let tap3_after_cal_mv = recovered3 * 1e3
+let tap3_recovered_pct = 100 * recovered3 / static3
+echo "tap3_static_mv = $&tap3_static_mv"
+echo "tap3_after_cal_mv = $&tap3_after_cal_mv"
+echo "tap3_recovered_pct = $&tap3_recovered_pct"
+
 set wr_singlescale
 set wr_vecnames
 wrdata handover.dat v(clk) v(vbat) v(cal_done) v(uv) v(r43) v(r32) v(r21) v(above1) v(above2) v(above3)

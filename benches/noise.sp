@@ -15,8 +15,8 @@ rrefsource vrefsrc vref 100
 
 * tap at VREF through the divider Thevenin and C_f
 vin tapsrc vref dc 0 ac 1
-xrtap tapsrc tap 0 sky130_fd_pr__res_high_po w=1 l=61
-xcf tap 0 sky130_fd_pr__cap_mim_m3_1 w=12.8 l=12.8
+xrtap tapsrc tap 0 sky130_fd_pr__res_high_po w=1.41 l=85.5
+xcf tap 0 sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7
 
 * bias, unused outputs into copies of the preamp diode
 xbias vdd 0 ib1 ib2 ib3 biasok turc_bias
@@ -53,15 +53,23 @@ let const.outtotal = onoise_total
 * would give zero.
 let const.tapsquare = onoise_total_r.xrtap.rbody^2 + onoise_total_r.xrtap.rhead^2
 
-* switch term, with the input node capacitors
-let const.switchsquare = onoise_total.m.xinswitch.xtapp.msky130_fd_pr__pfet_01v8_lvt^2
-let const.switchsquare = switchsquare + onoise_total.m.xinswitch.xtapn.msky130_fd_pr__nfet_01v8_lvt^2
-let const.switchsquare = switchsquare + onoise_total.m.xinswitch.xshortp.msky130_fd_pr__pfet_01v8_lvt^2
-let const.switchsquare = switchsquare + onoise_total.m.xinswitch.xshortn.msky130_fd_pr__nfet_01v8_lvt^2
-let const.switchsquare = switchsquare + onoise_total.m.xinswitch.xrefp.msky130_fd_pr__pfet_01v8_lvt^2
-let const.switchsquare = switchsquare + onoise_total.m.xinswitch.xrefn.msky130_fd_pr__nfet_01v8_lvt^2
-let const.switchsquare = switchsquare + onoise_total.m.xinswitch.xdummyp.msky130_fd_pr__pfet_01v8_lvt^2
-let const.switchsquare = switchsquare + onoise_total.m.xinswitch.xdummyn.msky130_fd_pr__nfet_01v8_lvt^2
+* switch term, both T-switches
+let const.switchsquare = onoise_total.m.xinswitch.xteep.xouterp.msky130_fd_pr__pfet_01v8_lvt^2
+let const.switchsquare = switchsquare + onoise_total.m.xinswitch.xteep.xoutern.msky130_fd_pr__nfet_01v8_lvt^2
+let const.switchsquare = switchsquare + onoise_total.m.xinswitch.xteep.xmidshunt.msky130_fd_pr__nfet_01v8_lvt^2
+let const.switchsquare = switchsquare + onoise_total.m.xinswitch.xteep.xinnerp.msky130_fd_pr__pfet_01v8_lvt^2
+let const.switchsquare = switchsquare + onoise_total.m.xinswitch.xteep.xinnern.msky130_fd_pr__nfet_01v8_lvt^2
+let const.switchsquare = switchsquare + onoise_total.m.xinswitch.xteep.xoutshunt.msky130_fd_pr__nfet_01v8_lvt^2
+let const.switchsquare = switchsquare + onoise_total.m.xinswitch.xteen.xouterp.msky130_fd_pr__pfet_01v8_lvt^2
+let const.switchsquare = switchsquare + onoise_total.m.xinswitch.xteen.xoutern.msky130_fd_pr__nfet_01v8_lvt^2
+let const.switchsquare = switchsquare + onoise_total.m.xinswitch.xteen.xmidshunt.msky130_fd_pr__nfet_01v8_lvt^2
+let const.switchsquare = switchsquare + onoise_total.m.xinswitch.xteen.xinnerp.msky130_fd_pr__pfet_01v8_lvt^2
+let const.switchsquare = switchsquare + onoise_total.m.xinswitch.xteen.xinnern.msky130_fd_pr__nfet_01v8_lvt^2
+let const.switchsquare = switchsquare + onoise_total.m.xinswitch.xteen.xoutshunt.msky130_fd_pr__nfet_01v8_lvt^2
+let const.switchsquare = switchsquare + onoise_total.m.xinswitch.xteep.xdummy1.msky130_fd_pr__pfet_01v8_lvt^2
+let const.switchsquare = switchsquare + onoise_total.m.xinswitch.xteep.xdummy2.msky130_fd_pr__pfet_01v8_lvt^2
+let const.switchsquare = switchsquare + onoise_total.m.xinswitch.xteen.xdummy1.msky130_fd_pr__pfet_01v8_lvt^2
+let const.switchsquare = switchsquare + onoise_total.m.xinswitch.xteen.xdummy2.msky130_fd_pr__pfet_01v8_lvt^2
 
 * terms in mV at the input
 * The preamp term is the rest of the output noise, so it also holds the trim

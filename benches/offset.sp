@@ -16,6 +16,9 @@
 .param offset_vvp="$ROOT/build/bench/offset_bench.vvp"
 * designed trim step, used only for the untrimmed estimate
 .param step=1.03m
+* tap level while CAL is high, VREF unless a row sets it (TAP1 is 1.833 V at
+* VBAT 5.5 V)
+.param vcal=0.9
 
 * supply, reference, clock and reset
 vsupply supply 0 {vdd}
@@ -35,19 +38,23 @@ xclock clk ck1 ck2 ck3 ckl vdd 0 turc_clkbuf
 cck1 ck1 0 20f
 cck3 ck3 0 20f
 
-* comparator 2, its input from the search through the tap filter
+* comparator 2, its input from the search through the tap's source impedance
+* The search drives the tap through TAP1's Thevenin resistance of the divider
+* (20 kOhm, the highest of the three) and its 0.33 pF filter, so latch
+* kickback moves the tap as it does in the circuit.
 xcomp tap vref ck2 cal trim2_4 trim2_3 trim2_2 trim2_1 trim2_0 ib2 raw2 vdd 0 turc_comp
-rsearch search tap 2k
-xfilter tap 0 sky130_fd_pr__cap_mim_m3_1 w=12.8 l=12.8
+xthevenin search tap 0 sky130_fd_pr__res_high_po w=1.41 l=85.5
+xfilter tap 0 sky130_fd_pr__cap_mim_m3_1 w=12.7 l=12.7
 ctrim2 trim2_4 0 12f
 ccal cal 0 30f
 craw2 raw2 0 12f
 
 * Search input, a bench instrument
 * The tenth bit set alone gives VREF, so codes below 512 are negative inputs.
-bsearch search 0 v = v(vref) + lsb * ((v(s9) * 512 + v(s8) * 256 + v(s7) * 128
-+ + v(s6) * 64 + v(s5) * 32 + v(s4) * 16 + v(s3) * 8 + v(s2) * 4 + v(s1) * 2
-+ + v(s0)) / vdd - 512)
+* While CAL is high the source sits at vcal instead.
+bsearch search 0 v = v(cal) > {vdd / 2} ? {vcal} : v(vref) + lsb * ((v(s9) * 512
++ + v(s8) * 256 + v(s7) * 128 + v(s6) * 64 + v(s5) * 32 + v(s4) * 16
++ + v(s3) * 8 + v(s2) * 4 + v(s1) * 2 + v(s0)) / vdd - 512)
 
 * logic interface cells
 xin_clk ckl 0 0 vdd vdd clk_a sky130_fd_sc_hd__buf_1
@@ -92,7 +99,7 @@ xout_trim0 trim2_0_a 0 0 vdd vdd trim2_0 sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 save v(search) v(vref) v(search_done) v(cal_done) v(trim2_4) v(trim2_3) v(trim2_2) v(trim2_1) v(trim2_0)
-tran 100p 460n
+tran 100p 540n
 
 * result at the end of the search
 meas tran finished when v(search_done)=0.9 rise=1

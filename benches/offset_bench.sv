@@ -3,10 +3,13 @@
 // Offset bench logic: the product's turc_logic calibrates the comparators,
 // then a successive-approximation search on the bench input finds the input
 // at which comparator 2 changes its decision. Each trial holds its input for
-// HOLD cycles and uses the last decision, so the input has settled.
+// HOLD cycles and uses the last decision, so the input has settled. The search
+// starts PAUSE cycles after cal_done, so a tap held far from VREF during
+// calibration has come back through the divider's Thevenin resistance.
 module offset_bench #(
     parameter int BITS = 10,
-    parameter int HOLD = 3
+    parameter int HOLD = 3,
+    parameter int PAUSE = 16
 ) (
     input  logic            clk,
     input  logic            rst_n,
@@ -33,6 +36,7 @@ module offset_bench #(
     // under trial is cleared.
     logic [$clog2(BITS)-1:0] bit_index;
     logic [$clog2(HOLD)-1:0] wait_count;
+    logic [$clog2(PAUSE+1)-1:0] pause_count;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -40,6 +44,9 @@ module offset_bench #(
             search_done <= 1'b0;
             bit_index   <= ($clog2(BITS))'(BITS - 1);
             wait_count  <= '0;
+            pause_count <= '0;
+        end else if (cal_done && pause_count != PAUSE) begin
+            pause_count <= pause_count + 1'b1;
         end else if (cal_done && !search_done) begin
             if (wait_count != HOLD - 1) begin
                 wait_count <= wait_count + 1'b1;

@@ -1,27 +1,49 @@
-* turc_inswitch: input gates and calibration short
+* turc_inswitch: input T-switches, tap to INP and VREF to INN
+
+* one T-switch: outer gate, middle node, inner gate, and a shunt on each
+* While CAL is high both gates are off and both shunts hold MID and OUT on
+* VREF. A tap above VDD makes the outer PMOS leak (its gate is only at VDD),
+* but that leak ends in VREF through the middle shunt, and the inner gate sees
+* only a few mV across it, so OUT stays on VREF.
+* The shunts are NMOS only. With CAL low their gates sit at 0 V and both ends
+* at 0.5 V or more, so they never conduct from a tap above VDD.
+.subckt turc_inswitch_tee IN CAL CALB OUT VREF VDD VSS
+
+* outer gate, PMOS in its own n-well on IN, which can sit above VDD or be
+* present with VDD off
+* The PMOS are w=8, half the first cut's tap gate, because every channel
+* and overlap charge they take when CAL falls comes out of the taps. Two in
+* series give 3.5 kOhm at ss_cold near 0.9 V, small against the divider's
+* 15 to 20 kOhm.
+xouterp MID CAL IN IN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xoutern MID CALB IN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* middle shunt, carries the outer gate leak into VREF
+xmidshunt MID CAL VREF VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* inner gate, n-well on MID, which is on VREF whenever this gate is off
+xinnerp OUT CAL MID MID sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xinnern OUT CALB MID VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* charge dummies, PMOS of the gate size with source and drain on MID
+* They turn off as the gates turn on and give back most of the channel and
+* overlap charge, so the taps lose less when CAL falls.
+xdummy1 MID CALB MID MID sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xdummy2 MID CALB MID MID sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* output shunt, holds the preamp input on VREF in calibration
+xoutshunt OUT CAL VREF VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.ends turc_inswitch_tee
 
 .subckt turc_inswitch TAP VREF CAL CALB INP INN VDD VSS
 
-* tap gate, open while CAL is high
-* The PMOS carries the gate at 0.9 V when VDD is 1.62 V and sits in its own
-* n-well tied to TAP, because a tap can be above VDD or present with VDD off.
-xtapp INP CAL TAP TAP sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xtapn INP CALB TAP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tap side
+xteep TAP CAL CALB INP VREF VDD VSS turc_inswitch_tee
 
-* calibration short to VREF, in the same TAP well because INP follows the tap
-xshortp INP CALB VREF TAP sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xshortn INP CAL VREF VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* matched gate, always on, well tied to VREF like the tap gate to its source
-xrefp INN VSS VREF VREF sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xrefn INN VDD VREF VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* dummy short, always off, so INN carries the same junctions as INP
-xdummyp INN VDD VREF VREF sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xdummyn INN VSS VREF VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* input node capacitors, 100 fF each with the pair gates and junctions
-xcinp INP VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xcinn INN VSS sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* VREF side, the same switch with VREF at its input
+* It switches with CAL like the tap side, so INN carries the same junctions
+* and takes the same charge on each CAL edge.
+xteen VREF CAL CALB INN VREF VDD VSS turc_inswitch_tee
 
 .ends turc_inswitch
