@@ -30,10 +30,10 @@ meas tran static3 find tap3diff at=$&before
 meas tran recovered3 find tap3diff at=$&after
 let tap3_static_mv = static3 * 1e3
 let tap3_after_cal_mv = recovered3 * 1e3
-let tap3_recovered_pct = 100 * recovered3 / static3
+let tap3_shortfall_mv = tap3_static_mv - tap3_after_cal_mv
 echo "tap3_static_mv = $&tap3_static_mv"
 echo "tap3_after_cal_mv = $&tap3_after_cal_mv"
-echo "tap3_recovered_pct = $&tap3_recovered_pct"
+echo "tap3_shortfall_mv = $&tap3_shortfall_mv"
 
 set wr_singlescale
 set wr_vecnames
