@@ -19,8 +19,9 @@ tran 100p 380n
 
 * TAP3 after CAL falls against its static level
 * While CAL is high the tap is off its switch and sits at its static level.
-* The input nodes, charged to VREF, then share charge with it, and the first
-* decisions 85 ns later see what is left.
+* When CAL falls every input network, held on VREF, takes charge from its
+* tap, and TAP1 and TAP2 pull TAP3 down through the string for tens of ns.
+* The first decisions, 85 ns later, see what is left.
 let half = @vsupply[dc] / 2
 let tap3diff = v(xturc.tap3) - v(vref)
 meas tran cal_fall when v(xturc.cal)=$&half fall=1
