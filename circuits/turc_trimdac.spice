@@ -71,12 +71,13 @@ xseg2 T2 T1 VSS turc_trimdac_unit
 xseg1 T1 T0 VSS turc_trimdac_unit
 
 * bottom of the string, 397 units in twelve long resistors, about 0.84 V
-* The code steps come from the tap units alone, so they stay equal. The bottom
-* only sets the string current and with it the step size, VREF/428 at 27 C.
-* Its resistors carry 12 heads where 397 units would carry 397, and the heads
-* have no temperature coefficient, so the step falls 2.7% from -40 C to 125 C
-* against the units (about 0.4 mV at the end codes). l = 69.11 gives 397/12
-* units at 27 C on the typical models.
+* The steps between codes come from the tap units alone, so they stay equal.
+* The bottom only sets the string current and with it the step size. It has
+* 12 heads where 397 units would have 397, and the heads have no temperature
+* coefficient in the models, so the step falls by a few percent from -40 C to
+* 125 C (the trim bench's drift and step rows hold it). l = 69.11 matches
+* 397/12 units at 27 C on the typical models, from an operating point of one
+* unit against one long resistor.
 xbottom0 T0 B1 VSS sky130_fd_pr__res_high_po w=0.35 l=69.11
 xbottom1 B1 B2 VSS sky130_fd_pr__res_high_po w=0.35 l=69.11
 xbottom2 B2 B3 VSS sky130_fd_pr__res_high_po w=0.35 l=69.11
