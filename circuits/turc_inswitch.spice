@@ -13,8 +13,8 @@
 * present with VDD off
 * The PMOS are w=8, half the first cut's tap gate, because every channel
 * and overlap charge they take when CAL falls comes out of the taps. Two in
-* series give 3.5 kOhm at ss_cold near 0.9 V, small against the divider's
-* 15 to 20 kOhm.
+* series give 3.5 kOhm near 0.9 V at ss_cold (inswitch bench), small against
+* the divider's 15 to 20 kOhm.
 xouterp MID CAL IN IN sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xoutern MID CALB IN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
