@@ -36,10 +36,13 @@ xbufcal low 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2
 xbufmsb high 0 0 vdd vdd msb sky130_fd_sc_hd__buf_2
 xbuflsb low 0 0 vdd vdd lsb sky130_fd_sc_hd__buf_2
 
-* comparators
-xcomp1 tap1 vref ck1 cal msb lsb lsb lsb lsb ib1 raw1 vdd 0 turc_comp
-xcomp2 tap2 vref ck2 cal msb lsb lsb lsb lsb ib2 raw2 vdd 0 turc_comp
-xcomp3 tap3 vref ck3 cal msb lsb lsb lsb lsb ib3 raw3 vdd 0 turc_comp
+* comparators, each tap through a current sense
+vsense1 tap1 input1 0
+vsense2 tap2 input2 0
+vsense3 tap3 input3 0
+xcomp1 input1 vref ck1 cal msb lsb lsb lsb lsb ib1 raw1 vdd 0 turc_comp
+xcomp2 input2 vref ck2 cal msb lsb lsb lsb lsb ib2 raw2 vdd 0 turc_comp
+xcomp3 input3 vref ck3 cal msb lsb lsb lsb lsb ib3 raw3 vdd 0 turc_comp
 craw1 raw1 0 12f
 craw2 raw2 0 12f
 craw3 raw3 0 12f
@@ -47,15 +50,20 @@ cckl ckl 0 10f
 
 .control
 set num_threads=1
-save i(vreference) v(tap1) v(vref)
+save i(vreference) v(tap1) v(vref) i(vsense1) i(vsense2) i(vsense3)
 tran 100p 60n
 
 * average over eight clock cycles after the start
 meas tran load avg i(vreference) from=20n to=60n
 meas tran tap1_level avg v(tap1) from=20n to=60n
+meas tran sense1 avg i(vsense1) from=20n to=60n
+meas tran sense2 avg i(vsense2) from=20n to=60n
+meas tran sense3 avg i(vsense3) from=20n to=60n
 let vref_load_ua = -load * 1e6
+let tap_leak_na = (abs(sense1) + abs(sense2) + abs(sense3)) * 1e9
 let tap1_v = tap1_level
 echo "tap1_v = $&tap1_v"
 echo "vref_load_ua = $&vref_load_ua"
+echo "tap_leak_na = $&tap_leak_na"
 .endc
 .end
