@@ -14,8 +14,28 @@ vbat battery 0 {vstart}
 
 .control
 set num_threads=1
-save v(clk) v(vbat) v(cal_done) v(uv) v(r43) v(r32) v(r21) v(above1) v(above2) v(above3)
+save v(clk) v(vbat) v(cal_done) v(uv) v(r43) v(r32) v(r21) v(above1) v(above2) v(above3) v(xturc.cal) v(xturc.tap3) v(vref)
 tran 250p 380n
+
+* TAP3 after CAL falls against its static level
+* While CAL is high the tap is off its switch and sits at its static level.
+* When CAL falls every input network, held on VREF, takes charge from its
+* tap, and TAP1 and TAP2 pull TAP3 down through the string for tens of ns.
+* The first decisions, 85 ns later, see what is left.
+let half = @vsupply[dc] / 2
+let tap3diff = v(xturc.tap3) - v(vref)
+meas tran cal_fall when v(xturc.cal)=$&half fall=1
+let before = cal_fall - 2n
+let after = cal_fall + 85n
+meas tran static3 find tap3diff at=$&before
+meas tran recovered3 find tap3diff at=$&after
+let tap3_static_mv = static3 * 1e3
+let tap3_after_cal_mv = recovered3 * 1e3
+let tap3_shortfall_mv = tap3_static_mv - tap3_after_cal_mv
+echo "tap3_static_mv = $&tap3_static_mv"
+echo "tap3_after_cal_mv = $&tap3_after_cal_mv"
+echo "tap3_shortfall_mv = $&tap3_shortfall_mv"
+
 set wr_singlescale
 set wr_vecnames
 wrdata handover.dat v(clk) v(vbat) v(cal_done) v(uv) v(r43) v(r32) v(r21) v(above1) v(above2) v(above3)
