@@ -22,19 +22,29 @@ tran 250p 380n
 * When CAL falls every input network, held on VREF, takes charge from its
 * tap, and TAP1 and TAP2 pull TAP3 down through the string for tens of ns.
 * The first decisions, 85 ns later, see what is left.
+* Each measure starts out of range, because a failed one keeps its value.
 let half = @vsupply[dc] / 2
 let tap3diff = v(xturc.tap3) - v(vref)
+let cal_fall = -1
+let static3 = 99
+let recovered3 = 99
 meas tran cal_fall when v(xturc.cal)=$&half fall=1
 let before = cal_fall - 2n
 let after = cal_fall + 85n
 meas tran static3 find tap3diff at=$&before
 meas tran recovered3 find tap3diff at=$&after
-let tap3_static_mv = static3 * 1e3
-let tap3_after_cal_mv = recovered3 * 1e3
-let tap3_shortfall_mv = tap3_static_mv - tap3_after_cal_mv
-echo "tap3_static_mv = $&tap3_static_mv"
-echo "tap3_after_cal_mv = $&tap3_after_cal_mv"
-echo "tap3_shortfall_mv = $&tap3_shortfall_mv"
+if cal_fall gt 0
+  if static3 lt 99
+    if recovered3 lt 99
+      let tap3_static_mv = static3 * 1e3
+      let tap3_after_cal_mv = recovered3 * 1e3
+      let tap3_shortfall_mv = tap3_static_mv - tap3_after_cal_mv
+      echo "tap3_static_mv = $&tap3_static_mv"
+      echo "tap3_after_cal_mv = $&tap3_after_cal_mv"
+      echo "tap3_shortfall_mv = $&tap3_shortfall_mv"
+    end
+  end
+end
 
 set wr_singlescale
 set wr_vecnames
