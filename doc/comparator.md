@@ -20,9 +20,11 @@ A higher TRP lowers PREP, so a higher code moves the null of the comparator up. 
 
 ### turc_inswitch
 
-The tap gate (TAP to INP) and the calibration short (VREF to INP) are transmission gates with an LVT PMOS of 16/0.35 and an LVT NMOS of 4/0.15. We rely on the PMOS because a 0.9 V node is barely passed by an NMOS at 1.62 V and -40 C. Both PMOS sit in one n-well tied to TAP. A tap can be above VDD (TAP1 reaches 1.83 V) or present with VDD off, so no p+ that follows a tap may sit in a VDD well. INN gets an always-on copy of the tap gate and an always-off copy of the short, with their well on VREF, so both inputs carry the same junctions. A 6 by 6 um cap_mim_m3_1 on each input brings the input node above 100 fF.
+Each input reaches the preamp through a T-switch: an outer gate from the input to a middle node MID, an inner gate from MID to the preamp input, and an NMOS shunt from each of MID and the output to VREF. Both gates are LVT transmission gates (PMOS 8/0.35, NMOS 4/0.15) and both shunts are LVT NMOS of 2/0.15. While CAL is high both gates are off and both shunts hold MID and the preamp input on VREF. While CAL is low the gates are on, two in series give 1.05 kOhm at tt and 3.52 kOhm at ss_cold near 0.9 V (inswitch bench), small against the divider's 15 to 20 kOhm.
 
-When VDD is off, both PMOS gates are at zero, so the tap is joined to the VREF pin through the two PMOS. No current flows into VDD along this path, but the VREF pin is loaded by the tap until VDD comes up.
+A tap can stand above VDD (TAP1 reaches 1.83 V at VBAT 5.5 V), so the outer PMOS, whose gate only reaches VDD, conducts a little while CAL is high at 125 C and 1.62 V. That current ends in VREF through the middle shunt. The inner gate then has only a few mV across it and the preamp input stays on VREF, which the offset_hot_tap row checks by calibrating with the tap at 1.833 V. The shunts are NMOS only, so with CAL low their gates sit at 0 V and neither end goes below 0.5 V, and no current flows from a tap above VDD into VREF in operation (tap_leak row, 1.5 nA at most). The outer PMOS well sits on its tap and the inner one on MID, so no p+ that follows a tap sits in a VDD well and none faces VREF in a tap well. With VBAT at 0 V and VREF driven the taps stay below 1 uV.
+
+Two PMOS dummies of the gate size with source and drain on MID, driven by CALB, give back most of the channel charge when CAL falls. INN uses the same T-switch with VREF at its input, so both inputs carry the same junctions and take the same charge on each CAL edge. There are no input capacitors (see tap recovery below).
 
 ### turc_preamp
 
@@ -47,9 +49,9 @@ The loads set the output common mode, and no common-mode feedback is used. The p
 
 ### turc_trimdac
 
-The string runs from VREF to VSS and is built from one unit, a res_high_po of 0.35 by 1.15 um (about 2.1 kOhm). Because every resistor is that unit, the head resistance is in every unit and the tap step is exactly VREF/428 (2.10 mV) at every corner. Tap 31 is VREF itself and the taps below it are one unit apart. The segment between taps 15 and 16 is two parallel pairs of units, which keeps its resistance at one unit and gives the half-step tap at its middle. The bottom of the string is 397 units. The string draws 1.00 uA at tt, 0.92 uA at ss_cold and 1.08 uA at ff_hot.
+The string runs from VREF to VSS. Its 35 code-tap segments are one unit each, a res_high_po of 0.35 by 1.15 um (about 2.1 kOhm), so the steps between codes are equal with the head resistance included, at every corner. Tap 31 is VREF itself and the taps below it are one unit apart. The segment between taps 15 and 16 is two parallel pairs of units, which keeps its resistance at one unit and gives the half-step tap at its middle. The bottom of the string, 397 units of resistance, is twelve long resistors of 0.35 by 69.11 um. It only sets the string current, so its missing heads change the step size a little with temperature, which the trim_drift row holds. The string draws about 1 uA from VREF.
 
-The tree has five levels of 2:1 selectors, TRIM0 at the taps and TRIM4 at TRP. Each selector is a pair of transmission gates with an LVT PMOS of 4/0.35 and an LVT NMOS of 1/0.15. A tree can only pass a tap that lies between its neighbours, so the code is monotonic by construction. TRN comes from one more selector, the half-step tap while CAL is low and tap 16 while it is high. Inverters inside the block make the complements of TRIM and CAL.
+The tree has five levels of 2:1 selectors, TRIM0 at the taps and TRIM4 at TRP. Each selector is a pair of transmission gates with an LVT PMOS of 4/0.35 and an LVT NMOS of 1/0.15. The PMOS sit in a VREF well, because in a VDD well their p+ on the string would feed a VREF driven while VDD is held at zero into VDD (235 uA in the first cut). A tree can only pass a tap that lies between its neighbours, so the code is monotonic by construction. TRN comes from one more selector, the half-step tap while CAL is low and tap 16 while it is high. Inverters inside the block make the complements of TRIM and CAL.
 
 At the input, one tap step is worth half its size, because the trim pair has half the gm of the main pair. At the end codes the trim pair sees plus and minus 33 mV, where its gm has dropped by about 3% at ss_cold and 1% at ff_hot. The end-code range is then 15.7 mV at worst.
 
