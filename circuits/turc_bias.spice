@@ -16,14 +16,14 @@ xp1 pgate pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=1
 xp2 ngate pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * degeneration, 8 units of about 1.4 kOhm
-xr1 degen r1 VSS sky130_fd_pr__res_high_po w=1 l=3.25
-xr2 r1 r2 VSS sky130_fd_pr__res_high_po w=1 l=3.25
-xr3 r2 r3 VSS sky130_fd_pr__res_high_po w=1 l=3.25
-xr4 r3 r4 VSS sky130_fd_pr__res_high_po w=1 l=3.25
-xr5 r4 r5 VSS sky130_fd_pr__res_high_po w=1 l=3.25
-xr6 r5 r6 VSS sky130_fd_pr__res_high_po w=1 l=3.25
-xr7 r6 r7 VSS sky130_fd_pr__res_high_po w=1 l=3.25
-xr8 r7 VSS VSS sky130_fd_pr__res_high_po w=1 l=3.25
+xr1 degen r1 VSS sky130_fd_pr__res_high_po w=1.41 l=5.03
+xr2 r1 r2 VSS sky130_fd_pr__res_high_po w=1.41 l=5.03
+xr3 r2 r3 VSS sky130_fd_pr__res_high_po w=1.41 l=5.03
+xr4 r3 r4 VSS sky130_fd_pr__res_high_po w=1.41 l=5.03
+xr5 r4 r5 VSS sky130_fd_pr__res_high_po w=1.41 l=5.03
+xr6 r5 r6 VSS sky130_fd_pr__res_high_po w=1.41 l=5.03
+xr7 r6 r7 VSS sky130_fd_pr__res_high_po w=1.41 l=5.03
+xr8 r7 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=5.03
 
 * outputs, two units each for 10 uA
 xp3a IB1 pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -57,15 +57,15 @@ xnsensea sense ngate replica VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 
 xnsenseb sense ngate replica VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xnsensec sense ngate replica VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xnsensed sense ngate replica VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xrs1 replica s1 VSS sky130_fd_pr__res_high_po w=1 l=3.25
-xrs2 s1 s2 VSS sky130_fd_pr__res_high_po w=1 l=3.25
-xrs3 s2 s3 VSS sky130_fd_pr__res_high_po w=1 l=3.25
-xrs4 s3 s4 VSS sky130_fd_pr__res_high_po w=1 l=3.25
-xrs5 s4 s5 VSS sky130_fd_pr__res_high_po w=1 l=3.25
-xrs6 s5 s6 VSS sky130_fd_pr__res_high_po w=1 l=3.25
-xrs7 s6 s7 VSS sky130_fd_pr__res_high_po w=1 l=3.25
-xrs8 s7 s8 VSS sky130_fd_pr__res_high_po w=1 l=3.25
-xrs9 s8 VSS VSS sky130_fd_pr__res_high_po w=1 l=3.25
+xrs1 replica s1 VSS sky130_fd_pr__res_high_po w=1.41 l=5.03
+xrs2 s1 s2 VSS sky130_fd_pr__res_high_po w=1.41 l=5.03
+xrs3 s2 s3 VSS sky130_fd_pr__res_high_po w=1.41 l=5.03
+xrs4 s3 s4 VSS sky130_fd_pr__res_high_po w=1.41 l=5.03
+xrs5 s4 s5 VSS sky130_fd_pr__res_high_po w=1.41 l=5.03
+xrs6 s5 s6 VSS sky130_fd_pr__res_high_po w=1.41 l=5.03
+xrs7 s6 s7 VSS sky130_fd_pr__res_high_po w=1.41 l=5.03
+xrs8 s7 s8 VSS sky130_fd_pr__res_high_po w=1.41 l=5.03
+xrs9 s8 VSS VSS sky130_fd_pr__res_high_po w=1.41 l=5.03
 * holds sense low while the start-up is still kicking
 xnclear sense kick VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -44,12 +44,14 @@ xtrimn1 OUTN TRN TAILT VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.
 xtrimn2 OUTN TRN TAILT VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
 xtrimn3 OUTN TRN TAILT VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
 
-* loads
-* Wide poly keeps the load mismatch near 0.3 mV at the input. The drop is
-* 0.47 V at ss_cold and 0.86 V at ff_hot, as the tail follows the bias, so
-* the output common mode stays above 1.1 V for the latch.
-xloadp VDD OUTP VSS sky130_fd_pr__res_high_po w=1 l=43
-xloadn VDD OUTN VSS sky130_fd_pr__res_high_po w=1 l=43
+* loads, about 14.4 kOhm
+* Drawn 0.69 um wide, because the wider drawable poly adds enough capacitance
+* to pull the pole below 300 MHz at ss_cold. The drop is the tail current
+* times the load. With the constant-gm tail and a fixed gain it follows I/gm,
+* which grows with temperature, so the output common mode falls to about
+* 0.8 V at 125 C and 1.62 V.
+xloadp VDD OUTP VSS sky130_fd_pr__res_high_po w=0.69 l=29.6
+xloadn VDD OUTN VSS sky130_fd_pr__res_high_po w=0.69 l=29.6
 
 * wire estimate, outputs to the latch
 cwirep OUTP VSS 4f
