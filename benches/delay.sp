@@ -42,9 +42,17 @@ xtielow 0 0 vdd vdd unusedhigh low sky130_fd_sc_hd__conb_1
 * comparator under test
 xcomp tap vref ck1 low high low low low low ib1 out vdd 0 turc_comp
 
-* output load, the logic flip-flop D pin and 40 um of wire
-xcapture ckl out high 0 0 vdd vdd captured sky130_fd_sc_hd__dfrtp_1
-cwireout out 0 6f
+* output load as in turc: the three synthesised gates that read the decision
+* (ABOVE_RAW1 in build/logic/turc_logic.spice) and the 12 fF of wire. Their
+* other inputs are tied so that each gate passes OUT on, and each gate drives
+* a minimum inverter.
+xreadmaj out high low 0 0 vdd vdd votenext sky130_fd_sc_hd__maj3_1
+xreadnand high out 0 0 vdd vdd holdnext sky130_fd_sc_hd__nand2_1
+xreadao out high low low 0 0 vdd vdd abovenext sky130_fd_sc_hd__a22o_1
+xvoteload votenext 0 0 vdd vdd voteb sky130_fd_sc_hd__clkinv_1
+xholdload holdnext 0 0 vdd vdd holdb sky130_fd_sc_hd__clkinv_1
+xaboveload abovenext 0 0 vdd vdd aboveb sky130_fd_sc_hd__clkinv_1
+cwireout out 0 12f
 
 * other clock loads, two idle latches and the logic clock tree estimate
 xlatch2 ck2 vdd 0 idle2p idle2n vdd 0 turc_latch
