@@ -42,7 +42,7 @@ let gain = -1
 let pole_mhz = -1
 let pole = -1
 let cm_v = (op1.v(outp) + op1.v(outn))/2
-let headroom_v = op1.v(vdd) - cm_v
+let drop_v = op1.v(vdd) - cm_v
 
 * gain from the preamp inputs, so the switch and tap play no part
 ac dec 40 1meg 10g
@@ -55,7 +55,7 @@ let const.pole_mhz = pole/1e6
 setplot const
 if (cm_v gt 0) & (gain gt 0) & (pole_mhz gt 0)
   echo "cm_v = $&cm_v"
-  echo "drop_v = $&headroom_v"
+  echo "drop_v = $&drop_v"
   echo "gain = $&gain"
   echo "pole_mhz = $&pole_mhz"
 else
