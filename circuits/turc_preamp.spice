@@ -3,55 +3,81 @@
 .subckt turc_preamp INP INN TRP TRN IB OUTP OUTN VDD VSS
 
 * bias diode and tails
-* The tails repeat the diode unit, so the 6:3 split holds the trim pair at the
+* The tails repeat the diode unit, so the 10:5 split holds the trim pair at the
 * current density of the main pair.
 xdiode IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* main tail, 60 uA
+* main tail, 100 uA
 xtailm1 TAILM IB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xtailm2 TAILM IB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xtailm3 TAILM IB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xtailm4 TAILM IB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xtailm5 TAILM IB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xtailm6 TAILM IB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtailm7 TAILM IB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtailm8 TAILM IB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtailm9 TAILM IB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtailm10 TAILM IB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* trim tail, 30 uA
+* trim tail, 50 uA
 xtailt1 TAILT IB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xtailt2 TAILT IB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xtailt3 TAILT IB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtailt4 TAILT IB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtailt5 TAILT IB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* main pair, six 3.5 um fingers a side (10.5 um2) for offset, moderate
-* inversion for headroom. Fingers are separate instances, because the
-* binned models are misread with nf.
+* main pair, twelve 3.5 um fingers a side (21 um2)
+* The area sets most of the untrimmed offset. The width and current were
+* raised together, so the pair stays in moderate inversion and its gm keeps
+* the pole above 300 MHz against the larger drains. Fingers are separate
+* instances, because the binned models are misread with nf.
 xmainp1 OUTN INP TAILM VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
 xmainp2 OUTN INP TAILM VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
 xmainp3 OUTN INP TAILM VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
 xmainp4 OUTN INP TAILM VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
 xmainp5 OUTN INP TAILM VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
 xmainp6 OUTN INP TAILM VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+xmainp7 OUTN INP TAILM VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+xmainp8 OUTN INP TAILM VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+xmainp9 OUTN INP TAILM VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+xmainp10 OUTN INP TAILM VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+xmainp11 OUTN INP TAILM VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+xmainp12 OUTN INP TAILM VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
 xmainn1 OUTP INN TAILM VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
 xmainn2 OUTP INN TAILM VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
 xmainn3 OUTP INN TAILM VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
 xmainn4 OUTP INN TAILM VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
 xmainn5 OUTP INN TAILM VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
 xmainn6 OUTP INN TAILM VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+xmainn7 OUTP INN TAILM VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+xmainn8 OUTP INN TAILM VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+xmainn9 OUTP INN TAILM VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+xmainn10 OUTP INN TAILM VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+xmainn11 OUTP INN TAILM VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+xmainn12 OUTP INN TAILM VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
 
-* trim pair, three fingers a side, half the main pair
+* trim pair, six fingers a side, half the main pair
 xtrimp1 OUTP TRP TAILT VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
 xtrimp2 OUTP TRP TAILT VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
 xtrimp3 OUTP TRP TAILT VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+xtrimp4 OUTP TRP TAILT VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+xtrimp5 OUTP TRP TAILT VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+xtrimp6 OUTP TRP TAILT VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
 xtrimn1 OUTN TRN TAILT VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
 xtrimn2 OUTN TRN TAILT VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
 xtrimn3 OUTN TRN TAILT VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+xtrimn4 OUTN TRN TAILT VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+xtrimn5 OUTN TRN TAILT VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+xtrimn6 OUTN TRN TAILT VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
 
-* loads, about 14.4 kOhm
+* loads, about 8.2 kOhm
 * Drawn 0.69 um wide, because the wider drawable poly adds enough capacitance
 * to pull the pole below 300 MHz at ss_cold. The drop is the tail current
 * times the load. With the constant-gm tail and a fixed gain it follows I/gm,
 * which grows with temperature, so the output common mode falls to about
 * 0.8 V at 125 C and 1.62 V.
-xloadp VDD OUTP VSS sky130_fd_pr__res_high_po w=0.69 l=29.6
-xloadn VDD OUTN VSS sky130_fd_pr__res_high_po w=0.69 l=29.6
+xloadp VDD OUTP VSS sky130_fd_pr__res_high_po w=0.69 l=16.3
+xloadn VDD OUTN VSS sky130_fd_pr__res_high_po w=0.69 l=16.3
 
 * wire estimate, outputs to the latch
 cwirep OUTP VSS 4f
