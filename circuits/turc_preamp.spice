@@ -74,8 +74,10 @@ xtrimn6 OUTN TRN TAILT VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.
 * Drawn 0.69 um wide, because the wider drawable poly adds enough capacitance
 * to pull the pole below 300 MHz at ss_cold. The drop is the tail current
 * times the load. With the constant-gm tail and a fixed gain it follows I/gm,
-* which grows with temperature, so the output common mode falls to about
-* 0.8 V at 125 C and 1.62 V.
+* which grows with temperature, so the output common mode is 1.16 to 1.21 V
+* at the sign-off corners but 0.82 to 0.88 V at 125 C and 1.62 V (preamp
+* bench). PMOS sources beside the loads lifted it, but their mismatch
+* added more offset than the pair removes, so they are left out.
 xloadp VDD OUTP VSS sky130_fd_pr__res_high_po w=0.69 l=16.3
 xloadn VDD OUTN VSS sky130_fd_pr__res_high_po w=0.69 l=16.3
 
