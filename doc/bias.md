@@ -4,7 +4,7 @@ This note covers the three support blocks around the comparators: the resistor d
 
 ## Divider (turc_divider)
 
-The divider is one res_high_po string from VBAT to VSS with three taps. Every resistor in it is the same unit (w = 4 um, l = 1.15 um, about 196 Ohm including its heads), and the four segments hold 99, 27, 28 and 308 units:
+The divider is one res_high_po string from VBAT to VSS with three taps. Every resistor in it is the same unit (w = 2.85 um, l = 0.5 um, about 200 Ohm including its heads, 92.5 kOhm in all), and the four segments hold 99, 27, 28 and 308 units:
 
 | segment | from | to | units |
 |---|---|---|---|
@@ -19,24 +19,15 @@ Every body terminal is at VSS. At VBAT = 5.5 V the top units therefore see 5.5 V
 
 At VBAT = 5.5 V, TAP1 reaches 1.833 V, which is above VDD at the low end of the supply range. The input switch handles this, as its tap-side PMOS has its own well.
 
-| figure (VBAT = 3.7 V, operating point) | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| R_total | 90.8 kOhm | 100.9 kOhm | 81.2 kOhm |
-| divider current | 40.7 uA | 36.7 uA | 45.5 uA |
-| ratio error, each tap | below 1e-10 % | below 1e-10 % | below 1e-10 % |
-| TAP1 lag on a 1 V/us ramp | 22.4 ns | 28.7 ns | 17.0 ns |
-| TAP2 lag | 25.2 ns | 32.2 ns | 19.2 ns |
-| TAP3 lag | 26.8 ns | 34.3 ns | 20.5 ns |
+The res_high_po model has no voltage coefficient, so the simulated ratio error is zero to rounding. The real error comes from unit mismatch and gradients, which the behavioural model is to carry as statistics.
 
-These come from plain ngspice runs of the divider alone, since the project has no divider bench yet. The res_high_po model has no voltage coefficient, so the simulated ratio error is zero to rounding. The real error comes from unit mismatch and gradients, which the model carries as statistics. With 4.6 um2 units the sigma of TAP3's ratio is about 0.09% from body mismatch alone.
-
-Note that the tap lag is about 50% longer than the 17.5 ns (tt) and 22 ns (ss_cold) we planned for TAP3. The planned figure counts only the three filter capacitors, while each res_high_po unit also has its own poly-to-substrate capacitance, and 462 of them add up. At the trip ramp of 6% per microsecond, 34 ns of lag is 0.21% of the threshold against the 0.13% we budgeted.
+The three filter capacitors and the poly-to-substrate capacitance of the 462 units make the taps lag a ramp of VBAT. TAP3 lags most. The unit was first 4 um wide; the drawable 2.85 um unit has less capacitance. The lag is part of what the trip row measures, at every corner, on a ramp of 6% of the threshold per microsecond.
 
 ## Bias (turc_bias)
 
 ### Core
 
-The core is a beta multiplier. An NMOS diode (xn1, one 20/4 unit) and a degenerated copy (xn2a to xn2d, four repeated units, so K = 4) share their gate line ngate, and an LVT PMOS mirror (xp1 and xp2, 8/4) forces equal currents in both branches. The degeneration is eight res_high_po units of w = 1 um and l = 3.25 um, about 11.5 kOhm in all. Each branch carries 5 uA at tt, and the pair sits in moderate inversion with ngate near 0.61 V.
+The core is a beta multiplier. An NMOS diode (xn1, one 20/4 unit) and a degenerated copy (xn2a to xn2d, four repeated units, so K = 4) share their gate line ngate, and an LVT PMOS mirror (xp1 and xp2, 8/4) forces equal currents in both branches. The degeneration is eight res_high_po units of w = 1.41 um and l = 5.03 um, about 11.5 kOhm in all. Each branch carries 5 uA at tt, and the pair sits in moderate inversion with ngate near 0.61 V.
 
 We use LVT PMOS in the mirror because a standard pfet_01v8 needs about 1.2 V of VSG at -40 C, which leaves too little for the NMOS side at 1.62 V. With LVT the PMOS gate line pgate sits at 0.72 V at ss_cold, so xn2 keeps 0.65 V of VDS. All core devices use L = 4 um. Against L = 2 um this halves the supply sensitivity of the output (3.5% from 1.62 V to 1.98 V at tt, against 5.8%).
 
@@ -52,7 +43,7 @@ The constant-gm current follows mobility and resistance, so it moves a lot over 
 | ss_cold | 7.12 uA | 52.1 uW |
 | ff_hot | 15.05 uA | 134.3 uW |
 
-That is a spread of 2.1 from ss_cold to ff_hot. The comparators should be designed for 7 uA to 15 uA of tail current. In six mismatch samples at ss_cold and at ff_hot (plain ngspice, sky130 mismatch switch on) IB1 moved by up to 5% around these values, and every sample started.
+That is a spread of 2.1 from ss_cold to ff_hot. The comparators should be designed for 7 uA to 15 uA of tail current.
 
 ### Start-up
 
@@ -66,11 +57,11 @@ BIAS_OK compares a copy of the PMOS current (xpsense) with a replica of the dege
 
 The copy sits under a standard PMOS cascode (xpcasc) with its gate at VSS. On a slow supply ramp the core runs before VDD has settled, at a current set by the falling headroom, and the detector alone would report that state as good. The cascode starves the copy until VDD clears one PMOS VSG, by which point the core is within a few percent of its final current. The cascode has its own well tied to its source to avoid the body effect.
 
-The startup bench prints ib_at_ok_pct, IB1 at the BIAS_OK edge as a percentage of its final value (the lower of the two ramps). It stays between 94% and 98% at every corner and crossing that we ran.
+The startup bench prints ib_at_ok_pct, IB1 at the BIAS_OK edge as a percentage of its final value (the lower of the two ramps). The CI run and the crossings list its figures.
 
 ### Start-up bench
 
-benches/startup.sp runs two copies of turc_bias in one transient, one on a 100 ns supply ramp and one on a 100 us ramp, each from a PWL source through 2 Ohm. Each output drives a turc_preamp, whose bias diode and nine tail gates are the load IB sees in turc; the preamps have their own supplies with the same ramps, so the supply current read is the bias alone. IB1 is read through a zero-volt probe. The run lasts 130 us and its final values are averaged over the last 5 us.
+benches/startup.sp runs two copies of turc_bias in one transient, one on a 100 ns supply ramp and one on a 100 us ramp, each from a PWL source through 2 Ohm. Each output drives a turc_preamp, whose bias diode and fifteen tail gates are the load IB sees in turc; the preamps have their own supplies with the same ramps, so the supply current read is the bias alone. IB1 is read through a zero-volt probe. The run lasts 130 us and its final values are averaged over the last 5 us.
 
 | figure | meaning |
 |---|---|
@@ -95,7 +86,7 @@ Results from `signoff sim signoff/turc.toml startup --corner CORNER --samples 0`
 | ib_ua | 10.06 | 7.11 | 15.03 |
 | power_uw | 81.8 | 52.0 | 134.2 |
 
-A run takes about 3 s of CPU. With the earlier load, a 20/1 diode on each output, we also ran the deck in plain ngspice at the crossings (ff at 125 C and 1.62 V, ss at 125 C and 1.62 V, ss with low R and C at -40 C, ff with high R and C at 125 C and at -40 C, tt at -40 C and 1.62 V, ff at -40 C and 1.98 V). settle_us stayed between 0.48 us and 0.69 us and bias_ok_us at or below 0.92 us. With mismatch on, bias_ok_us reached 1.28 us at ss_cold, still inside the 2 us that RST_N is held low.
+A run takes about 3 s of CPU. The bench was also run at the crossings of the ranges (`make crossings`), and doc/verification.md lists those figures.
 
 ## Clock buffer (turc_clkbuf)
 

@@ -31,21 +31,22 @@ Two PMOS dummies of the gate size with source and drain on MID, driven by CALB, 
 | device | size | reason |
 |---|---|---|
 | IB diode | nfet_01v8 6/1 | holds 0.66 to 0.72 V at 7 to 15 uA, within the bias output's headroom |
-| main tail | six copies of the diode | 60 uA at 10 uA of IB |
-| trim tail | three copies of the diode | 30 uA, so the trim pair runs at the main pair's current density |
-| main pair | nfet_01v8_lvt, six 3.5/0.5 instances a side (10.5 um2) | offset near 2.4 mV, moderate inversion keeps VGS near 0.65 V at ss_cold |
-| trim pair | nfet_01v8_lvt, three 3.5/0.5 instances a side | same finger as the main pair, half its gm |
-| loads | res_high_po 1/43 (about 14 kOhm) | gain near 7 with the output common mode at 1.12 to 1.18 V |
+| main tail | ten copies of the diode | 100 uA at 10 uA of IB |
+| trim tail | five copies of the diode | 50 uA, so the trim pair runs at the main pair's current density |
+| main pair | nfet_01v8_lvt, twelve 3.5/0.5 instances a side (21 um2) | the area sets most of the untrimmed offset; moderate inversion keeps VGS near 0.65 V at ss_cold |
+| trim pair | nfet_01v8_lvt, six 3.5/0.5 instances a side | same finger as the main pair, half its gm |
+| loads | res_high_po 0.69/16.3 (about 8.2 kOhm) | gain near 7; the narrow drawable width keeps the pole above 300 MHz |
 
-The loads set the output common mode, and no common-mode feedback is used. The preamp draws 90 uA at tt (162 uW at 1.8 V), 64 uA at ss_cold and 135 uA at ff_hot, because the tails follow the bias current.
+The loads set the output common mode, and no common-mode feedback is used. The tails follow the bias current, so the preamp draws about 150 uA at tt.
 
-| preamp figure (plain ngspice, latch and buffer as load) | tt | ss_cold | ff_hot |
+| preamp bench (schematic, latch and buffer as load) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| differential gain | 6.89 | 6.39 | 7.26 |
-| pole | 418 MHz | 360 MHz | 478 MHz |
-| output common mode | 1.18 V | 1.15 V | 1.12 V |
-| main tail node | 0.30 V | 0.25 V | 0.34 V |
-| trim to main gm ratio, small signal | 0.497 | 0.496 | 0.497 |
+| differential gain | 6.79 | 6.23 | 7.25 |
+| pole | 368 MHz | 305 MHz | 427 MHz |
+| output common mode | 1.21 V | 1.17 V | 1.16 V |
+| output common mode at 125 C and 1.62 V | 0.85 V | 0.88 V | 0.82 V |
+
+The common mode at 125 C and 1.62 V is the one figure of the preamp that misses its own target of 1.1 V (preamp_cm_hot_low row, in signoff/pending). The drop across a load is the tail current times the load. With a constant-gm tail and a fixed gain it follows I/gm, which grows with temperature, and the low supply takes the rest. The latch still decides there, with a schematic delay of 0.90 ns at ff, 125 C and 1.62 V, but the margin for the extracted layout under the 1.5 ns stretch row is smaller than at the sign-off corners. The attempts are listed under the failures below.
 
 ### turc_trimdac
 
@@ -53,9 +54,9 @@ The string runs from VREF to VSS. Its 35 code-tap segments are one unit each, a 
 
 The tree has five levels of 2:1 selectors, TRIM0 at the taps and TRIM4 at TRP. Each selector is a pair of transmission gates with an LVT PMOS of 4/0.35 and an LVT NMOS of 1/0.15. The PMOS sit in a VREF well, because in a VDD well their p+ on the string would feed a VREF driven while VDD is held at zero into VDD (235 uA in the first cut). A tree can only pass a tap that lies between its neighbours, so the code is monotonic by construction. TRN comes from one more selector, the half-step tap while CAL is low and tap 16 while it is high. Inverters inside the block make the complements of TRIM and CAL.
 
-At the input, one tap step is worth half its size, because the trim pair has half the gm of the main pair. At the end codes the trim pair sees plus and minus 33 mV, where its gm has dropped by about 3% at ss_cold and 1% at ff_hot. The end-code range is then 15.7 mV at worst.
+At the input, one tap step is worth half its size, because the trim pair has half the gm of the main pair. At the end codes the trim pair sees plus and minus 33 mV and loses a little of its gm, which the trim_range row (at least 14 mV) bounds.
 
-After an 8-step change of TRP (code 16 to 24), TRP is within a tenth of a step (0.21 mV) after 10.5 ns at tt and 16.9 ns at ss_cold (plain ngspice, DAC with preamp and bias). At ss_cold the first decision of a trial, 10 ns after the bit is set, is still a third of a step off, and the second and third decisions are within a tenth of a step, so the majority of three is taken on settled values. Wider tree switches made the settling slower (20.3 ns), because the tap nodes and the string, not the tree, set it.
+Each trial of the search waits two cycles before its three decisions, so TRP settles through the tree and the string before the majority is taken. The settling itself has no bench of its own; the offset row, which runs the whole search, covers it.
 
 ### turc_latch
 
@@ -63,64 +64,48 @@ A StrongARM latch with a clocked tail of 4/0.15, an input pair of 4/0.5 (2 um2 e
 
 ### turc_buffer
 
-Each latch output first drives a small inverter and then a second one, which feeds a NAND set-reset latch. The output inverter (2/0.15 PMOS, 1/0.15 NMOS) drives OUT, and a dummy inverter on the other latch node keeps the two nodes equally loaded. The first inverters were added after the NAND inputs were found to load the latch unequally, depending on the stored state (see the failures below).
+The buffer is a NOR set-reset latch that is set only while LATN is low and LATP still high, and reset only in the opposite case. A latch side counts as high above the switching point of a high-detector inverter (2/0.15 PMOS over 0.42/0.15 NMOS), well above mid-supply, and as low below the point of a NOR with two series PMOS, well below it. Both StrongARM outputs fall together at the start of every decision and, near a zero input, stay close for a long time. In that window neither set nor reset is asserted, so OUT changes once per decision and only after the outputs have separated. Both latch outputs see the same gates. The output inverter (2/0.15 PMOS, 1/0.15 NMOS) drives OUT, and a dummy inverter on Q keeps the two latch nodes equally loaded.
+
+On a slow ramp across the trip (decision bench, VREF falling 2 mV in 1 us, 200 decisions), OUT never glitched. The latest OUT edge after its clock edge was 1.37 ns at tt, 2.77 ns at ss_cold and 1.71 ns at ff, 125 C and 1.62 V. The vote gate that reads OUT then still had 3.54, 2.07 and 3.20 ns before the next logic clock edge (decision_slack row, at least 0.5 ns), so none of the 200 decisions, 10 uV apart across the trip, reached the sampling flip-flop inside its setup window. A narrower input window than these 10 uV steps has not been simulated. The tt figures come from a run before the final preamp sizing.
 
 ### turc_comp
 
-turc_comp holds one of each block and an inverter that makes CALB for the input switch, with a 3 fF wire estimate on CALB. The latch and buffer draw 44 uW at tt, 35 uW at ss_cold and 62 uW at ff_hot at 200 MHz with the decision toggling on every cycle (plain ngspice, clock driver not counted).
+turc_comp holds one of each block and an inverter that makes CALB for the input switch, with a 3 fF wire estimate on CALB.
 
 ## Testbenches
 
 | bench | circuit | figures |
 |---|---|---|
-| delay | turc_comp clocked by turc_clkbuf from a 200 MHz source (80 ps edges, 50 Ohm), IB from turc_bias, code 16 and CAL low from tie cells, tap held at 0.9 V through 20 kOhm and 0.33 pF, OUT into a dfrtp_1 D pin and 6 fF of wire | delay_ns, delay_rise_ns, delay_fall_ns |
+| delay | turc_comp clocked by turc_clkbuf from a 200 MHz source (80 ps edges, 50 Ohm), IB from turc_bias, code 16 and CAL low from tie cells, tap held at 0.9 V through 20 kOhm and 0.33 pF, OUT into the three gates of the synthesised logic that read it (maj3_1, nand2_1, a22o_1, each into a clkinv_1) and 12 fF of wire | delay_ns, delay_rise_ns, delay_fall_ns |
+| preamp | preamp with trim DAC at code 16, latch and buffer as the load | cm_v, drop_v, gain, pole_mhz |
+| decision | the delay bench's comparator with VREF falling 2 mV across the trip in 1 us | glitches, latest_edge_ns, vote_slack_ns |
+| inswitch | input switch between the tap's source impedance and the preamp | on-resistance, calibration error, tap leak |
 | noise | tap resistor and C_f, input switch, preamp with trim DAC at code 16, bias, latch in reset as the load | input_mv_rms and its terms |
 | trim | input switch, trim DAC, preamp with the latch as load, bias, TRIM bits through buf_2 cells | step, range, monotonicity, half step, drift, untrimmed null |
+| offset | one comparator with bias, clock buffer, kit cells and the RTL, the tap driven through 20 kOhm and 0.33 pF | residual_mv, untrimmed_estimate_mv, code |
+| held_code | the offset bench twice with one seed, calibrated at one temperature limit and searched at the other with the code held | held_residual_mv |
 
 In the delay bench the tap stays at 0.9 V and the bench reference steps between 0.905 V and 0.895 V in the middle of each reset phase. Every decision is then made on a settled 5 mV overdrive whose sign is opposite to the one before it, so every OUT edge is a real transition. Cycles 6 to 9 are measured, and the deck prints nothing if a measure is missing, an edge comes more than 4.5 ns after its clock, or OUT settles to the wrong level.
 
 The trim bench finds the null of every code by interpolation on a five-point DC sweep of 0.5 mV around a prediction from the previous code, with a coarse 8 mV sweep whenever that misses. The trim DAC gets its own CAL there, so the inputs stay on the tap while TRN moves to tap 16. The drift figure repeats all 32 codes at -40 C and 125 C at the corner's process and supply.
 
+The offset bench drives the tap through TAP1's Thevenin resistance (20 kOhm, the highest of the three) and C_f, so latch kickback moves the tap as it does in the circuit. A parameter holds the tap at another level while CAL is high, which the offset_hot_tap row sets to 1.833 V, TAP1 at VBAT 5.5 V. The search starts 16 cycles after CAL_DONE, so that a tap held high in calibration has returned. Another parameter holds the trim code, which scripts/held_code.tcl uses to calibrate at one temperature limit and search at the other with the same mismatch seed.
+
 The noise bench integrates the differential output noise from 1 kHz to 1 GHz and divides it by the gain at 1 kHz. The terms come from ngspice's per-device totals. The preamp term is what remains after the tap and switch terms, so it also holds the DAC, the bias and the latch input devices. The latch's own noise during regeneration is not visible to .noise, so we add it as a stated estimate: 1.1 mV rms at the latch input (the differential kT/C of 10 fF integration nodes at 125 C) divided by the gain. The 1/f part is small, since starting the integral at 100 kHz instead of 1 kHz changes the output total by 0.05%. The tap term also shows that the poly resistors make noise in .noise, because it comes out near the kT/C of the tap node and would be zero for a silent resistor.
 
 ## Results
 
-All rows below are schematic figures from `signoff sim signoff/turc.toml BENCH --corner CORNER --samples 0`, run from the project root.
+The rows of these benches are judged at tt, ss_cold and ff_hot in every CI run, and README.md lists the figures of the last one. The offset row uses 20 fixed mismatch seeds at each corner, and untrimmed_sigma takes the sigma of the same runs.
 
-| figure | tt | ss_cold | ff_hot | target |
-|---|---|---|---|---|
-| delay.delay_ns | 0.483 | 0.667 | 0.430 | at most 2.5 (1.5 stretch) |
-| delay.delay_rise_ns | 0.483 | 0.667 | 0.430 | |
-| delay.delay_fall_ns | 0.416 | 0.554 | 0.379 | |
-| noise.input_mv_rms | 0.334 | 0.308 | 0.375 | at most 0.6 |
-| noise.tap_mv | 0.084 | 0.070 | 0.102 | |
-| noise.switch_mv | 0.057 | 0.066 | 0.058 | |
-| noise.preamp_mv | 0.275 | 0.236 | 0.323 | |
-| noise.latch_mv_estimate | 0.160 | 0.172 | 0.151 | |
-| trim.step_mv | 1.027 | 1.016 | 1.035 | 1.0 to 1.05 |
-| trim.step_min_mv | 0.989 | 0.961 | 1.012 | |
-| trim.step_max_mv | 1.046 | 1.045 | 1.047 | |
-| trim.nonmonotonic | 0 | 0 | 0 | 0 |
-| trim.range_mv | 15.88 | 15.72 | 16.02 | at least 14 |
-| trim.half_step_mv | 0.523 | 0.522 | 0.523 | half a step |
-| trim.drift_mv | 0.249 | 0.266 | 0.231 | under 1 |
-| trim.untrimmed_mv | 0.0001 | 0.0000 | 0.0024 | |
+Two untrimmed sigma attempts were made against the 3.5 mV target of the plan (offset bench, 20 seeds, ss_cold unless named):
 
-The step spreads by 1.9% over the corners. Note that the delay figures are schematic with wire estimates and the extracted row is still to come.
-
-The untrimmed offset was estimated from mismatch samples in plain ngspice at tt, with the PDK mismatch switch on and fixed seeds:
-
-| part | samples | sigma |
+| attempt | preamp | untrimmed sigma |
 |---|---|---|
-| preamp with trim pair, loads and tails (null at code 16 in calibration) | 29 distinct of seeds 1 to 30 | 2.41 mV at the input |
-| latch (threshold on a slow ramp, 1 mV resolution) | seeds 1 to 30 | 5.5 mV at the latch input, 0.80 mV at the preamp input |
-| total | | 2.54 mV, against at most 3.5 mV |
+| first cut | pairs 6 and 3 fingers a side, tails 60 and 30 uA, loads 1/43 | 3.59 to 3.62 mV over the corners (CI run of 2026-12-24 at commit a60a709) |
+| 1 | pairs 12 and 6 fingers, tails 100 and 50 uA, loads 0.69/16.9, first-cut buffer | 2.03 mV |
+| 2, the design | pairs 12 and 6 fingers, tails 100 and 50 uA, loads 0.69/16.3, separated-decision buffer | 2.31, 2.30 and 2.31 mV at tt, ss_cold and ff_hot; worst residual 0.81 mV |
 
-Seeds 1 and 16 gave identical preamp draws, so one of them was dropped.
-
-The offset row's own 20 seeds give a larger figure. There the kit's mismatch is drawn for the whole bench circuit, not only for the preamp and the latch, and the untrimmed offset is estimated from each sample's code and residual: 3.59 to 3.62 mV over the three corners (untrimmed_sigma row, CI run of 2026-12-24 at commit a60a709), above the 3.5 mV target. The end-code range is still 4.3 sigma at ss_cold (15.7 mV), so the specification's 4-sigma coverage holds in that run, but the design target is missed and stays in signoff/pending. Which devices add the difference has not been run yet; a larger main and trim pair is the first step to try.
-
-CPU time of each bench at tt, with signoff sim: delay 9 s, noise 2 s, trim 64 s.
+Attempt 2 was run before the T-switch input network was merged in. A second draw of seeds outside CI has not been run yet.
 
 ## Design failures met
 
@@ -132,10 +117,17 @@ CPU time of each bench at tt, with signoff sim: delay 9 s, noise 2 s, trim 64 s.
 | trim bench took 7 minutes at tt | under the sign-off tool's HSPICE compatibility mode, ngspice needs gmin stepping at most DC points of this circuit, and 97 sweeps of 41 points were run | predicted five-point sweeps with a coarse fallback, 64 s |
 | 10 mV of latch hysteresis | a NAND input carries a channel or not depending on the stored state, so the two latch outputs were loaded unequally and favoured the last decision | a pair of inverters between each latch output and the set-reset latch |
 | latch offset sigma of 8.4 mV at its input | minimum-length cross-coupled devices (2/0.15 NMOS and PMOS) | cross-coupled pairs at L = 0.3 um and input pair at 4/0.5, 5.5 mV |
+| residual 3.75 mV at tt and 4.86 mV at ff, 125 C, 1.62 V after a calibration at VBAT 5.5 V | the tap-gate PMOS, gate at VDD, conducted from TAP1 at 1.83 V into the shorted input | T-switch with NMOS shunts to VREF; 0.25 to 0.50 mV (offset_hot_tap row) |
+| with the suggested T-switch (inner gate on during CAL), INP 63 to 132 mV off VREF at 125 C, 1.62 V in a scratch deck | the outer gate's leak flowed through the middle shunt and INP saw its drop | the inner gate switches with CAL and INP gets its own shunt |
+| TAP3 9.8 mV short 85 ns after CAL falls at ss_cold with 16 um gate PMOS | the two PMOS took 98 fC from the tap against 58 fC in the first cut, and TAP1 and TAP2 pulled TAP3 down through the string | 8 um gates, no input capacitors, and CALB-driven dummies that give the charge back; 2.8 mV (tap_recovery row) |
+| 235 uA into VDD with VREF driven and VDD held at zero | trim DAC PMOS in VDD wells with p+ on the string | PMOS wells on VREF (powerup_back row) |
+| both set-reset inputs low together in 10 decisions at ss_cold and 29 at ff, 125 C, 1.62 V on a 2 mV ramp, one OUT edge 3.13 ns late | the NAND latch took the common-mode dip of both StrongARM outputs as a decision | a latch side counts as high or low only past separated switching points (decision rows) |
+| output common mode 0.78 to 0.83 V at 125 C and 1.62 V | the load drop follows I/gm of a constant-gm tail | not fixed; PMOS current sources beside the loads gave 1.02 to 1.15 V but raised the preamp's offset sigma from 2.4 to 3.7 mV (scratch deck, tt, 20 seeds), and the doubled pair with 100 uA tails gives 0.82 to 0.88 V |
+| pole 273 MHz at ss_cold with 1.41 um loads | the wider drawable poly adds capacitance to the outputs | loads at 0.69 um |
 
 ## Open items
 
-- The delay row names turc_comp as its cell, and turc_comp is not in the cell list of the configuration, so the row is not judged yet.
+- The preamp output common mode at 125 C and 1.62 V misses its 1.1 V target (preamp_cm_hot_low).
 - The latch noise term is an estimate and not a simulation.
-- The settling of TRP after the first trial of a search is a third of a step off at the first decision at ss_cold. It relies on the majority of three.
-- The preamp and latch offsets were sampled at tt only.
+- The settling of TRP within a trial has no bench of its own.
+- The on-resistance of the T-switch is 3.5 kOhm at ss_cold near 0.9 V, above the plan's 2 kOhm, and small against the divider.
