@@ -137,3 +137,91 @@ Second round
        sigma 3.62 mV at ss_cold, 4.3 sigma, but the sigma misses its 3.5 mV
        target and is listed in signoff/pending, as is a full offset search
        with the code held across temperature
+
+Review of the first cut
+-----------------------
+
+The landed first cut was reviewed by reading its netlists and benches and
+running short decks around them. Each case below now has a row of
+signoff/turc.toml (or a project test) that fails if the fault comes back.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - Calibration at VBAT 5.5 V, 125 C, 1.62 V: TAP1 at 1.83 V turned the
+       tap-gate PMOS (gate at VDD) on and its leak into the shorted input
+       was trimmed in, leaving 3.75 mV at tt and 4.86 mV at ff. The same
+       path pushed 8.8 uA from TAP1 into VREF in operation.
+     - serious
+     - T-switch: outer and inner gates with NMOS-only shunts to VREF on the
+       middle node and the preamp input, inner gate off in calibration, so
+       the outer gate's leak ends in VREF. The PMOS short is gone.
+     - offset_hot_tap (calibration with the tap at 1.833 V at 125 C and
+       1.62 V, every process corner); tap_leak and vref_load
+   * - F2
+     - VREF driven with VDD at zero: the trim DAC's PMOS in VDD wells passed
+       235 uA into VDD. At VBAT 0 V the taps sat at 0.13 to 0.16 V, fed from
+       VREF through the short PMOS junction.
+     - moderate
+     - Trim DAC PMOS wells on VREF; the T-switch has no p+ facing VREF in a
+       tap well.
+     - powerup_back, with the powerup bench driving VREF at 0.9 V while VDD
+       is held at zero
+   * - F3
+     - Preamp output common mode 0.78 to 0.83 V at 125 C and 1.62 V, where
+       the file claimed above 1.1 V.
+     - moderate
+     - Not fixed. The comment states the measured level. PMOS current
+       sources beside the loads lifted it but added more offset than the
+       larger pair removes.
+     - preamp_cm and preamp_cm_hot_low (the latter fails and stands in
+       signoff/pending)
+   * - F4
+     - The delay bench loaded OUT with one flip-flop D pin and 6 fF, about
+       half the circuit's load.
+     - moderate
+     - OUT drives the three gates of the synthesised logic that read it and
+       12 fF of wire.
+     - delay
+   * - F5
+     - The offset bench drove the tap through 2 kOhm, so latch kickback on
+       the 20 kOhm tap was not seen.
+     - moderate
+     - The search drives the tap through 20 kOhm of res_high_po and C_f.
+     - offset, offset_hot_tap
+   * - F6
+     - Near a zero input both set-reset inputs fell together (10 decisions
+       at ss_cold, 29 at ff, 125 C, 1.62 V on a 2 mV ramp); OUT glitched and
+       one edge came 3.13 ns after the clock.
+     - serious
+     - The set-reset latch takes a side as high or low only past separated
+       switching points, so it waits for the StrongARM outputs to separate.
+     - decision_glitches, decision_glitches_hot_low, decision_slack
+   * - F7
+     - At ss_cold and VBAT 4.242 V, TAP3 was 7.3 mV short of its static
+       level 85 ns after CAL fell, 0.6% of the 1% trip band.
+     - moderate
+     - No input capacitors, 8 um gate PMOS and CALB-driven dummies that give
+       the channel charge back; 2.8 mV short at ss_cold.
+     - tap_recovery (at most 4.5 mV, half the band), handover
+   * - F8
+     - Preamp loads and bias resistors (w = 1 um) and divider units
+       (w = 4 um) at res_high_po widths that the kit's generators cannot
+       draw.
+     - serious
+     - Loads 0.69 um, bias units 1.41 um, divider unit 2.85 um.
+     - LVS of the drawn turc_comp; startup, delay, noise and trim rows
+   * - F9
+     - make run did not show the ratio at each VBAT level; no pin table;
+       doc/bias.md contradicted turc_clkbuf.spice; doc figures named no run.
+     - ease of use
+     - make run prints the table and names the waveform file; the README has
+       the pins; the clock buffer has its own bench and row.
+     - clock_edge; README
