@@ -27,7 +27,7 @@ xclkbuf clk ck1 ck2 ck3 ckl vdd 0 turc_clkbuf
 vrefsource vrefsrc 0 pulse(0.905 0.895 4.5n 80p 80p 4.92n 10n)
 rrefsource vrefsrc vref 100
 vtapsource tapsrc 0 0.9
-xrtap tapsrc tap 0 sky130_fd_pr__res_high_po w=1 l=61
+xrtap tapsrc tap 0 sky130_fd_pr__res_high_po w=1.41 l=85.5
 xcf tap 0 sky130_fd_pr__cap_mim_m3_1 w=12.8 l=12.8
 
 * bias, unused outputs into copies of the preamp diode

@@ -15,7 +15,7 @@ rrefsource vrefsrc vref 100
 
 * tap, VREF pin plus vin through the divider Thevenin and C_f
 vin tapsrc vref 0
-xrtap tapsrc tap 0 sky130_fd_pr__res_high_po w=1 l=61
+xrtap tapsrc tap 0 sky130_fd_pr__res_high_po w=1.41 l=85.5
 xcf tap 0 sky130_fd_pr__cap_mim_m3_1 w=12.8 l=12.8
 
 * bias, unused outputs into copies of the preamp diode
