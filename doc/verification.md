@@ -9,27 +9,34 @@ These instantiate turc through benches/turc_harness.spice, which adds the source
 | bench | logic | stimulus | figure |
 |---|---|---|---|
 | function | RTL | VBAT at 2.5 V through calibration, then 3.0, 3.8, 4.8, 5.5 and 3.1 V, 150 ns each | errors: clock edges from the first one after CAL_DONE whose ratio or ABOVE outputs differ from VBAT, skipping 110 ns after each step |
-| handover | RTL | VBAT held at 2.65 V or 4.3 V, so calibration ends near a threshold | errors, as above, every edge after CAL_DONE |
-| trip | RTL | calibrated at 0.97 vth, then a ramp of 6% of vth per us, stopped 0.7 us in | error_pct: VBAT at the first rise of ABOVE for that threshold, against vth |
+| handover | RTL | VBAT held at 2.65 V or 4.3 V, so calibration ends near a threshold | errors, as above, every edge after CAL_DONE; tap3_shortfall_mv, TAP3 below its static level 85 ns after CAL falls |
+| trip | RTL | calibrated at 0.97 vth, then a ramp of 6% of vth per us, stopped once that threshold's ABOVE rises after CAL_DONE, or 0.7 us into the ramp | error_pct: VBAT at the first rise of ABOVE for that threshold, against vth |
 | calibration | transistor | VBAT 3.7 V, RST_N released at 52.5 ns with the bias up | cycles: clock edges from the release to CAL_DONE, and the three codes |
 | power | transistor | VBAT 3.7 V | total_mw: VDD power plus VBAT current times 3.7 V over 20 cycles after CAL_DONE |
 | early_reset | RTL | 100 ns VDD ramp, RST_N released at the 1.62 V crossing, then a late release at 1.65 us; comparators given offsets of +7, -7 and +3 mV | code_difference between the two calibrations; worst_residual_mv, each comparator's offset plus its code's correction with the designed step |
-| powerup | RTL | VBAT at 5.5 V, VDD held at zero for 300 ns, then a 100 ns or 100 us ramp; reset released 2 us later | vdd_back_ua while VDD is held; errors after calibration |
+| powerup | RTL | VBAT at 5.5 V and VREF at 0.9 V, VDD held at zero for 300 ns, then a 100 ns or 100 us ramp; reset released 2 us later | vdd_back_ua while VDD is held; errors after calibration |
+| vrefload | none | VBAT at 5.5 V in operation, at 125 C and 1.62 V | vref_load_ua, tap_leak_na |
 
-The offsets of the early_reset bench are given by raising the threshold of every INP-side finger of a main pair in the control section, on top of the corner's own shift. Crossed trim buses between two comparators then leave over 10 mV of residual, where the nominal wiring leaves under a step.
+The offsets of the early_reset bench are given by raising the threshold of every main-pair device whose gate is on INP, on top of the corner's own shift. scripts/early_reset.tcl finds those devices in the netlist that the sign-off gives (schematic or extracted, where the devices carry other names) and writes the alter lines into the deck, so early_reset is a command bench. Crossed trim buses between two comparators then leave over 10 mV of residual, where the nominal wiring leaves under a step.
+
+The whole-circuit benches print every 250 ps and run on KLU. The noise bench sets the sparse solver again, since KLU has no noise analysis. The RTL's outputs in d_cosim come 300 ps after the clock, longer than any analog step, because an output inside a step that is later rejected puts ngspice behind Icarus.
 
 ## Block benches
 
 | bench | circuit | figure |
 |---|---|---|
-| offset | one comparator with bias, clock buffer, kit cells and the RTL, 20 mismatch seeds a corner | residual_mv: after calibration, a 10-bit successive-approximation search on the input (16 uV steps, three cycles each) finds where the decision changes |
+| offset | one comparator with bias, clock buffer, kit cells and the RTL, the tap driven through 20 kOhm and C_f, 20 mismatch seeds a corner | residual_mv: after calibration, a 10-bit successive-approximation search on the input (16 uV steps, three cycles each) finds where the decision changes |
 | delay | turc_comp with turc_clkbuf and turc_bias, code 16, 5 mV of overdrive of alternating sign | delay_ns, the worse polarity |
 | noise | tap resistance and C_f, input switch, preamp with trim DAC, latch as load | input_mv_rms, output noise to 1 GHz over the low-frequency gain, with a stated latch estimate |
 | trim | input switch, trim DAC, preamp, latch as load | step, range, monotonicity, half step, drift from -40 C to 125 C |
 | startup | turc_bias on 100 ns and 100 us ramps | settle_us |
+| clock | turc_clkbuf with three latches and the synthesised logic as loads | edge_ps, delays |
+| preamp | preamp with trim DAC, latch and buffer as load | cm_v, gain, pole_mhz |
+| decision | turc_comp with VREF falling 2 mV across the trip in 1 us | glitches, vote_slack_ns |
+| held_code | the offset bench twice on one seed: calibrated at -40 C or 125 C, searched at the other with the code held | held_residual_mv |
 
 The offset bench runs the product's turc_logic and the bench's search (benches/offset_bench.sv) in one Icarus run, because ngspice takes one Icarus instance a simulation.
 
 ## Checks and their tests
 
-scripts/check.tcl reads the waveform tables and prints the figures of the whole-circuit benches. tests/scripts.test runs it on synthetic tables with known answers: a wrong cycle counted once, a trip 0.5% high and one 1% low on its own output, crossed codes, the worst residual on either comparator, and missing, garbled or short inputs, which must fail. tests/bench/test_offset_search.sv runs the offset search against a comparator with a known trip point. tests/logic holds the tests of the logic.
+scripts/check.tcl reads the waveform tables and prints the figures of the whole-circuit benches. scripts/deck.tcl puts a bench deck behind the sign-off's header and netlist for the command benches (early_reset, held_code), and finds devices by the net on their gate. tests/scripts.test runs them on synthetic tables and small netlists with known answers: a wrong cycle counted once, a trip 0.5% high and one 1% low on its own output, crossed codes, the worst residual on either comparator, and missing, garbled or short inputs, which must fail. tests/bench/test_offset_search.sv runs the offset search against a comparator with a known trip point. tests/logic holds the tests of the logic.
