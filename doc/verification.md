@@ -40,3 +40,22 @@ The offset bench runs the product's turc_logic and the bench's search (benches/o
 ## Checks and their tests
 
 scripts/check.tcl reads the waveform tables and prints the figures of the whole-circuit benches. scripts/deck.tcl puts a bench deck behind the sign-off's header and netlist for the command benches (early_reset, held_code), and finds devices by the net on their gate. tests/scripts.test runs them on synthetic tables and small netlists with known answers: a wrong cycle counted once, a trip 0.5% high and one 1% low on its own output, crossed codes, the worst residual on either comparator, and missing, garbled or short inputs, which must fail. tests/bench/test_offset_search.sv runs the offset search against a comparator with a known trip point. tests/logic holds the tests of the logic.
+
+## Crossings
+
+Before the corners count as closed, each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges: ff at 125 C and 1.62 V with low R and C (ff_hot_low), ss at 125 C and 1.62 V (ss_hot), ss at -40 C and 1.62 V with low R and C (ss_lowrc), and ff at 125 C and 1.98 V with high R and C (ff_highrc). crossings/turc_crossings.toml adds them as corners to the sign-off configuration, and `make crossings` runs the startup, clock, delay, noise, trim and offset benches there. The figures below are from that run on 2026-12-24, on the merged schematic design of commit 04d9233, before the comparator was drawn. During the run the delay and trim decks took their 20 kOhm tap resistor at a drawable width (commit e0f41a6), so some of their runs had the earlier 1 um resistor of the same value. With `--samples 0` the offset bench ran only its hot-tap calibration row, at 125 C and 1.62 V at each crossing's process.
+
+| figure (row limit) | ff_hot_low | ss_hot | ss_lowrc | ff_highrc |
+|---|---|---|---|---|
+| delay, ns (2.5, stretch 1.5) | 0.906 | 1.123 | 0.854 | 0.509 |
+| noise, mV rms (0.6) | 0.320 | 0.324 | 0.275 | 0.313 |
+| startup settle, us (2) | 0.580 | 0.629 | 0.697 | 0.526 |
+| BIAS_OK after 1.62 V, us | 0.650 | 0.783 | 0.927 | 0.307 |
+| trim step, mV (0.9 to 1.2) | 1.021 | 1.014 | 1.037 | 1.008 |
+| trim range, mV (at least 14) | 15.79 | 15.67 | 16.04 | 15.59 |
+| trim drift, mV (1) | 0.205 | 0.196 | 0.219 | 0.197 |
+| trim, non-monotonic codes (0) | 0 | 0 | 0 | 0 |
+| clock edge, ps (100) | 78.6 | 90.7 | 83.1 | 65.6 |
+| offset after a hot-tap calibration, mV (2) | 0.456 | 0.248 | 0.408 | 0.248 |
+
+Every row held at every crossing. The delay is longest at ss_hot, where the preamp's output common mode is lowest (preamp_cm_hot_low, in signoff/pending). The repairs that were found at a crossing have rows of their own in CI: offset_hot_tap, preamp_cm_hot_low, decision_glitches_hot_low, vref_load and tap_leak at 125 C and 1.62 V.
