@@ -71,7 +71,7 @@ proc pin {block name layer x y} {
 # devices
 # A MOS is placed by its centre x and the centre line of its bottom guard
 # bar, which carries metal1 for the body rail. Its terminals are kept in dev.
-proc mos {name type w l x yb} {
+proc mos {name type w l x yb args} {
     global dev
     set halfw [expr {$l / 2.0 + 0.715}]
     if {[string match p* $type]} { set edge 0.83 } else { set edge 0.785 }
@@ -80,7 +80,7 @@ proc mos {name type w l x yb} {
     lassign $origin ox oy
     set ll [list [g [expr {$x - $halfw + $ox}]] [g [expr {$yb + $oy}]]]
     box {*}$ll {*}$ll
-    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf 1 viagb 100
+    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf 1 viagb 100 {*}$args
     set strip [expr {$l / 2.0 + 0.145}]
     set dev($name,left) [expr {$x - $strip}]
     set dev($name,right) [expr {$x + $strip}]
@@ -97,6 +97,18 @@ proc mos {name type w l x yb} {
         set yg $dev($name,gate$side)
         rect m1 [expr {$x - 0.215}] [expr {$yg - 0.13}] [expr {$x + 0.215}] [expr {$yg + 0.13}]
     }
+}
+
+# A res_high_po unit, placed by its centre, with its terminal pads in dev
+proc res {name type l x yc} {
+    global dev origin
+    lassign $origin ox oy
+    set ll [list [g [expr {$x - 0.175 + $ox}]] [g [expr {$yc - $l / 2.0 - 2.08 + $oy}]]]
+    box {*}$ll {*}$ll
+    magic::gencell sky130::sky130_fd_pr__res_high_po_$type $name l $l guard 0
+    set dev($name,x) $x
+    set dev($name,top) [expr {$yc + $l / 2.0 + 0.995}]
+    set dev($name,bottom) [expr {$yc - $l / 2.0 - 0.995}]
 }
 
 # A row of MOS left to right with the given gap between guard rings,
@@ -224,6 +236,219 @@ proc latch {x y} {
 
     pin latch VSS m1 $dev(tail,x) 0
     pin latch VDD m1 0 $yp
+}
+
+# trim DAC
+# The tree stands in columns 4.6 um apart, in the order of a walk through it,
+# so each output reaches its parent along one track of the channel between
+# the NMOS and PMOS rows. Leaves take their inputs 2.3 um either side of the
+# column, which puts the string taps on the same 4.6 um pitch right below.
+# Gate tracks run under the NMOS row and over the PMOS row, fed from the
+# code inverters at the left end.
+set trimwell VDD
+set bottomunits 12
+set bottoml 38.045
+
+proc trimdac {x y} {
+    global dev origin trimwell bottomunits bottoml
+    set origin [list $x $y]
+    set pitch 4.6
+    set yp 6.0
+    set yn 1.285
+    set ypp 8.8
+
+    # muxes, position in the walk
+    # The two PMOS of a mux share a guard ring, and only one of them carries
+    # its contacts, which would otherwise overlap. and level
+    set muxes {}
+    for {set p 0} {$p < 31} {incr p} {
+        set k 1
+        set q $p
+        while {$q & 1} { incr k; set q [expr {$q >> 1}] }
+        lappend muxes [list l${k}_[expr {$p >> $k}] $p $k]
+    }
+    lappend muxes {trn 32 6}
+
+    foreach m $muxes {
+        lassign $m name p k
+        set cx [expr {$p * $pitch}]
+        mos ${name}an nfet_01v8_lvt 1 0.15 [expr {$cx - 0.79}] 0
+        mos ${name}bn nfet_01v8_lvt 1 0.15 [expr {$cx + 0.79}] 0 viagb 0
+        mos ${name}ap pfet_01v8_lvt 4 0.35 [expr {$cx - 0.89}] $yp
+        mos ${name}bp pfet_01v8_lvt 4 0.35 [expr {$cx + 0.89}] $yp viagb 0
+
+        # output
+        wire m1 $dev(${name}an,right) $yn $dev(${name}bn,left) $yn
+        wire m1 $dev(${name}ap,right) $ypp $dev(${name}bp,left) $ypp
+        stack $cx $yn
+        stack $cx $ypp
+        wire m3 $cx $yn $cx $ypp
+        set out($name) $cx
+
+        # inputs, leaves reach down to the string
+        set d [expr {($k == 1 || $k == 6) ? 2.3 : 1.21}]
+        foreach {side sign strip} {a -1 left b 1 right} {
+            set xin [expr {$cx + $sign * $d}]
+            wire m1 $dev(${name}${side}n,$strip) $yn $xin $yn
+            wire m1 $dev(${name}${side}p,$strip) $ypp $xin $ypp
+            stack $xin $yn
+            stack $xin $ypp
+            wire m3 $xin $yn $xin $ypp
+            set in($name,$side) $xin
+        }
+
+        # gates, S and SB of level k on tracks 2k-2 and 2k-1
+        set ts [expr {2 * $k - 2}]
+        foreach {device side track} [list ${name}an bottom [expr {$ts + 1}] ${name}bn bottom $ts \
+                                          ${name}ap top $ts ${name}bp top [expr {$ts + 1}]] {
+            gatevia $device $side
+            set yt [expr {$side eq "bottom" ? -0.8 - 0.6 * $track : 12.4 + 0.6 * $track}]
+            wire m3 $dev($device,x) $dev($device,gate$side) $dev($device,x) $yt
+            via2 $dev($device,x) $yt
+            set reach($side,$track) $dev($device,x)
+        }
+    }
+
+    # tree wiring, each output to its parent
+    foreach m $muxes {
+        lassign $m name p k
+        if {$k > 4} continue
+        set i [lindex [split $name _] 1]
+        set parent l[expr {$k + 1}]_[expr {$i >> 1}]
+        set side [expr {$i & 1 ? "b" : "a"}]
+        set yt [expr {3.3 + 0.6 * ($k - 1)}]
+        via2 $out($name) $yt
+        via2 $in($parent,$side) $yt
+        wire m2 $out($name) $yt $in($parent,$side) $yt
+    }
+
+    # code inverters, one column each left of the tree
+    for {set i 0} {$i < 6} {incr i} {
+        set xi [expr {-6.0 - 2.6 * $i}]
+        mos inv${i}n nfet_01v8 0.42 0.15 $xi 0
+        mos inv${i}p pfet_01v8 0.84 0.15 $xi $yp
+        set ynm 0.995
+        set ypm [expr {$yp + 1.25}]
+        gatevia inv${i}n top
+        gatevia inv${i}p bottom
+        set xo [expr {$xi + 0.9}]
+        set xs [expr {$xi - 0.9}]
+        wire m1 $dev(inv${i}n,right) $ynm $xo $ynm
+        wire m1 $dev(inv${i}p,right) $ypm $xo $ypm
+        stack $xo $ynm
+        stack $xo $ypm
+        wire m1 $dev(inv${i}n,left) $ynm $xs $ynm
+        wire m1 $xs $ynm $xs 0
+        wire m1 $dev(inv${i}p,left) $ypm $xs $ypm
+        wire m1 $xs $ypm $xs $yp
+        foreach {track xv} [list [expr {2 * $i}] $xi [expr {2 * $i + 1}] $xo] {
+            set ylow [expr {-0.8 - 0.6 * $track}]
+            set yup [expr {12.4 + 0.6 * $track}]
+            wire m3 $xv $ylow $xv $yup
+            via2 $xv $ylow
+            via2 $xv $yup
+            wire m2 $xv $ylow $reach(bottom,$track) $ylow
+            wire m2 $xv $yup $reach(top,$track) $yup
+        }
+        set name [lindex {TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 CAL} $i]
+        pin trimdac $name m3 $xi [expr {-0.8 - 1.2 * $i}]
+    }
+
+    # string, unit k between taps k and k + 1
+    set ys -12.0
+    set ytop [expr {$ys + 1.57}]
+    set ybot [expr {$ys - 1.57}]
+    for {set k 0} {$k < 31} {incr k} {
+        set tap($k) [expr {$pitch * $k - 2.3}]
+    }
+    set tap(31) [expr {$pitch * 31 - 2.3}]
+    for {set k 0} {$k < 31} {incr k} {
+        if {$k == 15} continue
+        set xu [expr {$pitch * $k}]
+        res unit$k 0p35 1.15 $xu $ys
+        wire m1 $xu $ybot $tap($k) $ybot
+        wire m1 $xu $ytop $tap([expr {$k + 1}]) $ytop
+    }
+
+    # half step, two parallel pairs between taps 15 and 16
+    foreach {name xu} {half0 67.65 half1 68.55 half2 69.45 half3 70.35} {
+        res $name 0p35 1.15 $xu $ys
+    }
+    set xhalf 69.0
+    wire m1 $tap(15) $ybot 68.55 $ybot
+    wire m1 67.65 $ytop $xhalf $ytop
+    wire m1 $xhalf $ytop $xhalf $ybot
+    wire m1 $xhalf $ybot 70.35 $ybot
+    wire m1 69.45 $ytop $tap(16) $ytop
+
+    # dummies
+    foreach {name xu} [list dummy0 -4.6 dummy1 [expr {$pitch * 31}]] {
+        res $name 0p35 1.15 $xu $ys
+        wire m1 $xu $ytop [expr {$xu + 0.6}] $ytop
+        wire m1 [expr {$xu + 0.6}] $ytop [expr {$xu + 0.6}] $ybot
+        wire m1 [expr {$xu + 0.6}] $ybot $xu $ybot
+    }
+
+    # taps up to the leaves
+    for {set k 0} {$k < 32} {incr k} {
+        wire m1 $tap($k) $ybot $tap($k) $ytop
+        stack $tap($k) $ytop
+        wire m3 $tap($k) $ytop $tap($k) $yn
+    }
+
+    # calibration reference: HALF and tap 16 to the last mux
+    stack $xhalf [expr {$ytop - 0.6}]
+    wire m3 $xhalf [expr {$ytop - 0.6}] $xhalf -8.2
+    via2 $xhalf -8.2
+    wire m2 $xhalf -8.2 $in(trn,a) -8.2
+    via2 $in(trn,a) -8.2
+    wire m3 $in(trn,a) -8.2 $in(trn,a) $yn
+    via2 $tap(16) -8.8
+    wire m2 $tap(16) -8.8 $in(trn,b) -8.8
+    via2 $in(trn,b) -8.8
+    wire m3 $in(trn,b) -8.8 $in(trn,b) $yn
+
+    # bottom of the string, folded, from tap 0 down to VSS
+    set yc [expr {$ytop - $bottoml / 2.0 - 0.995}]
+    set ylow [expr {$yc - $bottoml / 2.0 - 0.995}]
+    for {set j -1} {$j <= $bottomunits} {incr j} {
+        set xb [expr {-6.4 - 0.9 * $j}]
+        res bottom$j 0p35 $bottoml $xb $yc
+        if {$j < 0 || $j == $bottomunits} {
+            wire m1 $xb $ytop [expr {$xb + 0.45}] $ytop
+            wire m1 [expr {$xb + 0.45}] $ytop [expr {$xb + 0.45}] $ylow
+            wire m1 [expr {$xb + 0.45}] $ylow $xb $ylow
+        } elseif {$j > 0} {
+            set yj [expr {$j % 2 ? $ylow : $ytop}]
+            wire m1 [expr {$xb + 0.9}] $yj $xb $yj
+        }
+    }
+    via1 -6.4 $ytop
+    wire m2 -6.4 $ytop $tap(0) $ytop
+    set xend [expr {-6.4 - 0.9 * ($bottomunits - 1)}]
+    set yend [expr {($bottomunits - 1) % 2 ? $ytop : $ylow}]
+    wire m1 $xend $yend $xend 0
+
+    # rails and wells
+    set xl -20.5
+    set xr [expr {$pitch * 32 + 1.8}]
+    wire m1 $xl 0 $xr 0 0.23
+    wire m1 -19.8 $yp -5.2 $yp 0.23
+    rect nwell -20.06 [expr {$yp - 0.27}] -4.94 [expr {$yp + 2.77}]
+    wire m1 -1.78 $yp $xr $yp 0.23
+    rect nwell -2.05 [expr {$yp - 0.27}] [expr {$xr + 0.27}] [expr {$yp + 5.93}]
+    if {$trimwell eq "VDD"} {
+        wire m1 -5.2 $yp -1.78 $yp 0.23
+    }
+
+    # ports
+    wire m3 [expr {15 * $pitch}] $ypp [expr {15 * $pitch}] 20.0
+    wire m3 $out(trn) $ypp $out(trn) 20.0
+    pin trimdac TRP m3 [expr {15 * $pitch}] 20.0
+    pin trimdac TRN m3 $out(trn) 20.0
+    pin trimdac VREF m3 $tap(31) $ytop
+    pin trimdac VSS m1 -1.0 0
+    pin trimdac VDD m1 -10.0 $yp
 }
 
 # A scratch run may set block to draw one block alone, under its own name
