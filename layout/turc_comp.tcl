@@ -120,7 +120,7 @@ proc row {devices gap x0 yb} {
     foreach d $devices {
         lassign $d name type w l
         set halfw [expr {$l / 2.0 + 0.715}]
-        mos $name $type $w $l [expr {$x + $halfw}] $yb
+        mos $name $type $w $l [expr {$x + $halfw}] $yb {*}[lrange $d 4 end]
         set x [expr {$x + 2 * $halfw + $gap}]
     }
 }
@@ -449,6 +449,164 @@ proc trimdac {x y} {
     pin trimdac VREF m3 $tap(31) $ytop
     pin trimdac VSS m1 -1.0 0
     pin trimdac VDD m1 -10.0 $yp
+}
+
+# preamp
+# Three rows on VSS rails: tails and the bias diode, the main pair in an ABBA
+# order, the trim pair interdigitated, each pair row with a dummy at both
+# ends. Only the dummies carry contacts on the shared guard ring, since
+# those of neighbours would overlap. Every device has its source on the left strip. Drains and sources
+# meet tracks across the strips, and the inputs meet tracks over and under
+# the row. The loads stand above with a dummy either side.
+set loadtype 1p41
+set loadl 43
+
+proc dummy {name} {
+    global dev
+    rect m1 [expr {$dev($name,left) - 0.115}] $dev($name,top) \
+        [expr {$dev($name,right) + 0.115}] [expr {$dev($name,gatetop) + 0.13}]
+}
+
+proc pairrow {prefix order yb nets} {
+    global dev
+    lassign $nets plus minus tail outp outn
+    set devices [list [list ${prefix}dummy0 nfet_01v8_lvt 3.5 0.5]]
+    set count(a) 0
+    set count(b) 0
+    foreach side $order {
+        lappend devices [list ${prefix}$side[incr count($side)] nfet_01v8_lvt 3.5 0.5 viagb 0]
+    }
+    lappend devices [list ${prefix}dummy1 nfet_01v8_lvt 3.5 0.5]
+    row $devices 0 0 $yb
+    set first [lindex $devices 0 0]
+    set last [lindex $devices end 0]
+    set xl [expr {$dev($first,x) - 1.5}]
+    set xr [expr {$dev($last,x) + 1.5}]
+    set yp [expr {$yb + 2.085}]
+    set yn [expr {$yb + 3.085}]
+    set yt [expr {$yb + 4.085}]
+    set ygt [expr {$yb + 4.605}]
+    set ygb [expr {$yb + 0.465}]
+    foreach d $devices {
+        set name [lindex $d 0]
+        if {[string match *dummy* $name]} { dummy $name; continue }
+        via1 $dev($name,left) $yt
+        if {[string match ${prefix}a* $name]} {
+            via1 $dev($name,right) $yn
+            gatevia $name top via1
+        } else {
+            via1 $dev($name,right) $yp
+            gatevia $name bottom via1
+        }
+    }
+    foreach {y net} [list $yp $outp $yn $outn $yt $tail $ygt $plus $ygb $minus] {
+        wire m2 $xl $y $xr $y
+    }
+    wire m1 $dev($first,left) [expr {$yb + 2.5}] [expr {$xl + 0.5}] [expr {$yb + 2.5}]
+    wire m1 [expr {$xl + 0.5}] [expr {$yb + 2.5}] [expr {$xl + 0.5}] $yb
+    wire m1 $dev($last,right) [expr {$yb + 2.5}] [expr {$xr - 0.5}] [expr {$yb + 2.5}]
+    wire m1 [expr {$xr - 0.5}] [expr {$yb + 2.5}] [expr {$xr - 0.5}] $yb
+    wire m1 [expr {$xl + 0.5}] $yb [expr {$xr - 0.5}] $yb 0.23
+    return [list $xl $xr $yp $yn $yt $ygt $ygb]
+}
+
+proc preamp {x y} {
+    global dev origin loadtype loadl
+    set origin [list $x $y]
+
+    # tails and bias diode, drain on the right strip
+    set devices {}
+    foreach {name} {m1 m2 t1 m3 d m4 t2 m5 m6 t3} {
+        lappend devices [list tail$name nfet_01v8 6 1 viagb [expr {$name in {m1 t3} ? 100 : 0}]]
+    }
+    row $devices 0 0 0
+    set xl -14.0
+    set xr 14.0
+    foreach {net y} {VSS 1.5 TAILM 2.5 TAILT 3.5 IB 4.5} { wire m2 -16.0 $y $xr $y }
+    set ygate 7.105
+    wire m2 -12.5 $ygate 13.5 $ygate
+    foreach d $devices {
+        set name [lindex $d 0]
+        via1 $dev($name,left) 1.5
+        set net [string index $name 4]
+        set y [dict get {m 2.5 t 3.5 d 4.5} $net]
+        via1 $dev($name,right) $y
+        gatevia $name top via1
+    }
+    stack 13.5 4.5
+    stack 13.5 $ygate
+    wire m3 13.5 4.5 13.5 $ygate
+    wire m1 -13.0 0 13.0 0 0.23
+
+    # pairs
+    set main [pairrow main {a b b a a b b a a b b a} 8.2 {INP INN TAILM OUTP OUTN}]
+    set trim [pairrow trim {b a b a b a} 14.5 {TRN TRP TAILT OUTP OUTN}]
+    lassign $main mxl mxr myp myn myt mygt mygb
+    lassign $trim txl txr typ tyn tyt tygt tygb
+
+    # tails to the pairs
+    foreach {xv ytail yrow xrow} [list -14.5 2.5 $myt $mxl -15.3 3.5 $tyt $txl] {
+        via2 $xv $ytail
+        via2 $xv $yrow
+        wire m3 $xv $ytail $xv $yrow
+        wire m2 $xv $yrow $xrow $yrow
+    }
+
+    # VSS rails
+    wire m1 -16.0 0 -16.0 14.5
+    foreach yr {0 8.2 14.5} { wire m1 -16.0 $yr -12.0 $yr 0.23 }
+    via1 -16.0 1.5
+
+    # loads
+    set yc [expr {21.0 + $loadl / 2.0 + 2.0}]
+    foreach {name xr} {loaddummy0 -3.0 loadp -1.0 loadn 1.0 loaddummy1 3.0} {
+        res $name $loadtype $loadl $xr $yc
+    }
+    set ybelow [expr {$dev(loadp,bottom) - 1.5}]
+    foreach {name far} {loaddummy0 -1.2 loaddummy1 1.2} {
+        set xd $dev($name,x)
+        set xo [expr {$xd + $far}]
+        wire m1 $xd $dev($name,bottom) $xd $ybelow
+        wire m1 $xd $dev($name,top) $xo $dev($name,top)
+        wire m1 $xo $dev($name,top) $xo $ybelow
+    }
+    wire m1 -4.2 $ybelow 4.2 $ybelow
+    wire m1 -4.2 $ybelow -16.0 $ybelow
+    wire m1 -16.0 $ybelow -16.0 14.5
+    wire m1 -1.0 $dev(loadp,top) 1.0 $dev(loadp,top)
+
+    # outputs, pair drains to the load bottoms
+    set yb $dev(loadp,bottom)
+    foreach {xv load yl} [list 14.5 loadp $myp 15.3 loadn $myn] {
+        set ytr [expr {$yl == $myp ? $typ : $tyn}]
+        foreach yy [list $yl $ytr] {
+            via2 $xv $yy
+            wire m2 [expr {min($mxr, $txr) - 1.0}] $yy $xv $yy
+        }
+        set xload $dev($load,x)
+        set ylink [expr {$xv == 14.5 ? $yb - 0.6 : $yb - 1.2}]
+        stack $xload $yb
+        wire m3 $xload $yb $xload $ylink
+        via2 $xload $ylink
+        wire m2 $xload $ylink $xv $ylink
+        via2 $xv $ylink
+        wire m3 $xv $yl $xv $ylink
+    }
+    pin preamp OUTP m3 14.5 [expr {$yb - 0.6}]
+    pin preamp OUTN m3 15.3 [expr {$yb - 1.2}]
+
+    # ports
+    pin preamp INP m2 -16.5 $mygt
+    pin preamp INN m2 -16.5 $mygb
+    wire m2 -16.5 $mygt $mxl $mygt
+    wire m2 -16.5 $mygb $mxl $mygb
+    pin preamp TRP m2 16.5 $tygb
+    pin preamp TRN m2 16.5 $tygt
+    wire m2 $txr $tygb 16.5 $tygb
+    wire m2 $txr $tygt 16.5 $tygt
+    pin preamp IB m3 13.5 $ygate
+    pin preamp VDD m1 0 $dev(loadp,top)
+    pin preamp VSS m1 -16.0 0
 }
 
 # A scratch run may set block to draw one block alone, under its own name
