@@ -609,6 +609,85 @@ proc preamp {x y} {
     pin preamp VSS m1 -16.0 0
 }
 
+# buffer
+# One column per gate: an NMOS on the VSS rail, a PMOS on the VDD rail and
+# their common gate between them. Each NAND takes two columns. Strips go to
+# a rail or out to a via stack 0.9 um either side of the column, and the
+# nets meet on tracks in the channel between the rows.
+proc column {name c nw pw gate strips yp} {
+    global dev point
+    mos ${name}n nfet_01v8 $nw 0.15 $c 0
+    mos ${name}p pfet_01v8 $pw 0.15 $c $yp
+    lassign $strips nl nr pl pr
+    foreach {device strip net ys rail} [list n left $nl 0.995 0 n right $nr 0.995 0 \
+            p left $pl [expr {$yp + 1.25}] $yp p right $pr [expr {$yp + 1.25}] $yp] {
+        set xs [expr {$strip eq "left" ? $c - 0.9 : $c + 0.9}]
+        wire m1 $dev(${name}$device,$strip) $ys $xs $ys
+        if {$net eq "rail"} {
+            wire m1 $xs $ys $xs $rail
+        } else {
+            stack $xs $ys
+            lappend point($net) [list $xs $ys]
+        }
+    }
+    gatevia ${name}n top
+    gatevia ${name}p bottom
+    lappend point($gate) [list $c $dev(${name}n,gatetop)] [list $c $dev(${name}p,gatebottom)]
+}
+
+proc buffer {x y} {
+    global dev origin point
+    set origin [list $x $y]
+    array unset point
+    set yp 9.6
+    set pitch 2.6
+    set columns {
+        first_p  0.42 0.84 INP    {rail INPB rail INPB}
+        second_p 0.65 1    INPB   {rail RESETN rail RESETN}
+        rst_a    1    1    RESETN {RSTMID QB rail QB}
+        rst_b    1    1    Q      {RSTMID rail rail QB}
+        out      1    2    QB     {rail OUT rail OUT}
+        set_a    1    1    SETN   {SETMID Q rail Q}
+        set_b    1    1    QB     {SETMID rail rail Q}
+        dummy    1    2    Q      {rail QDUMMY rail QDUMMY}
+        second_n 0.65 1    INNB   {rail SETN rail SETN}
+        first_n  0.42 0.84 INN    {rail INNB rail INNB}
+    }
+    set c 0
+    foreach {name nw pw gate strips} $columns {
+        column $name $c $nw $pw $gate $strips $yp
+        set c [expr {$c + $pitch}]
+    }
+
+    # channel
+    set t 0
+    foreach net {INPB RESETN QB Q RSTMID SETMID SETN INNB QDUMMY INP INN OUT} {
+        set yt [expr {3.2 + 0.5 * $t}]
+        set xs {}
+        foreach pt $point($net) {
+            lassign $pt xp ypt
+            wire m3 $xp $ypt $xp $yt
+            lappend xs $xp
+        }
+        foreach xp [lsort -unique -real $xs] { via2 $xp $yt }
+        wire m2 [tcl::mathfunc::min {*}$xs] $yt [tcl::mathfunc::max {*}$xs] $yt
+        set track($net) [list [lindex $xs 0] $yt]
+        incr t
+    }
+
+    # rails and well
+    set xr [expr {$c - $pitch + 1.2}]
+    wire m1 -1.2 0 $xr 0 0.23
+    wire m1 -1.2 $yp $xr $yp 0.23
+    rect nwell -1.3 [expr {$yp - 0.27}] [expr {$xr + 0.1}] [expr {$yp + 3.2}]
+
+    pin buffer INP m3 {*}$track(INP)
+    pin buffer INN m3 {*}$track(INN)
+    pin buffer OUT m3 {*}$track(OUT)
+    pin buffer VDD m1 0 $yp
+    pin buffer VSS m1 0 0
+}
+
 # A scratch run may set block to draw one block alone, under its own name
 # and with its own ports, for a block-level check.
 if {[info exists block]} {
