@@ -22,7 +22,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-array set wirewidth {m1 0.2 m2 0.28 m3 0.4}
+array set wirewidth {m1 0.2 m2 0.28 m3 0.4 m4 0.4}
 
 proc wire {layer x1 y1 x2 y2 {width {}}} {
     global wirewidth
@@ -47,6 +47,12 @@ proc via2 {x y} {
     rect m2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
     rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
 proc stack {x y {dir v}} {
@@ -614,13 +620,14 @@ proc preamp {x y} {
 # their common gate between them. Each NAND takes two columns. Strips go to
 # a rail or out to a via stack 0.9 um either side of the column, and the
 # nets meet on tracks in the channel between the rows.
-proc column {name c nw pw gate strips yp} {
+proc column {name c nw pw gate strips yp {types {nfet_01v8 pfet_01v8 0.15 0.15}}} {
     global dev point
-    mos ${name}n nfet_01v8 $nw 0.15 $c 0
-    mos ${name}p pfet_01v8 $pw 0.15 $c $yp
-    lassign $strips nl nr pl pr
-    foreach {device strip net ys rail} [list n left $nl 0.995 0 n right $nr 0.995 0 \
-            p left $pl [expr {$yp + 1.25}] $yp p right $pr [expr {$yp + 1.25}] $yp] {
+    lassign $types ntype ptype nl pl
+    mos ${name}n $ntype $nw $nl $c 0
+    mos ${name}p $ptype $pw $pl $c $yp
+    lassign $strips sl sr tl tr
+    foreach {device strip net ys rail} [list n left $sl 0.995 0 n right $sr 0.995 0 \
+            p left $tl [expr {$yp + 1.25}] $yp p right $tr [expr {$yp + 1.25}] $yp] {
         set xs [expr {$strip eq "left" ? $c - 0.9 : $c + 0.9}]
         wire m1 $dev(${name}$device,$strip) $ys $xs $ys
         if {$net eq "rail"} {
@@ -633,6 +640,26 @@ proc column {name c nw pw gate strips yp} {
     gatevia ${name}n top
     gatevia ${name}p bottom
     lappend point($gate) [list $c $dev(${name}n,gatetop)] [list $c $dev(${name}p,gatebottom)]
+}
+
+# Tracks from y0 up, one a net, joined to the points of the columns
+proc channel {nets y0 {pitch 0.5}} {
+    global point
+    set t 0
+    foreach net $nets {
+        set yt [expr {$y0 + $pitch * $t}]
+        set xs {}
+        foreach pt $point($net) {
+            lassign $pt xp ypt
+            wire m3 $xp $ypt $xp $yt
+            lappend xs $xp
+        }
+        foreach xp [lsort -unique -real $xs] { via2 $xp $yt }
+        wire m2 [tcl::mathfunc::min {*}$xs] $yt [tcl::mathfunc::max {*}$xs] $yt
+        lappend track $net [list [lindex $xs 0] $yt]
+        incr t
+    }
+    return $track
 }
 
 proc buffer {x y} {
@@ -660,20 +687,7 @@ proc buffer {x y} {
     }
 
     # channel
-    set t 0
-    foreach net {INPB RESETN QB Q RSTMID SETMID SETN INNB QDUMMY INP INN OUT} {
-        set yt [expr {3.2 + 0.5 * $t}]
-        set xs {}
-        foreach pt $point($net) {
-            lassign $pt xp ypt
-            wire m3 $xp $ypt $xp $yt
-            lappend xs $xp
-        }
-        foreach xp [lsort -unique -real $xs] { via2 $xp $yt }
-        wire m2 [tcl::mathfunc::min {*}$xs] $yt [tcl::mathfunc::max {*}$xs] $yt
-        set track($net) [list [lindex $xs 0] $yt]
-        incr t
-    }
+    array set track [channel {INPB RESETN QB Q RSTMID SETMID SETN INNB QDUMMY INP INN OUT} 3.2]
 
     # rails and well
     set xr [expr {$c - $pitch + 1.2}]
@@ -686,6 +700,62 @@ proc buffer {x y} {
     pin buffer OUT m3 {*}$track(OUT)
     pin buffer VDD m1 0 $yp
     pin buffer VSS m1 0 0
+}
+
+# input switch
+# Columns pair an NMOS and a PMOS on the same gate. The tap-side PMOS sit in
+# a well on TAP and the reference side in a well on VREF, 2 um apart. The
+# input capacitors lie under the NMOS row, their bottom plates on VSS.
+proc inswitch {x y} {
+    global dev origin point
+    set origin [list $x $y]
+    array unset point
+    set yp 11.2
+    set types {nfet_01v8_lvt pfet_01v8_lvt 0.15 0.35}
+    set c 0
+    foreach {name gate strips} {
+        cal  CAL  {VREF INP rail INP}
+        calb CALB {TAP INP INP VREF}
+        off  VSS  {VREF INN rail INN}
+        on   VDD  {VREF INN rail INN}
+    } {
+        column $name $c 4 16 $gate $strips $yp $types
+        set c [expr {$c + ($name eq "calb" ? 4.6 : 2.6)}]
+    }
+    set xend [expr {$c - 2.6 + 1.8}]
+
+    # capacitors, top plates out on metal4 to the INP and INN tracks
+    foreach {name xc yout xv net} {cinp 4.0 -5.0 -2.6 INP cinn 13.0 -1.0 -3.4 INN} {
+        set ll [list [g [expr {$xc - 3.93 + $x}]] [g [expr {-8.2 + $y}]]]
+        box {*}$ll {*}$ll
+        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 6 l 6
+        wire m4 [expr {$xc - 3.0}] -5.0 [expr {$xc - 3.0}] $yout
+        wire m4 [expr {$xc - 3.0}] $yout $xv $yout
+        via3 $xv $yout
+        lappend point($net) [list $xv $yout]
+    }
+    wire m3 7.9 -5.0 9.1 -5.0
+    stack 4.0 0
+    wire m3 4.0 0 4.0 -1.8
+
+    lappend point(VSS) {-1.8 0}
+    stack -1.8 0
+    lappend point(TAP) [list -1.8 $yp]
+    stack -1.8 $yp
+    lappend point(VREF) [list $xend $yp]
+    stack $xend $yp
+    # Where an NMOS and a PMOS strip share a side, the NMOS net takes the lower track.
+    array set track [channel {VSS TAP INP INN VREF CAL CALB VDD} 5.8 0.7]
+
+    # rails and wells, TAP under the tap side, VREF under the reference side
+    wire m1 -2.0 0 [expr {$c - 1.3}] 0 0.23
+    wire m1 -1.8 $yp 3.5 $yp 0.23
+    wire m1 6.3 $yp $xend $yp 0.23
+    rect nwell -2.2 [expr {$yp - 0.27}] 3.76 [expr {$yp + 18.0}]
+    rect nwell 6.04 [expr {$yp - 0.27}] [expr {$xend + 0.3}] [expr {$yp + 18.0}]
+
+    foreach net {INP INN CAL CALB VDD TAP VREF} { pin inswitch $net m3 {*}$track($net) }
+    pin inswitch VSS m1 -1.5 0
 }
 
 # A scratch run may set block to draw one block alone, under its own name
