@@ -15,7 +15,7 @@ LOGIC_TEST_MODEL := tests/logic/turc_comparator_model.sv
 LOGIC_TEST_BENCH := tests/logic/turc_logic_bench.svh
 CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-.PHONY: all setup logic benches reset test-logic test-logic-gates test-bench test-scripts test-generated test run crossings clean
+.PHONY: all setup logic benches layout reset test-logic test-logic-gates test-bench test-scripts test-generated test run crossings clean
 
 all: logic benches
 
@@ -79,6 +79,13 @@ benches: $(BENCH_BUILD)/offset_bench.vvp
 $(BENCH_BUILD)/offset_bench.vvp: $(LOGIC_RTL) benches/offset_bench.sv
 	@mkdir -p $(BENCH_BUILD)
 	$(IVERILOG) -g2012 -o $@ $(LOGIC_RTL) benches/offset_bench.sv
+
+# Layout of turc_comp, drawn by the kit's generators into build/layout
+MAGIC ?= magic
+
+layout:
+	@mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/turc_comp.tcl
 
 # Reset test on the RTL, as the command bench of the logic_reset row
 reset: $(LOGIC_BUILD)/tests/test_reset.log

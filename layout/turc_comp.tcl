@@ -22,7 +22,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-array set wirewidth {m1 0.2 m2 0.28 m3 0.4 m4 0.4}
+array set wirewidth {m1 0.2 m2 0.28 m3 0.4 m4 0.3 m5 1.6}
 
 proc wire {layer x1 y1 x2 y2 {width {}}} {
     global wirewidth
@@ -53,6 +53,19 @@ proc via3 {x y} {
     rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+proc via4 {x y} {
+    rect m4 [expr {$x - 0.69}] [expr {$y - 0.69}] [expr {$x + 0.69}] [expr {$y + 0.69}]
+    rect m5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+}
+
+# vias from metal a up to metal b at one point
+proc tower {x y a b} {
+    for {set m $a} {$m < $b} {incr m} {
+        if {$m == 1} { via1 $x $y } else { via$m $x $y }
+    }
 }
 
 proc stack {x y {dir v}} {
@@ -745,17 +758,34 @@ proc inswitch {x y} {
     lappend point(VREF) [list $xend $yp]
     stack $xend $yp
     # Where an NMOS and a PMOS strip share a side, the NMOS net takes the lower track.
-    array set track [channel {VSS TAP INP INN VREF CAL CALB VDD} 5.8 0.7]
+    array set track [channel {VSS TAP INN INP VREF CAL CALB VDD} 5.8 0.7]
 
     # rails and wells, TAP under the tap side, VREF under the reference side
-    wire m1 -2.0 0 [expr {$c - 1.3}] 0 0.23
+    wire m1 -2.0 0 [expr {$c - 0.8}] 0 0.23
     wire m1 -1.8 $yp 3.5 $yp 0.23
     wire m1 6.3 $yp $xend $yp 0.23
     rect nwell -2.2 [expr {$yp - 0.27}] 3.76 [expr {$yp + 18.0}]
     rect nwell 6.04 [expr {$yp - 0.27}] [expr {$xend + 0.3}] [expr {$yp + 18.0}]
 
     foreach net {INP INN CAL CALB VDD TAP VREF} { pin inswitch $net m3 {*}$track($net) }
-    pin inswitch VSS m1 -1.5 0
+    pin inswitch VSS m1 [expr {$c - 1.0}] 0
+}
+
+# CAL inverter for the input switch
+proc calinv {x y} {
+    global dev origin point
+    set origin [list $x $y]
+    array unset point
+    set yp 4.3
+    column calinv 0 0.42 0.84 CAL {rail CALB rail CALB} $yp
+    array set track [channel {CAL CALB} 2.7 0.6]
+    wire m1 -1.7 0 1.2 0 0.23
+    wire m1 -1.7 $yp 1.2 $yp 0.23
+    rect nwell -1.3 [expr {$yp - 0.27}] 1.3 [expr {$yp + 2.8}]
+    pin calinv CAL m3 {*}$track(CAL)
+    pin calinv CALB m3 {*}$track(CALB)
+    pin calinv VSS m1 -1.5 0
+    pin calinv VDD m1 -1.5 $yp
 }
 
 # A scratch run may set block to draw one block alone, under its own name
@@ -770,7 +800,97 @@ if {[info exists block]} {
 }
 
 # top
-latch 0 0
+# Blocks are wired on metal4 and fed from metal5: VSS from a bus under the
+# row of blocks, VDD from a bus over it and down the left side to the trim
+# DAC. Metal5 spacing is 1.6 um, so the drops stand well apart.
+foreach {block name} {inswitch TAP trimdac VREF latch CLK trimdac CAL preamp IB buffer OUT
+                      trimdac VDD trimdac VSS trimdac TRIM0 trimdac TRIM1 trimdac TRIM2
+                      trimdac TRIM3 trimdac TRIM4} {
+    set ports($block,$name) $name
+}
+foreach {block x y} {trimdac 21 52 calinv -2 101 inswitch 10 90 preamp 50 80 latch 85 90 buffer 100 88} {
+    $block $x $y
+}
+set origin {0 0}
+
+proc at {block name} {
+    global term
+    return $term($block,$name)
+}
+
+# a metal4 route through the given corners, with a tower at each end
+proc route {from to points} {
+    set first [lindex $points 0]
+    set last [lindex $points end]
+    tower {*}$first $from 4
+    tower {*}$last $to 4
+    foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
+        wire m4 {*}$a {*}$b
+    }
+}
+
+# power taps, rails lengthened where a tower needs room
+wire m1 -1.0 52 1.0 52 0.23
+wire m1 -4.5 58 1.5 58 0.23
+wire m1 32.5 80 34.0 80 0.23
+wire m1 76.4 98.2 77.7 98.2 0.23
+set vss {-1.0 52 21.6 90 32.5 80 92.2 90 99.0 88 -3.5 101}
+set vdd {19.8 100.7 50 147.0 76.4 98.2 99.0 97.6 -3.5 105.3}
+foreach {x y} $vss { tower $x $y 1 5; wire m5 $x $y $x 76 }
+wire m5 -3.5 76 99.0 76
+foreach {x y} $vdd {
+    tower $x $y [expr {$x == 19.8 ? 3 : 1}] 5
+    wire m5 $x $y $x 150
+}
+tower -4.5 58 1 5
+wire m5 -4.5 58 -8.0 58
+wire m5 -8.0 58 -8.0 150
+wire m5 -8.0 150 99.0 150
+
+# reference and calibration
+lassign [at inswitch VREF] xa ya
+lassign [at trimdac VREF] xb yb
+route 3 3 [list [list $xa $ya] [list 4.0 $ya] [list 4.0 $yb] [list $xb $yb]]
+lassign [at trimdac CAL] xa ya
+lassign [at inswitch CAL] xb yb
+lassign [at calinv CAL] xc yc
+route 3 3 [list [list $xa $ya] [list 2.0 $ya] [list 2.0 $yb] [list $xb $yb]]
+route 3 3 [list [list 2.0 $yb] [list 2.0 [expr {$yc - 0.7}]] [list $xc [expr {$yc - 0.7}]]]
+lassign [at calinv CALB] xa ya
+lassign [at inswitch CALB] xb yb
+route 3 3 [list [list $xa $ya] [list $xa [expr {$ya + 0.9}]] [list $xb [expr {$ya + 0.9}]] [list $xb $yb]]
+
+# switch to preamp
+lassign [at inswitch INP] xa ya
+lassign [at preamp INP] xb yb
+route 3 2 [list [list $xa $ya] [list 32.0 $ya] [list 32.0 $yb] [list $xb $yb]]
+lassign [at inswitch INN] xa ya
+lassign [at preamp INN] xb yb
+route 3 2 [list [list $xa $ya] [list 31.0 $ya] [list 31.0 $yb] [list $xb $yb]]
+
+# trim DAC to preamp
+lassign [at trimdac TRP] xa ya
+lassign [at preamp TRP] xb yb
+route 3 2 [list [list $xa $ya] [list $xa 74.0] [list 69.0 74.0] [list 69.0 $yb] [list $xb $yb]]
+lassign [at trimdac TRN] xa ya
+lassign [at preamp TRN] xb yb
+route 3 2 [list [list $xa $ya] [list $xa 75.0] [list 70.0 75.0] [list 70.0 $yb] [list $xb $yb]]
+
+# preamp to latch
+lassign [at preamp OUTP] xa ya
+lassign [at latch INP] xb yb
+route 3 3 [list [list $xa $ya] [list $xa 100.0] [list $xb 100.0] [list $xb $yb]]
+lassign [at preamp OUTN] xa ya
+lassign [at latch INN] xb yb
+route 3 3 [list [list $xa $ya] [list $xa 102.0] [list $xb 102.0] [list $xb $yb]]
+
+# latch to buffer
+lassign [at latch OUTP] xa ya
+lassign [at buffer INP] xb yb
+route 2 3 [list [list $xa $ya] [list $xa $yb] [list $xb $yb]]
+lassign [at latch OUTN] xa ya
+lassign [at buffer INN] xb yb
+route 2 3 [list [list $xa $ya] [list $xa 86.5] [list $xb 86.5] [list $xb $yb]]
 
 save turc_comp
 writeall force
