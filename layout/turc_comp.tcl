@@ -747,9 +747,10 @@ proc inswitch {x y} {
         via3 $xv $yout
         lappend point($net) [list $xv $yout]
     }
-    wire m3 7.9 -5.0 9.1 -5.0
-    stack 4.0 0
-    wire m3 4.0 0 4.0 -1.8
+    foreach xs {4.0 10.4} {
+        stack $xs 0
+        wire m3 $xs 0 $xs -1.8
+    }
 
     lappend point(VSS) {-1.8 0}
     stack -1.8 0
