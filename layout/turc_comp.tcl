@@ -22,7 +22,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-array set wirewidth {m1 0.2 m2 0.28 m3 0.4 m4 0.3 m5 1.6}
+array set wirewidth {m1 0.2 m2 0.28 m3 0.4 m4 0.4 m5 1.6}
 
 proc wire {layer x1 y1 x2 y2 {width {}}} {
     global wirewidth
@@ -51,7 +51,7 @@ proc via2 {x y} {
 
 proc via3 {x y} {
     rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
@@ -632,7 +632,9 @@ proc preamp {x y} {
 # One column per gate: an NMOS on the VSS rail, a PMOS on the VDD rail and
 # their common gate between them. Each NAND takes two columns. Strips go to
 # a rail or out to a via stack 0.9 um either side of the column, and the
-# nets meet on tracks in the channel between the rows.
+# nets meet on tracks in the channel between the rows. The buffer stands over
+# the latch with INN at its left end and INP at its right, so each latch
+# output sees the same wire.
 proc column {name c nw pw gate strips yp {types {nfet_01v8 pfet_01v8 0.15 0.15}}} {
     global dev point
     lassign $types ntype ptype nl pl
@@ -682,16 +684,16 @@ proc buffer {x y} {
     set yp 9.6
     set pitch 2.6
     set columns {
-        first_p  0.42 0.84 INP    {rail INPB rail INPB}
-        second_p 0.65 1    INPB   {rail RESETN rail RESETN}
-        rst_a    1    1    RESETN {RSTMID QB rail QB}
-        rst_b    1    1    Q      {RSTMID rail rail QB}
-        out      1    2    QB     {rail OUT rail OUT}
-        set_a    1    1    SETN   {SETMID Q rail Q}
-        set_b    1    1    QB     {SETMID rail rail Q}
-        dummy    1    2    Q      {rail QDUMMY rail QDUMMY}
-        second_n 0.65 1    INNB   {rail SETN rail SETN}
         first_n  0.42 0.84 INN    {rail INNB rail INNB}
+        second_n 0.65 1    INNB   {rail SETN rail SETN}
+        dummy    1    2    Q      {rail QDUMMY rail QDUMMY}
+        set_b    1    1    QB     {SETMID rail rail Q}
+        set_a    1    1    SETN   {SETMID Q rail Q}
+        out      1    2    QB     {rail OUT rail OUT}
+        rst_b    1    1    Q      {RSTMID rail rail QB}
+        rst_a    1    1    RESETN {RSTMID QB rail QB}
+        second_p 0.65 1    INPB   {rail RESETN rail RESETN}
+        first_p  0.42 0.84 INP    {rail INPB rail INPB}
     }
     set c 0
     foreach {name nw pw gate strips} $columns {
@@ -809,7 +811,7 @@ foreach {block name} {inswitch TAP trimdac VREF latch CLK trimdac CAL preamp IB 
                       trimdac TRIM3 trimdac TRIM4} {
     set ports($block,$name) $name
 }
-foreach {block x y} {trimdac 21 52 calinv -2 101 inswitch 10 90 preamp 50 80 latch 85 90 buffer 100 88} {
+foreach {block x y} {trimdac 21 52 calinv -2 101 inswitch 10 90 preamp 50 80 latch 85 104 buffer 73.3 118.5} {
     $block $x $y
 }
 set origin {0 0}
@@ -834,9 +836,11 @@ proc route {from to points} {
 wire m1 -1.0 52 1.0 52 0.23
 wire m1 -4.5 58 1.5 58 0.23
 wire m1 32.5 80 34.0 80 0.23
-wire m1 76.4 98.2 77.7 98.2 0.23
-set vss {-1.0 52 21.6 90 32.5 80 92.2 90 99.0 88 -3.5 101}
-set vdd {19.8 100.7 50 147.0 76.4 98.2 99.0 97.6 -3.5 105.3}
+wire m1 76.4 112.2 77.7 112.2 0.23
+wire m1 97.5 118.5 98.7 118.5 0.23
+wire m1 97.5 128.1 98.7 128.1 0.23
+set vss {-1.0 52 21.6 90 32.5 80 92.2 104 98.5 118.5 -3.5 101}
+set vdd {19.8 100.7 50 147.0 76.4 112.2 98.5 128.1 -3.5 105.3}
 foreach {x y} $vss { tower $x $y 1 5; wire m5 $x $y $x 76 }
 wire m5 -3.5 76 99.0 76
 foreach {x y} $vdd {
@@ -877,21 +881,20 @@ lassign [at trimdac TRN] xa ya
 lassign [at preamp TRN] xb yb
 route 3 2 [list [list $xa $ya] [list $xa 75.0] [list 70.0 75.0] [list 70.0 $yb] [list $xb $yb]]
 
-# preamp to latch
+# preamp to latch, under the latch
 lassign [at preamp OUTP] xa ya
 lassign [at latch INP] xb yb
-route 3 3 [list [list $xa $ya] [list $xa 100.0] [list $xb 100.0] [list $xb $yb]]
+route 3 3 [list [list $xa $ya] [list $xa 102.0] [list $xb 102.0] [list $xb $yb]]
 lassign [at preamp OUTN] xa ya
 lassign [at latch INN] xb yb
-route 3 3 [list [list $xa $ya] [list $xa 102.0] [list $xb 102.0] [list $xb $yb]]
+route 3 3 [list [list $xa $ya] [list $xa 100.0] [list $xb 100.0] [list $xb $yb]]
 
-# latch to buffer
-lassign [at latch OUTP] xa ya
-lassign [at buffer INP] xb yb
-route 2 3 [list [list $xa $ya] [list $xa $yb] [list $xb $yb]]
-lassign [at latch OUTN] xa ya
-lassign [at buffer INN] xb yb
-route 2 3 [list [list $xa $ya] [list $xa 86.5] [list $xb 86.5] [list $xb $yb]]
+# latch to buffer, straight up on either side
+foreach {side} {P N} {
+    lassign [at latch OUT$side] xa ya
+    lassign [at buffer IN$side] xb yb
+    route 2 3 [list [list $xa $ya] [list $xb $ya] [list $xb $yb]]
+}
 
 save turc_comp
 writeall force
