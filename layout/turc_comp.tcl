@@ -458,6 +458,8 @@ proc trimdac {x y} {
     rect nwell -2.05 [expr {$yp - 0.27}] [expr {$xr + 0.27}] [expr {$yp + 5.93}]
     if {$trimwell eq "VDD"} {
         wire m1 -5.2 $yp -1.78 $yp 0.23
+    } else {
+        stack $tap(31) $yp
     }
 
     # ports
