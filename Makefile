@@ -17,7 +17,7 @@ CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
 .PHONY: all setup logic benches layout reset test-logic test-logic-gates test-bench test-scripts test-generated test run crossings clean
 
-all: logic benches
+all: logic benches layout
 
 # Tools of the machine image, checked rather than installed
 setup:

@@ -12,7 +12,4 @@ xpreamp INP INN TRP TRN IB PREP PREN VDD VSS turc_preamp
 xlatch CLK PREP PREN LATP LATN VDD VSS turc_latch
 xbuffer LATP LATN OUT VDD VSS turc_buffer
 
-* wire estimate, CALB to the four gates
-cwirecalb CALB VSS 3f
-
 .ends turc_comp

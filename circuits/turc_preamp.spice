@@ -51,8 +51,4 @@ xtrimn3 OUTN TRN TAILT VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.
 xloadp VDD OUTP VSS sky130_fd_pr__res_high_po w=1 l=43
 xloadn VDD OUTN VSS sky130_fd_pr__res_high_po w=1 l=43
 
-* wire estimate, outputs to the latch
-cwirep OUTP VSS 4f
-cwiren OUTN VSS 4f
-
 .ends turc_preamp

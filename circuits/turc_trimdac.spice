@@ -165,8 +165,4 @@ xl5 L4_0 L4_1 TRIM4 TRIM4B TRP VDD VSS turc_trimdac_mux
 * reference side, tap 16 in calibration
 xtrn HALF T16 CAL CALB TRN VDD VSS turc_trimdac_mux
 
-* wire estimate, DAC to the trim pair
-cwiretrp TRP VSS 5f
-cwiretrn TRN VSS 5f
-
 .ends turc_trimdac
