@@ -474,11 +474,12 @@ proc trimdac {x y} {
 
 # preamp
 # Three rows on VSS rails: tails and the bias diode, the main pair in an ABBA
-# order, the trim pair interdigitated, each pair row with a dummy at both
-# ends. Only the dummies carry contacts on the shared guard ring, since
-# those of neighbours would overlap. Every device has its source on the left strip. Drains and sources
-# meet tracks across the strips, and the inputs meet tracks over and under
-# the row. The loads stand above with a dummy either side.
+# order and the trim pair interdigitated, each pair row with a dummy at both
+# ends. Only the dummies carry contacts on the shared guard ring, since those
+# of neighbours would overlap. Every device has its source on the left strip.
+# Across the strips the tracks run OUTP, tail, OUTN, so each output has the
+# tail on one side and one input on the other. The loads stand above with a
+# dummy either side.
 set loadtype 1p41
 set loadl 43
 
@@ -503,9 +504,9 @@ proc pairrow {prefix order yb nets} {
     set last [lindex $devices end 0]
     set xl [expr {$dev($first,x) - 1.5}]
     set xr [expr {$dev($last,x) + 1.5}]
-    set yp [expr {$yb + 2.085}]
-    set yn [expr {$yb + 3.085}]
-    set yt [expr {$yb + 4.085}]
+    set yp [expr {$yb + 1.585}]
+    set yt [expr {$yb + 2.585}]
+    set yn [expr {$yb + 3.585}]
     set ygt [expr {$yb + 4.605}]
     set ygb [expr {$yb + 0.465}]
     foreach d $devices {
@@ -598,7 +599,7 @@ proc preamp {x y} {
 
     # outputs, pair drains to the load bottoms
     set yb $dev(loadp,bottom)
-    foreach {xv load yl} [list 14.5 loadp $myp 15.3 loadn $myn] {
+    foreach {xv load yl} [list 14.5 loadp $myp 16.0 loadn $myn] {
         set ytr [expr {$yl == $myp ? $typ : $tyn}]
         foreach yy [list $yl $ytr] {
             via2 $xv $yy
@@ -614,17 +615,17 @@ proc preamp {x y} {
         wire m3 $xv $yl $xv $ylink
     }
     pin preamp OUTP m3 14.5 [expr {$yb - 0.6}]
-    pin preamp OUTN m3 15.3 [expr {$yb - 1.2}]
+    pin preamp OUTN m3 16.0 [expr {$yb - 1.2}]
 
     # ports
     pin preamp INP m2 -16.5 $mygt
     pin preamp INN m2 -16.5 $mygb
     wire m2 -16.5 $mygt $mxl $mygt
     wire m2 -16.5 $mygb $mxl $mygb
-    pin preamp TRP m2 16.5 $tygb
-    pin preamp TRN m2 16.5 $tygt
-    wire m2 $txr $tygb 16.5 $tygb
-    wire m2 $txr $tygt 16.5 $tygt
+    pin preamp TRP m2 17.3 $tygb
+    pin preamp TRN m2 17.3 $tygt
+    wire m2 $txr $tygb 17.3 $tygb
+    wire m2 $txr $tygt 17.3 $tygt
     pin preamp IB m3 13.5 $ygate
     pin preamp VDD m1 0 $dev(loadp,top)
     pin preamp VSS m1 -16.0 0
@@ -712,8 +713,8 @@ proc buffer {x y} {
     wire m1 -1.2 $yp $xr $yp 0.23
     rect nwell -1.3 [expr {$yp - 0.27}] [expr {$xr + 0.1}] [expr {$yp + 3.2}]
 
-    pin buffer INP m3 {*}$track(INP)
-    pin buffer INN m3 {*}$track(INN)
+    pin buffer INP m3 [lindex $track(INP) 0] $dev(first_pn,gatetop)
+    pin buffer INN m3 [lindex $track(INN) 0] $dev(first_nn,gatetop)
     pin buffer OUT m3 {*}$track(OUT)
     pin buffer VDD m1 0 $yp
     pin buffer VSS m1 0 0
