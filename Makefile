@@ -81,11 +81,17 @@ $(BENCH_BUILD)/offset_bench.vvp: $(LOGIC_RTL) benches/offset_bench.sv
 	$(IVERILOG) -g2012 -o $@ $(LOGIC_RTL) benches/offset_bench.sv
 
 # Layout of turc_comp, drawn by the kit's generators into build/layout
+# Magic exits 0 after an error in the script, so the target checks that the
+# top cell was written. Its log is build/layout/magic.log.
 MAGIC ?= magic
 
 layout:
 	@mkdir -p build/layout
-	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/turc_comp.tcl
+	@rm -f build/layout/turc_comp.mag
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		layout/turc_comp.tcl < /dev/null > build/layout/magic.log 2>&1
+	@grep -q '^Error' build/layout/magic.log && { grep '^Error' build/layout/magic.log; exit 1; } || true
+	@test -f build/layout/turc_comp.mag || { echo "layout: Magic wrote no turc_comp.mag"; exit 1; }
 
 # Reset test on the RTL, as the command bench of the logic_reset row
 reset: $(LOGIC_BUILD)/tests/test_reset.log
