@@ -91,11 +91,10 @@ proc pin {block name layer x y} {
 # A MOS is placed by its centre x and the centre line of its bottom guard
 # bar, which carries metal1 for the body rail. Its terminals are kept in dev.
 proc mos {name type w l x yb args} {
-    global dev
+    global dev origin
     set halfw [expr {$l / 2.0 + 0.715}]
     if {[string match p* $type]} { set edge 0.83 } else { set edge 0.785 }
     set yc [expr {$yb + $w / 2.0 + $edge}]
-    global origin
     lassign $origin ox oy
     set ll [list [g [expr {$x - $halfw + $ox}]] [g [expr {$yb + $oy}]]]
     box {*}$ll {*}$ll
@@ -154,7 +153,6 @@ proc gatevia {name side {vias stack}} {
     $vias $dev($name,x) $dev($name,gate$side) h
 }
 
-
 # latch
 # StrongARM, mirror-symmetric about x = 0. The NMOS row sits on the VSS rail
 # at y = 0, the PMOS row on the VDD rail at y = 8.2, and the channel between
@@ -195,7 +193,7 @@ proc latch {x y} {
     }
 
     # outputs, each crossed pair drain with the reset switch beside it
-        wire m1 $dev(resetn,right) 9.5 $dev(crosspn,left) 9.5
+    wire m1 $dev(resetn,right) 9.5 $dev(crosspn,left) 9.5
     wire m1 $dev(crosspp,right) 9.5 $dev(resetp,left) 9.5
     foreach {side drain reset cross nfar ngate pgate y} {
         n crossnn resetn crosspn -1 crossnp crosspp 6.2
@@ -276,9 +274,9 @@ proc trimdac {x y} {
     set yn 1.285
     set ypp 8.8
 
-    # muxes, position in the walk
-    # The two PMOS of a mux share a guard ring, and only one of them carries
-    # its contacts, which would otherwise overlap. and level
+    # muxes, position in the walk and level
+    # The two devices of a mux on each row share a guard ring, and only one of
+    # them carries its contacts, which would otherwise overlap.
     set muxes {}
     for {set p 0} {$p < 31} {incr p} {
         set k 1
