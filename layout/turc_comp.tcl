@@ -228,11 +228,11 @@ proc latch {x y} {
         via2 $xs 1.5
         wire m3 $xs 1.5 $xs $yx
         via2 $xs $yx
-        set xr $dev($reset,$strip)
-        stack $xr [expr {$dev($reset,bottom) + 0.3}]
-        wire m3 $xr [expr {$dev($reset,bottom) + 0.3}] $xr $yx
-        via2 $xr $yx
-        wire m2 $xs $yx $xr $yx
+        set xd $dev($reset,$strip)
+        stack $xd [expr {$dev($reset,bottom) + 0.3}]
+        wire m3 $xd [expr {$dev($reset,bottom) + 0.3}] $xd $yx
+        via2 $xd $yx
+        wire m2 $xs $yx $xd $yx
     }
 
     # clock, reset gates on top, tail gate at the bottom
@@ -251,8 +251,11 @@ proc latch {x y} {
         pin latch $name m3 $dev($d,x) -1.0
     }
 
-    pin latch VSS m1 $dev(tail,x) 0
-    pin latch VDD m1 0 $yp
+    # supply taps at the row ends, clear of the output wiring
+    wire m1 $xr 0 7.4 0 0.23
+    wire m1 -8.6 $yp $xl $yp 0.23
+    pin latch VSS m1 7.2 0
+    pin latch VDD m1 -8.6 $yp
 }
 
 # trim DAC
@@ -466,8 +469,10 @@ proc trimdac {x y} {
     pin trimdac TRP m3 [expr {15 * $pitch}] 20.0
     pin trimdac TRN m3 $out(trn) 20.0
     pin trimdac VREF m3 $tap(31) $ytop
-    pin trimdac VSS m1 -1.0 0
-    pin trimdac VDD m1 -10.0 $yp
+    wire m1 -22.2 0 $xl 0 0.23
+    wire m1 -25.7 $yp -19.8 $yp 0.23
+    pin trimdac VSS m1 -22.0 0
+    pin trimdac VDD m1 -25.5 $yp
 }
 
 # preamp
@@ -626,7 +631,8 @@ proc preamp {x y} {
     wire m2 $txr $tygt 17.3 $tygt
     pin preamp IB m3 13.5 $ygate
     pin preamp VDD m1 0 $dev(loadp,top)
-    pin preamp VSS m1 -16.0 0
+    wire m1 -17.7 0 -16.0 0 0.23
+    pin preamp VSS m1 -17.5 0
 }
 
 # buffer
@@ -659,20 +665,22 @@ proc column {name c nw pw gate strips yp {types {nfet_01v8 pfet_01v8 0.15 0.15}}
 }
 
 # Tracks from y0 up, one a net, joined to the points of the columns
-proc channel {nets y0 {pitch 0.5}} {
+proc channel {groups y0 {pitch 0.5}} {
     global point
     set t 0
-    foreach net $nets {
+    foreach group $groups {
         set yt [expr {$y0 + $pitch * $t}]
-        set xs {}
-        foreach pt $point($net) {
-            lassign $pt xp ypt
-            wire m3 $xp $ypt $xp $yt
-            lappend xs $xp
+        foreach net $group {
+            set xs {}
+            foreach pt $point($net) {
+                lassign $pt xp ypt
+                wire m3 $xp $ypt $xp $yt
+                lappend xs $xp
+            }
+            foreach xp [lsort -unique -real $xs] { via2 $xp $yt }
+            wire m2 [tcl::mathfunc::min {*}$xs] $yt [tcl::mathfunc::max {*}$xs] $yt
+            lappend track $net [list [lindex $xs 0] $yt]
         }
-        foreach xp [lsort -unique -real $xs] { via2 $xp $yt }
-        wire m2 [tcl::mathfunc::min {*}$xs] $yt [tcl::mathfunc::max {*}$xs] $yt
-        lappend track $net [list [lindex $xs 0] $yt]
         incr t
     }
     return $track
@@ -682,17 +690,17 @@ proc buffer {x y} {
     global dev origin point
     set origin [list $x $y]
     array unset point
-    set yp 9.6
+    set yp 7.1
     set pitch 2.6
     set columns {
         first_n  0.42 0.84 INN    {rail INNB rail INNB}
         second_n 0.65 1    INNB   {rail SETN rail SETN}
         dummy    1    2    Q      {rail QDUMMY rail QDUMMY}
-        set_b    1    1    QB     {SETMID rail rail Q}
         set_a    1    1    SETN   {SETMID Q rail Q}
-        out      1    2    QB     {rail OUT rail OUT}
+        set_b    1    1    QB     {SETMID rail rail Q}
         rst_b    1    1    Q      {RSTMID rail rail QB}
         rst_a    1    1    RESETN {RSTMID QB rail QB}
+        out      1    2    QB     {rail OUT rail OUT}
         second_p 0.65 1    INPB   {rail RESETN rail RESETN}
         first_p  0.42 0.84 INP    {rail INPB rail INPB}
     }
@@ -703,7 +711,8 @@ proc buffer {x y} {
     }
 
     # channel
-    array set track [channel {INPB RESETN QB Q RSTMID SETMID SETN INNB QDUMMY INP INN OUT} 3.2]
+    # Nets whose spans do not overlap share a track.
+    array set track [channel {{INNB INPB} {SETN RESETN} {SETMID RSTMID} Q QB {QDUMMY OUT} {INN INP}} 3.2]
 
     # rails and well
     set xr [expr {$c - $pitch + 1.2}]
@@ -714,8 +723,10 @@ proc buffer {x y} {
     pin buffer INP m3 [lindex $track(INP) 0] $dev(first_pn,gatetop)
     pin buffer INN m3 [lindex $track(INN) 0] $dev(first_nn,gatetop)
     pin buffer OUT m3 {*}$track(OUT)
-    pin buffer VDD m1 0 $yp
-    pin buffer VSS m1 0 0
+    wire m1 $xr 0 25.4 0 0.23
+    wire m1 $xr $yp 25.4 $yp 0.23
+    pin buffer VSS m1 25.2 0
+    pin buffer VDD m1 25.2 $yp
 }
 
 # input switch
@@ -833,24 +844,22 @@ proc route {from to points} {
     }
 }
 
-# power taps, rails lengthened where a tower needs room
-wire m1 -1.0 52 1.0 52 0.23
-wire m1 -4.5 58 1.5 58 0.23
-wire m1 32.5 80 34.0 80 0.23
-wire m1 76.4 112.2 77.7 112.2 0.23
-wire m1 97.5 118.5 98.7 118.5 0.23
-wire m1 97.5 128.1 98.7 128.1 0.23
-set vss {-1.0 52 21.6 90 32.5 80 92.2 104 98.5 118.5 -3.5 101}
-set vdd {19.8 100.7 50 147.0 76.4 112.2 98.5 128.1 -3.5 105.3}
-foreach {x y} $vss { tower $x $y 1 5; wire m5 $x $y $x 76 }
+# supplies, each block's taps up to metal5
+foreach block {trimdac calinv inswitch preamp latch buffer} {
+    lassign [at $block VSS] x y
+    tower $x $y 1 5
+    wire m5 $x $y $x 76
+}
 wire m5 -3.5 76 99.0 76
-foreach {x y} $vdd {
-    tower $x $y [expr {$x == 19.8 ? 3 : 1}] 5
+foreach {block layer} {calinv 1 inswitch 3 preamp 1 latch 1 buffer 1} {
+    lassign [at $block VDD] x y
+    tower $x $y $layer 5
     wire m5 $x $y $x 150
 }
-tower -4.5 58 1 5
-wire m5 -4.5 58 -8.0 58
-wire m5 -8.0 58 -8.0 150
+lassign [at trimdac VDD] x y
+tower $x $y 1 5
+wire m5 $x $y -8.0 $y
+wire m5 -8.0 $y -8.0 150
 wire m5 -8.0 150 99.0 150
 
 # reference and calibration
