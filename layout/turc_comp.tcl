@@ -121,7 +121,8 @@ proc mos {name type w l x yb args} {
 proc res {name type l x yc} {
     global dev origin
     lassign $origin ox oy
-    set ll [list [g [expr {$x - 0.175 + $ox}]] [g [expr {$yc - $l / 2.0 - 2.08 + $oy}]]]
+    set w [expr {[string map {p .} $type] + 0.0}]
+    set ll [list [g [expr {$x - $w / 2.0 + $ox}]] [g [expr {$yc - $l / 2.0 - 2.08 + $oy}]]]
     box {*}$ll {*}$ll
     magic::gencell sky130::sky130_fd_pr__res_high_po_$type $name l $l guard 0
     set dev($name,x) $x
@@ -485,6 +486,9 @@ proc trimdac {x y} {
 # dummy either side.
 set loadtype 1p41
 set loadl 43
+set mainorder {a b b a a b b a a b b a}
+set trimorder {b a b a b a}
+set tailorder {m m t m d m t m m t}
 
 proc dummy {name} {
     global dev
@@ -536,41 +540,49 @@ proc pairrow {prefix order yb nets} {
 }
 
 proc preamp {x y} {
-    global dev origin loadtype loadl
+    global dev origin loadtype loadl mainorder trimorder tailorder
     set origin [list $x $y]
 
     # tails and bias diode, drain on the right strip
+    # Only the two end devices carry contacts on the shared guard ring.
     set devices {}
-    foreach {name} {m1 m2 t1 m3 d m4 t2 m5 m6 t3} {
-        lappend devices [list tail$name nfet_01v8 6 1 viagb [expr {$name in {m1 t3} ? 100 : 0}]]
+    set count(m) 0
+    set count(t) 0
+    set last [expr {[llength $tailorder] - 1}]
+    foreach kind $tailorder i [lsearch -all $tailorder *] {
+        set name tail$kind[expr {$kind eq "d" ? "" : [incr count($kind)]}]
+        lappend devices [list $name nfet_01v8 6 1 viagb [expr {$i == 0 || $i == $last ? 100 : 0}]]
     }
     row $devices 0 0 0
-    set xl -14.0
-    set xr 14.0
-    foreach {net y} {VSS 1.5 TAILM 2.5 TAILT 3.5 IB 4.5} { wire m2 -16.0 $y $xr $y }
+    set tailhalf [expr {[llength $devices] * 1.215}]
+    set mainhalf [expr {([llength $mainorder] + 2) * 0.965}]
+    set trimhalf [expr {([llength $trimorder] + 2) * 0.965}]
+    set xe [expr {max($tailhalf, $mainhalf, $trimhalf)}]
+    set xvss [expr {-$xe - 2.0}]
+    foreach y {1.5 2.5 3.5 4.5} { wire m2 $xvss $y [expr {$tailhalf + 1.85}] $y }
     set ygate 7.105
-    wire m2 -12.5 $ygate 13.5 $ygate
+    set xib [expr {$tailhalf + 1.35}]
+    wire m2 [expr {-$tailhalf + 0.5}] $ygate $xib $ygate
     foreach d $devices {
         set name [lindex $d 0]
         via1 $dev($name,left) 1.5
-        set net [string index $name 4]
-        set y [dict get {m 2.5 t 3.5 d 4.5} $net]
+        set y [dict get {m 2.5 t 3.5 d 4.5} [string index $name 4]]
         via1 $dev($name,right) $y
         gatevia $name top via1
     }
-    stack 13.5 4.5
-    stack 13.5 $ygate
-    wire m3 13.5 4.5 13.5 $ygate
-    wire m1 -13.0 0 13.0 0 0.23
+    stack $xib 4.5
+    stack $xib $ygate
+    wire m3 $xib 4.5 $xib $ygate
+    wire m1 [expr {-$tailhalf - 0.85}] 0 [expr {$tailhalf + 0.85}] 0 0.23
 
     # pairs
-    set main [pairrow main {a b b a a b b a a b b a} 8.2 {INP INN TAILM OUTP OUTN}]
-    set trim [pairrow trim {b a b a b a} 14.5 {TRN TRP TAILT OUTP OUTN}]
+    set main [pairrow main $mainorder 8.2 {INP INN TAILM OUTP OUTN}]
+    set trim [pairrow trim $trimorder 14.5 {TRN TRP TAILT OUTP OUTN}]
     lassign $main mxl mxr myp myn myt mygt mygb
     lassign $trim txl txr typ tyn tyt tygt tygb
 
     # tails to the pairs
-    foreach {xv ytail yrow xrow} [list -14.5 2.5 $myt $mxl -15.3 3.5 $tyt $txl] {
+    foreach {xv ytail yrow xrow} [list [expr {-$xe - 0.5}] 2.5 $myt $mxl [expr {-$xe - 1.3}] 3.5 $tyt $txl] {
         via2 $xv $ytail
         via2 $xv $yrow
         wire m3 $xv $ytail $xv $yrow
@@ -578,9 +590,11 @@ proc preamp {x y} {
     }
 
     # VSS rails
-    wire m1 -16.0 0 -16.0 14.5
-    foreach yr {0 8.2 14.5} { wire m1 -16.0 $yr -12.0 $yr 0.23 }
-    via1 -16.0 1.5
+    wire m1 $xvss 0 $xvss 14.5
+    foreach {yr xr} [list 0 $tailhalf 8.2 $mainhalf 14.5 $trimhalf] {
+        wire m1 $xvss $yr [expr {-$xr + 1.0}] $yr 0.23
+    }
+    via1 $xvss 1.5
 
     # loads
     set yc [expr {21.0 + $loadl / 2.0 + 2.0}]
@@ -596,20 +610,21 @@ proc preamp {x y} {
         wire m1 $xo $dev($name,top) $xo $ybelow
     }
     wire m1 -4.2 $ybelow 4.2 $ybelow
-    wire m1 -4.2 $ybelow -16.0 $ybelow
-    wire m1 -16.0 $ybelow -16.0 14.5
+    wire m1 -4.2 $ybelow $xvss $ybelow
+    wire m1 $xvss $ybelow $xvss 14.5
     wire m1 -1.0 $dev(loadp,top) 1.0 $dev(loadp,top)
 
     # outputs, pair drains to the load bottoms
     set yb $dev(loadp,bottom)
-    foreach {xv load yl} [list 14.5 loadp $myp 16.0 loadn $myn] {
+    set xoutp [expr {$xe + 1.0}]
+    set xoutn [expr {$xe + 2.5}]
+    foreach {xv load yl ylink} [list $xoutp loadp $myp [expr {$yb - 0.6}] $xoutn loadn $myn [expr {$yb - 1.2}]] {
         set ytr [expr {$yl == $myp ? $typ : $tyn}]
         foreach yy [list $yl $ytr] {
             via2 $xv $yy
             wire m2 [expr {min($mxr, $txr) - 1.0}] $yy $xv $yy
         }
         set xload $dev($load,x)
-        set ylink [expr {$xv == 14.5 ? $yb - 0.6 : $yb - 1.2}]
         stack $xload $yb
         wire m3 $xload $yb $xload $ylink
         via2 $xload $ylink
@@ -617,22 +632,24 @@ proc preamp {x y} {
         via2 $xv $ylink
         wire m3 $xv $yl $xv $ylink
     }
-    pin preamp OUTP m3 14.5 [expr {$yb - 0.6}]
-    pin preamp OUTN m3 16.0 [expr {$yb - 1.2}]
+    pin preamp OUTP m3 $xoutp [expr {$yb - 0.6}]
+    pin preamp OUTN m3 $xoutn [expr {$yb - 1.2}]
 
     # ports
-    pin preamp INP m2 -16.5 $mygt
-    pin preamp INN m2 -16.5 $mygb
-    wire m2 -16.5 $mygt $mxl $mygt
-    wire m2 -16.5 $mygb $mxl $mygb
-    pin preamp TRP m2 17.3 $tygb
-    pin preamp TRN m2 17.3 $tygt
-    wire m2 $txr $tygb 17.3 $tygb
-    wire m2 $txr $tygt 17.3 $tygt
-    pin preamp IB m3 13.5 $ygate
+    set xin [expr {-$xe - 2.5}]
+    set xtrim [expr {$xe + 3.8}]
+    pin preamp INP m2 $xin $mygt
+    pin preamp INN m2 $xin $mygb
+    wire m2 $xin $mygt $mxl $mygt
+    wire m2 $xin $mygb $mxl $mygb
+    pin preamp TRP m2 $xtrim $tygb
+    pin preamp TRN m2 $xtrim $tygt
+    wire m2 $txr $tygb $xtrim $tygb
+    wire m2 $txr $tygt $xtrim $tygt
+    pin preamp IB m3 $xib $ygate
     pin preamp VDD m1 0 $dev(loadp,top)
-    wire m1 -17.7 0 -16.0 0 0.23
-    pin preamp VSS m1 -17.5 0
+    wire m1 [expr {$xvss - 1.7}] 0 $xvss 0 0.23
+    pin preamp VSS m1 [expr {$xvss - 1.5}] 0
 }
 
 # buffer
@@ -878,18 +895,18 @@ route 3 3 [list [list $xa $ya] [list $xa [expr {$ya + 0.9}]] [list $xb [expr {$y
 # switch to preamp
 lassign [at inswitch INP] xa ya
 lassign [at preamp INP] xb yb
-route 3 2 [list [list $xa $ya] [list 32.0 $ya] [list 32.0 $yb] [list $xb $yb]]
+route 3 2 [list [list $xa $ya] [list [expr {$xb - 1.5}] $ya] [list [expr {$xb - 1.5}] $yb] [list $xb $yb]]
 lassign [at inswitch INN] xa ya
 lassign [at preamp INN] xb yb
-route 3 2 [list [list $xa $ya] [list 31.0 $ya] [list 31.0 $yb] [list $xb $yb]]
+route 3 2 [list [list $xa $ya] [list [expr {$xb - 2.5}] $ya] [list [expr {$xb - 2.5}] $yb] [list $xb $yb]]
 
 # trim DAC to preamp
 lassign [at trimdac TRP] xa ya
 lassign [at preamp TRP] xb yb
-route 3 2 [list [list $xa $ya] [list $xa 74.0] [list 69.0 74.0] [list 69.0 $yb] [list $xb $yb]]
+route 3 2 [list [list $xa $ya] [list $xa 74.0] [list [expr {$xb + 1.7}] 74.0] [list [expr {$xb + 1.7}] $yb] [list $xb $yb]]
 lassign [at trimdac TRN] xa ya
 lassign [at preamp TRN] xb yb
-route 3 2 [list [list $xa $ya] [list $xa 75.0] [list 70.0 75.0] [list 70.0 $yb] [list $xb $yb]]
+route 3 2 [list [list $xa $ya] [list $xa 75.0] [list [expr {$xb + 2.7}] 75.0] [list [expr {$xb + 2.7}] $yb] [list $xb $yb]]
 
 # preamp to latch, under the latch
 lassign [at preamp OUTP] xa ya
