@@ -840,6 +840,7 @@ foreach {block name} {inswitch TAP trimdac VREF latch CLK trimdac CAL preamp IB 
                       trimdac TRIM3 trimdac TRIM4} {
     set ports($block,$name) $name
 }
+set vddtaps {calinv 1 inswitch 3 preamp 1 latch 1 buffer 1}
 foreach {block x y} {trimdac 21 52 calinv -2 101 inswitch 10 90 preamp 50 80 latch 85 104 buffer 73.3 118.5} {
     $block $x $y
 }
@@ -862,22 +863,26 @@ proc route {from to points} {
 }
 
 # supplies, each block's taps up to metal5
+set xs {}
 foreach block {trimdac calinv inswitch preamp latch buffer} {
     lassign [at $block VSS] x y
     tower $x $y 1 5
     wire m5 $x $y $x 76
+    lappend xs $x
 }
-wire m5 -3.5 76 99.0 76
-foreach {block layer} {calinv 1 inswitch 3 preamp 1 latch 1 buffer 1} {
+wire m5 [tcl::mathfunc::min {*}$xs] 76 [tcl::mathfunc::max {*}$xs] 76
+set xs {-8.0}
+foreach {block layer} $vddtaps {
     lassign [at $block VDD] x y
     tower $x $y $layer 5
     wire m5 $x $y $x 150
+    lappend xs $x
 }
 lassign [at trimdac VDD] x y
 tower $x $y 1 5
 wire m5 $x $y -8.0 $y
 wire m5 -8.0 $y -8.0 150
-wire m5 -8.0 150 99.0 150
+wire m5 -8.0 150 [tcl::mathfunc::max {*}$xs] 150
 
 # reference and calibration
 lassign [at inswitch VREF] xa ya
