@@ -703,47 +703,48 @@ proc channel {groups y0 {pitch 0.5}} {
     return $track
 }
 
+set buffercolumns {
+    first_n  0.42 0.84 INN    {rail INNB rail INNB}
+    second_n 0.65 1    INNB   {rail SETN rail SETN}
+    dummy    1    2    Q      {rail QDUMMY rail QDUMMY}
+    set_a    1    1    SETN   {SETMID Q rail Q}
+    set_b    1    1    QB     {SETMID rail rail Q}
+    rst_b    1    1    Q      {RSTMID rail rail QB}
+    rst_a    1    1    RESETN {RSTMID QB rail QB}
+    out      1    2    QB     {rail OUT rail OUT}
+    second_p 0.65 1    INPB   {rail RESETN rail RESETN}
+    first_p  0.42 0.84 INP    {rail INPB rail INPB}
+}
+# Nets whose spans do not overlap share a track.
+set buffertracks {{INNB INPB} {SETN RESETN} {SETMID RSTMID} Q QB {QDUMMY OUT} {INN INP}}
+
 proc buffer {x y} {
-    global dev origin point
+    global dev origin point buffercolumns buffertracks
     set origin [list $x $y]
     array unset point
-    set yp 7.1
     set pitch 2.6
-    set columns {
-        first_n  0.42 0.84 INN    {rail INNB rail INNB}
-        second_n 0.65 1    INNB   {rail SETN rail SETN}
-        dummy    1    2    Q      {rail QDUMMY rail QDUMMY}
-        set_a    1    1    SETN   {SETMID Q rail Q}
-        set_b    1    1    QB     {SETMID rail rail Q}
-        rst_b    1    1    Q      {RSTMID rail rail QB}
-        rst_a    1    1    RESETN {RSTMID QB rail QB}
-        out      1    2    QB     {rail OUT rail OUT}
-        second_p 0.65 1    INPB   {rail RESETN rail RESETN}
-        first_p  0.42 0.84 INP    {rail INPB rail INPB}
-    }
+    set yp [expr {3.2 + 0.5 * [llength $buffertracks] + 0.4}]
     set c 0
-    foreach {name nw pw gate strips} $columns {
+    foreach {name nw pw gate strips} $buffercolumns {
         column $name $c $nw $pw $gate $strips $yp
         set c [expr {$c + $pitch}]
     }
-
-    # channel
-    # Nets whose spans do not overlap share a track.
-    array set track [channel {{INNB INPB} {SETN RESETN} {SETMID RSTMID} Q QB {QDUMMY OUT} {INN INP}} 3.2]
+    array set track [channel $buffertracks 3.2]
 
     # rails and well
     set xr [expr {$c - $pitch + 1.2}]
-    wire m1 -1.2 0 $xr 0 0.23
-    wire m1 -1.2 $yp $xr $yp 0.23
-    rect nwell -1.3 [expr {$yp - 0.27}] [expr {$xr + 0.1}] [expr {$yp + 3.2}]
+    wire m1 -1.2 0 [expr {$xr + 0.8}] 0 0.23
+    wire m1 -1.2 $yp [expr {$xr + 0.8}] $yp 0.23
+    rect nwell -1.3 [expr {$yp - 0.27}] [expr {$xr + 0.1}] [expr {$yp + 3.93}]
 
-    pin buffer INP m3 [lindex $track(INP) 0] $dev(first_pn,gatetop)
-    pin buffer INN m3 [lindex $track(INN) 0] $dev(first_nn,gatetop)
+    # inputs at the end columns, each over its latch output
+    set first [lindex $buffercolumns 0]n
+    set last [lindex $buffercolumns end-4]n
+    pin buffer INN m3 $dev($first,x) $dev($first,gatetop)
+    pin buffer INP m3 $dev($last,x) $dev($last,gatetop)
     pin buffer OUT m3 {*}$track(OUT)
-    wire m1 $xr 0 25.4 0 0.23
-    wire m1 $xr $yp 25.4 $yp 0.23
-    pin buffer VSS m1 25.2 0
-    pin buffer VDD m1 25.2 $yp
+    pin buffer VSS m1 [expr {$xr + 0.6}] 0
+    pin buffer VDD m1 [expr {$xr + 0.6}] $yp
 }
 
 # input switch
