@@ -130,6 +130,18 @@ proc res {name type l x yc} {
     set dev($name,bottom) [expr {$yc - $l / 2.0 - 0.995}]
 }
 
+# A res_high_po_0p35 lying along x, its lower left corner at x0 y0
+proc hres {name l x0 y0} {
+    global origin
+    lassign $origin ox oy
+    set ll [list [g [expr {$x0 + $ox}]] [g [expr {$y0 + $oy}]]]
+    box {*}$ll {*}$ll
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name l $l guard 0
+    select cell $name
+    rotate 90
+    select clear
+}
+
 # A row of MOS left to right with the given gap between guard rings,
 # centred on x0. Each entry is {name type w l}.
 proc row {devices gap x0 yb} {
@@ -429,26 +441,28 @@ proc trimdac {x y} {
     via2 $in(trn,b) -8.8
     wire m3 $in(trn,b) -8.8 $in(trn,b) $yn
 
-    # bottom of the string, folded, from tap 0 down to VSS
-    set yc [expr {$ytop - $bottoml / 2.0 - 0.995}]
-    set ylow [expr {$yc - $bottoml / 2.0 - 0.995}]
+    # bottom of the string, in rows under the units from tap 0 down to VSS
+    # The rows are 0.9 um apart and turn at alternate ends, with a shorted
+    # dummy row above and below. An even count leaves the VSS end on the left.
+    set xleft 1.085
+    set xright [expr {$bottoml + 3.075}]
     for {set j -1} {$j <= $bottomunits} {incr j} {
-        set xb [expr {-6.4 - 0.9 * $j}]
-        res bottom$j 0p35 $bottoml $xb $yc
+        set yr [expr {-16.0 - 0.9 * $j}]
+        hres bottom$j $bottoml 0 [expr {$yr - 0.175}]
         if {$j < 0 || $j == $bottomunits} {
-            wire m1 $xb $ytop [expr {$xb + 0.45}] $ytop
-            wire m1 [expr {$xb + 0.45}] $ytop [expr {$xb + 0.45}] $ylow
-            wire m1 [expr {$xb + 0.45}] $ylow $xb $ylow
+            via1 $xleft $yr h
+            via1 $xright $yr h
+            wire m2 $xleft $yr $xright $yr
         } elseif {$j > 0} {
-            set yj [expr {$j % 2 ? $ylow : $ytop}]
-            wire m1 [expr {$xb + 0.9}] $yj $xb $yj
+            set xj [expr {$j % 2 ? $xright : $xleft}]
+            wire m1 $xj [expr {$yr + 0.9}] $xj $yr
         }
     }
-    via1 -6.4 $ytop
-    wire m2 -6.4 $ytop $tap(0) $ytop
-    set xend [expr {-6.4 - 0.9 * ($bottomunits - 1)}]
-    set yend [expr {($bottomunits - 1) % 2 ? $ytop : $ylow}]
-    wire m1 $xend $yend $xend 0
+    wire m1 $xleft -16.0 $tap(0) -16.0
+    wire m1 $tap(0) -16.0 $tap(0) $ybot
+    set yend [expr {-16.0 - 0.9 * ($bottomunits - 1)}]
+    wire m1 $xleft $yend -5.5 $yend
+    wire m1 -5.5 $yend -5.5 0
 
     # rails and wells
     set xl -20.5
