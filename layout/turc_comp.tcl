@@ -444,10 +444,11 @@ proc trimdac {x y} {
     # bottom of the string, in rows under the units from tap 0 down to VSS
     # The rows are 0.9 um apart and turn at alternate ends, with a shorted
     # dummy row above and below. An even count leaves the VSS end on the left.
+    # The top row keeps 2.5 um from the units, so their implants stay apart.
     set xleft 1.085
     set xright [expr {$bottoml + 3.075}]
     for {set j -1} {$j <= $bottomunits} {incr j} {
-        set yr [expr {-16.0 - 0.9 * $j}]
+        set yr [expr {-18.5 - 0.9 * $j}]
         hres bottom$j $bottoml 0 [expr {$yr - 0.175}]
         if {$j < 0 || $j == $bottomunits} {
             via1 $xleft $yr h
@@ -458,9 +459,9 @@ proc trimdac {x y} {
             wire m1 $xj [expr {$yr + 0.9}] $xj $yr
         }
     }
-    wire m1 $xleft -16.0 $tap(0) -16.0
-    wire m1 $tap(0) -16.0 $tap(0) $ybot
-    set yend [expr {-16.0 - 0.9 * ($bottomunits - 1)}]
+    wire m1 $xleft -18.5 $tap(0) -18.5
+    wire m1 $tap(0) -18.5 $tap(0) $ybot
+    set yend [expr {-18.5 - 0.9 * ($bottomunits - 1)}]
     wire m1 $xleft $yend -5.5 $yend
     wire m1 -5.5 $yend -5.5 0
 
