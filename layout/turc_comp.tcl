@@ -278,9 +278,9 @@ proc latch {x y} {
 # column, which puts the string taps on the same 4.6 um pitch right below.
 # Gate tracks run under the NMOS row and over the PMOS row, fed from the
 # code inverters at the left end.
-set trimwell VDD
+set trimwell VREF
 set bottomunits 12
-set bottoml 38.045
+set bottoml 69.11
 
 proc trimdac {x y} {
     global dev origin trimwell bottomunits bottoml
@@ -763,60 +763,52 @@ proc buffer {x y} {
 }
 
 # input switch
-# Columns pair an NMOS and a PMOS on the same gate. The tap-side PMOS sit in
-# a well on TAP and the reference side in a well on VREF, 2 um apart. The
-# input capacitors lie under the NMOS row, their bottom plates on VSS.
+# Two T-switches, TAP to INP and VREF to INN. Each has four columns, an NMOS
+# and a PMOS on the same gate: the middle shunt under the outer gate, the
+# output shunt under the inner gate, then the two NMOS gates under the charge
+# dummies. The outer PMOS has its own well on the switch input and the other
+# three share a well on the middle node.
+proc tee {c0 in mid out} {
+    global point
+    set yp 12.4
+    set types {nfet_01v8_lvt pfet_01v8_lvt 0.15 0.35}
+    set c $c0
+    foreach {name nw gate strips} [list \
+        outer 2 CAL [list VREF $mid rail $mid] \
+        inner 2 CAL [list VREF $out rail $out] \
+        dummya 4 CALB [list $in $mid rail rail] \
+        dummyb 4 CALB [list $out $mid rail rail]] {
+        column $mid$name $c $nw 8 $gate $strips $yp $types
+        set c [expr {$c + ($name eq "outer" ? 4.6 : 2.6)}]
+    }
+    set xl [expr {$c0 - 0.9}]
+    set xr [expr {$c - 2.6 + 0.9}]
+    lappend point($in) [list $xl $yp]
+    stack $xl $yp
+    lappend point($mid) [list $xr $yp]
+    stack $xr $yp
+
+    # wells, input under the outer gate and the middle node under the rest
+    set ytop [expr {$yp + 9.93}]
+    wire m1 [expr {$c0 - 1.2}] $yp [expr {$c0 + 1.2}] $yp 0.23
+    wire m1 [expr {$c0 + 3.4}] $yp [expr {$xr + 0.3}] $yp 0.23
+    rect nwell [expr {$c0 - 1.16}] [expr {$yp - 0.27}] [expr {$c0 + 1.16}] $ytop
+    rect nwell [expr {$c0 + 3.44}] [expr {$yp - 0.27}] [expr {$xr + 0.26}] $ytop
+}
+
 proc inswitch {x y} {
     global dev origin point
     set origin [list $x $y]
     array unset point
-    set yp 11.2
-    set types {nfet_01v8_lvt pfet_01v8_lvt 0.15 0.35}
-    set c 0
-    foreach {name gate strips} {
-        cal  CAL  {VREF INP rail INP}
-        calb CALB {TAP INP INP VREF}
-        off  VSS  {VREF INN rail INN}
-        on   VDD  {VREF INN rail INN}
-    } {
-        column $name $c 4 16 $gate $strips $yp $types
-        set c [expr {$c + ($name eq "calb" ? 4.6 : 2.6)}]
-    }
-    set xend [expr {$c - 2.6 + 1.8}]
-
-    # capacitors, top plates out on metal4 to the INP and INN tracks
-    foreach {name xc yout xv net} {cinp 4.0 -5.0 -2.6 INP cinn 13.0 -1.0 -3.4 INN} {
-        set ll [list [g [expr {$xc - 3.93 + $x}]] [g [expr {-8.2 + $y}]]]
-        box {*}$ll {*}$ll
-        magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w 6 l 6
-        wire m4 [expr {$xc - 3.0}] -5.0 [expr {$xc - 3.0}] $yout
-        wire m4 [expr {$xc - 3.0}] $yout $xv $yout
-        via3 $xv $yout
-        lappend point($net) [list $xv $yout]
-    }
-    foreach xs {4.0 10.4} {
-        stack $xs 0
-        wire m3 $xs 0 $xs -1.8
-    }
-
-    lappend point(VSS) {-1.8 0}
-    stack -1.8 0
-    lappend point(TAP) [list -1.8 $yp]
-    stack -1.8 $yp
-    lappend point(VREF) [list $xend $yp]
-    stack $xend $yp
-    # Where an NMOS and a PMOS strip share a side, the NMOS net takes the lower track.
-    array set track [channel {VSS TAP INN INP VREF CAL CALB VDD} 5.8 0.7]
-
-    # rails and wells, TAP under the tap side, VREF under the reference side
-    wire m1 -2.0 0 [expr {$c - 0.8}] 0 0.23
-    wire m1 -1.8 $yp 3.5 $yp 0.23
-    wire m1 6.3 $yp $xend $yp 0.23
-    rect nwell -2.2 [expr {$yp - 0.27}] 3.76 [expr {$yp + 18.0}]
-    rect nwell 6.04 [expr {$yp - 0.27}] [expr {$xend + 0.3}] [expr {$yp + 18.0}]
-
-    foreach net {INP INN CAL CALB VDD TAP VREF} { pin inswitch $net m3 {*}$track($net) }
-    pin inswitch VSS m1 [expr {$c - 1.0}] 0
+    tee 0 TAP MIDP INP
+    tee 15.0 VREF MIDN INN
+    # The switch input takes the top track, clear of the VREF shunts below it.
+    array set track [channel {VREF MIDP MIDN INN INP CAL CALB TAP} 6.0 0.7]
+    wire m1 -1.2 0 26.0 0 0.23
+    foreach net {INP INN CAL CALB TAP VREF} { pin inswitch $net m3 {*}$track($net) }
+    pin inswitch VSS m1 12.4 0
+    # VDD reaches no device here; the block-level check still wants its label.
+    pin inswitch VDD m1 12.4 -1.0
 }
 
 # CAL inverter for the input switch
@@ -856,8 +848,8 @@ foreach {block name} {inswitch TAP trimdac VREF latch CLK trimdac CAL preamp IB 
                       trimdac TRIM3 trimdac TRIM4} {
     set ports($block,$name) $name
 }
-set vddtaps {calinv 1 inswitch 3 preamp 1 latch 1 buffer 1}
-foreach {block x y} {trimdac 21 52 calinv -2 101 inswitch 10 90 preamp 50 80 latch 85 104 buffer 73.3 118.5} {
+set vddtaps {calinv 1 preamp 1 latch 1 buffer 1}
+foreach {block x y} {trimdac 21 52 calinv -2 101 inswitch 5 90 preamp 50 80 latch 85 104 buffer 73.3 118.5} {
     $block $x $y
 }
 set origin {0 0}
@@ -903,7 +895,7 @@ wire m5 -8.0 150 [tcl::mathfunc::max {*}$xs] 150
 # reference and calibration
 lassign [at inswitch VREF] xa ya
 lassign [at trimdac VREF] xb yb
-route 3 3 [list [list $xa $ya] [list 4.0 $ya] [list 4.0 $yb] [list $xb $yb]]
+route 3 3 [list [list $xa $ya] [list $xa $yb] [list $xb $yb]]
 lassign [at trimdac CAL] xa ya
 lassign [at inswitch CAL] xb yb
 lassign [at calinv CAL] xc yc
@@ -919,6 +911,7 @@ lassign [at preamp INP] xb yb
 route 3 2 [list [list $xa $ya] [list [expr {$xb - 1.5}] $ya] [list [expr {$xb - 1.5}] $yb] [list $xb $yb]]
 lassign [at inswitch INN] xa ya
 lassign [at preamp INN] xb yb
+set ya [expr {$ya - 0.8}]
 route 3 2 [list [list $xa $ya] [list [expr {$xb - 2.5}] $ya] [list [expr {$xb - 2.5}] $yb] [list $xb $yb]]
 
 # trim DAC to preamp
