@@ -909,6 +909,7 @@ route 3 3 [list [list $xa $ya] [list $xa [expr {$ya + 0.9}]] [list $xb [expr {$y
 lassign [at inswitch INP] xa ya
 lassign [at preamp INP] xb yb
 route 3 2 [list [list $xa $ya] [list [expr {$xb - 1.5}] $ya] [list [expr {$xb - 1.5}] $yb] [list $xb $yb]]
+# INN leaves 0.8 um under its track, where the INP route passes over it.
 lassign [at inswitch INN] xa ya
 lassign [at preamp INN] xb yb
 set ya [expr {$ya - 0.8}]
