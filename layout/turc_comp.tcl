@@ -276,8 +276,9 @@ proc latch {x y} {
 # so each output reaches its parent along one track of the channel between
 # the NMOS and PMOS rows. Leaves take their inputs 2.3 um either side of the
 # column, which puts the string taps on the same 4.6 um pitch right below.
-# Gate tracks run under the NMOS row and over the PMOS row, fed from the
-# code inverters at the left end.
+# The reference mux stands next to the root, over the half-step segment that
+# feeds it, so TRP and TRN leave side by side. Gate tracks run under the NMOS
+# row and over the PMOS row, fed from the code inverters at the left end.
 set trimwell VREF
 set bottomunits 12
 set bottoml 69.11
@@ -298,9 +299,9 @@ proc trimdac {x y} {
         set k 1
         set q $p
         while {$q & 1} { incr k; set q [expr {$q >> 1}] }
-        lappend muxes [list l${k}_[expr {$p >> $k}] $p $k]
+        lappend muxes [list l${k}_[expr {$p >> $k}] [expr {$p < 16 ? $p : $p + 1}] $k]
     }
-    lappend muxes {trn 32 6}
+    lappend muxes {trn 16 6}
 
     foreach m $muxes {
         lassign $m name p k
@@ -391,55 +392,43 @@ proc trimdac {x y} {
     set ys -12.0
     set ytop [expr {$ys + 1.57}]
     set ybot [expr {$ys - 1.57}]
-    for {set k 0} {$k < 31} {incr k} {
-        set tap($k) [expr {$pitch * $k - 2.3}]
+    for {set k 0} {$k < 32} {incr k} {
+        set tap($k) [expr {$pitch * $k + ($k < 16 ? -2.3 : 2.3)}]
     }
-    set tap(31) [expr {$pitch * 31 - 2.3}]
     for {set k 0} {$k < 31} {incr k} {
         if {$k == 15} continue
-        set xu [expr {$pitch * $k}]
+        set xu [expr {($tap($k) + $tap([expr {$k + 1}])) / 2.0}]
         res unit$k 0p35 1.15 $xu $ys
         wire m1 $xu $ybot $tap($k) $ybot
         wire m1 $xu $ytop $tap([expr {$k + 1}]) $ytop
     }
 
-    # half step, two parallel pairs between taps 15 and 16
-    foreach {name xu} {half0 67.65 half1 68.55 half2 69.45 half3 70.35} {
-        res $name 0p35 1.15 $xu $ys
+    # half step, two parallel pairs between taps 15 and 16, on the same 2.3 um
+    # pitch as the units, with HALF in the middle under the reference mux
+    set xhalf [expr {$tap(15) + 4.6}]
+    foreach {name offset} {half0 1.15 half1 3.45 half2 5.75 half3 8.05} {
+        res $name 0p35 1.15 [expr {$tap(15) + $offset}] $ys
     }
-    set xhalf 69.0
-    wire m1 $tap(15) $ybot 68.55 $ybot
-    wire m1 67.65 $ytop $xhalf $ytop
-    wire m1 $xhalf $ytop $xhalf $ybot
-    wire m1 $xhalf $ybot 70.35 $ybot
-    wire m1 69.45 $ytop $tap(16) $ytop
+    wire m1 $tap(15) $ybot [expr {$tap(15) + 3.45}] $ybot
+    wire m1 [expr {$tap(15) + 1.15}] $ytop $xhalf $ytop
+    wire m1 $xhalf $ybot [expr {$tap(15) + 8.05}] $ybot
+    wire m1 [expr {$tap(15) + 5.75}] $ytop $tap(16) $ytop
+    set tap(half) $xhalf
 
     # dummies
-    foreach {name xu} [list dummy0 -4.6 dummy1 [expr {$pitch * 31}]] {
+    foreach {name xu} [list dummy0 -4.6 dummy1 [expr {$tap(31) + 2.3}]] {
         res $name 0p35 1.15 $xu $ys
         wire m1 $xu $ytop [expr {$xu + 0.6}] $ytop
         wire m1 [expr {$xu + 0.6}] $ytop [expr {$xu + 0.6}] $ybot
         wire m1 [expr {$xu + 0.6}] $ybot $xu $ybot
     }
 
-    # taps up to the leaves
-    for {set k 0} {$k < 32} {incr k} {
+    # taps up to the leaves, HALF and tap 16 also to the reference mux
+    foreach k [array names tap] {
         wire m1 $tap($k) $ybot $tap($k) $ytop
         stack $tap($k) $ytop
         wire m3 $tap($k) $ytop $tap($k) $yn
     }
-
-    # calibration reference: HALF and tap 16 to the last mux
-    stack $xhalf [expr {$ytop - 0.6}]
-    wire m3 $xhalf [expr {$ytop - 0.6}] $xhalf -8.2
-    via2 $xhalf -8.2
-    wire m2 $xhalf -8.2 $in(trn,a) -8.2
-    via2 $in(trn,a) -8.2
-    wire m3 $in(trn,a) -8.2 $in(trn,a) $yn
-    via2 $tap(16) -8.8
-    wire m2 $tap(16) -8.8 $in(trn,b) -8.8
-    via2 $in(trn,b) -8.8
-    wire m3 $in(trn,b) -8.8 $in(trn,b) $yn
 
     # bottom of the string, in rows under the units from tap 0 down to VSS
     # The rows are 0.9 um apart and turn at alternate ends, with a shorted
@@ -467,7 +456,7 @@ proc trimdac {x y} {
 
     # rails and wells
     set xl -20.5
-    set xr [expr {$pitch * 32 + 1.8}]
+    set xr [expr {$tap(31) + 0.5}]
     wire m1 $xl 0 $xr 0 0.23
     wire m1 -19.8 $yp -5.2 $yp 0.23
     rect nwell -20.06 [expr {$yp - 0.27}] -4.94 [expr {$yp + 2.77}]
