@@ -27,7 +27,7 @@ xclkbuf clk ck1 ck2 ck3 ckl vdd 0 turc_clkbuf
 vrefsource vrefsrc 0 pulse(0.905 0.895 4.5n 80p 80p 4.92n 10n)
 rrefsource vrefsrc vref 100
 vtapsource tapsrc 0 0.9
-xrtap tapsrc tap 0 sky130_fd_pr__res_high_po w=1 l=61
+xrtap tapsrc tap 0 sky130_fd_pr__res_high_po w=1.41 l=85.5
 xcf tap 0 sky130_fd_pr__cap_mim_m3_1 w=12.8 l=12.8
 
 * bias, unused outputs into copies of the preamp diode
@@ -42,9 +42,17 @@ xtielow 0 0 vdd vdd unusedhigh low sky130_fd_sc_hd__conb_1
 * comparator under test
 xcomp tap vref ck1 low high low low low low ib1 out vdd 0 turc_comp
 
-* output load, the logic flip-flop D pin and 40 um of wire
-xcapture ckl out high 0 0 vdd vdd captured sky130_fd_sc_hd__dfrtp_1
-cwireout out 0 6f
+* output load as in turc: the three synthesised gates that read the decision
+* (ABOVE_RAW1 in build/logic/turc_logic.spice) and the 12 fF of wire. Their
+* other inputs are tied so that each gate passes OUT on, and each gate drives
+* a minimum inverter.
+xreadmaj out high low 0 0 vdd vdd votenext sky130_fd_sc_hd__maj3_1
+xreadnand high out 0 0 vdd vdd holdnext sky130_fd_sc_hd__nand2_1
+xreadao out high low low 0 0 vdd vdd abovenext sky130_fd_sc_hd__a22o_1
+xvoteload votenext 0 0 vdd vdd voteb sky130_fd_sc_hd__clkinv_1
+xholdload holdnext 0 0 vdd vdd holdb sky130_fd_sc_hd__clkinv_1
+xaboveload abovenext 0 0 vdd vdd aboveb sky130_fd_sc_hd__clkinv_1
+cwireout out 0 12f
 
 * other clock loads, two idle latches and the logic clock tree estimate
 xlatch2 ck2 vdd 0 idle2p idle2n vdd 0 turc_latch

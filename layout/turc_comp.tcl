@@ -488,11 +488,11 @@ proc trimdac {x y} {
 # Across the strips the tracks run OUTP, tail, OUTN, so each output has the
 # tail on one side and one input on the other. The loads stand above with a
 # dummy either side.
-set loadtype 1p41
-set loadl 43
-set mainorder {a b b a a b b a a b b a}
-set trimorder {b a b a b a}
-set tailorder {m m t m d m t m m t}
+set loadtype 0p69
+set loadl 16.3
+set mainorder {a b b a a b b a a b b a a b b a a b b a a b b a}
+set trimorder {a b b a a b b a a b b a}
+set tailorder {m t m m t m m t d m m t m m t m}
 
 proc dummy {name} {
     global dev
@@ -708,19 +708,21 @@ proc channel {groups y0 {pitch 0.5}} {
 }
 
 set buffercolumns {
-    first_n  0.42 0.84 INN    {rail INNB rail INNB}
-    second_n 0.65 1    INNB   {rail SETN rail SETN}
-    dummy    1    2    Q      {rail QDUMMY rail QDUMMY}
-    set_a    1    1    SETN   {SETMID Q rail Q}
-    set_b    1    1    QB     {SETMID rail rail Q}
-    rst_b    1    1    Q      {RSTMID rail rail QB}
-    rst_a    1    1    RESETN {RSTMID QB rail QB}
-    out      1    2    QB     {rail OUT rail OUT}
-    second_p 0.65 1    INPB   {rail RESETN rail RESETN}
-    first_p  0.42 0.84 INP    {rail INPB rail INPB}
+    highn 0.42 2 INN    {rail INNLOW rail INNLOW}
+    seta  0.42 1 INN    {rail SET rail SETMIDP}
+    setb  0.42 1 INPLOW {SET rail SETMIDP SET}
+    qba   0.42 1 SET    {rail QB rail QBMIDP}
+    qbb   0.42 1 Q      {QB rail QBMIDP QB}
+    out   1    2 QB     {rail OUT rail OUT}
+    dummy 1    2 Q      {rail QDUMMY rail QDUMMY}
+    qb    0.42 1 QB     {Q rail QMIDP Q}
+    qa    0.42 1 RESET  {rail Q rail QMIDP}
+    rstb  0.42 1 INNLOW {RESET rail RSTMIDP RESET}
+    rsta  0.42 1 INP    {rail RESET rail RSTMIDP}
+    highp 0.42 2 INP    {rail INPLOW rail INPLOW}
 }
 # Nets whose spans do not overlap share a track.
-set buffertracks {{INNB INPB} {SETN RESETN} {SETMID RSTMID} Q QB {QDUMMY OUT} {INN INP}}
+set buffertracks {{SET RESET} Q QB INNLOW INPLOW {OUT QDUMMY} {INN INP} {SETMIDP QBMIDP QMIDP RSTMIDP}}
 
 proc buffer {x y} {
     global dev origin point buffercolumns buffertracks
@@ -838,7 +840,7 @@ foreach {block name} {inswitch TAP trimdac VREF latch CLK trimdac CAL preamp IB 
     set ports($block,$name) $name
 }
 set vddtaps {calinv 1 preamp 1 latch 1 buffer 1}
-foreach {block x y} {trimdac 21 52 calinv -2 101 inswitch 5 90 preamp 50 80 latch 85 104 buffer 73.3 118.5} {
+foreach {block x y} {trimdac 21 52 calinv -2 101 inswitch 5 90 preamp 63 80 latch 106 104 buffer 91.7 118.5} {
     $block $x $y
 }
 set origin {0 0}
