@@ -711,12 +711,12 @@ set buffercolumns {
     highn 0.42 2 INN    {rail INNLOW rail INNLOW}
     seta  0.42 1 INN    {rail SET rail SETMIDP}
     setb  0.42 1 INPLOW {SET rail SETMIDP SET}
+    out   1    2 QB     {rail OUT rail OUT}
     qba   0.42 1 SET    {rail QB rail QBMIDP}
     qbb   0.42 1 Q      {QB rail QBMIDP QB}
-    out   1    2 QB     {rail OUT rail OUT}
-    dummy 1    2 Q      {rail QDUMMY rail QDUMMY}
     qb    0.42 1 QB     {Q rail QMIDP Q}
     qa    0.42 1 RESET  {rail Q rail QMIDP}
+    dummy 1    2 Q      {rail QDUMMY rail QDUMMY}
     rstb  0.42 1 INNLOW {RESET rail RSTMIDP RESET}
     rsta  0.42 1 INP    {rail RESET rail RSTMIDP}
     highp 0.42 2 INP    {rail INPLOW rail INPLOW}
