@@ -27,3 +27,31 @@ The configuration signoff/turc_comp.toml (kind analog) runs DRC in the kit's KLa
 A scratch run can draw one block alone under its own name and ports (set `block` and `blockports` before sourcing the script), which is how each block was matched before the top was wired.
 
 The planted fault tests/faults/layout_main_finger.patch moves one gate via of the main pair to the other input, and LVS must refuse the result.
+
+## Results
+
+From `signoff run signoff/turc_comp.toml` at the layout's last commit, with the extraction of capacitance only.
+
+| item | result |
+|---|---|
+| DRC, KLayout deck and Magic | no violation |
+| LVS against circuits/turc_comp.spice and its blocks | match |
+| area of the cell | 22,876 um2 |
+| wiring capacitance | 1,330 fF |
+| delay row, extracted | 1.23 ns at tt, 1.94 ns at ss_cold, 1.00 ns at ff_hot (at most 2.5 ns) |
+| delay, schematic with no wire loads (`signoff sim ... delay --schematic`) | 0.57 ns at tt, 0.83 ns at ss_cold, 0.50 ns at ff_hot |
+| planted layout fault | caught by LVS |
+
+The wiring doubles the delay. Most of it sits on the buffer's internal nodes, whose minimum devices drive about 9 fF each through via stacks and channel tracks, and on the latch outputs (about 14 fF each). Removing the capacitance of the buffer's internal nets in the extracted netlist takes the tt delay from 1.25 ns to 0.73 ns, so a more compact buffer is the place to win back the stretch goal of 1.5 ns at ss_cold.
+
+## Problems met while drawing
+
+| problem | cause | fix |
+|---|---|---|
+| metal1 minimum area at every unused gate pad | the generator's poly contact pad is 0.29 x 0.23 um alone | each MOS gets a 0.43 x 0.26 um pad over both gate contacts |
+| mcon spacing on rows of shared guard rings | the contact arrays of neighbouring devices overlap on the shared bar | only the end devices (or one of each pair) keep their ring contacts |
+| the extracted comparator always decided one way | the route from one latch output ran 60 um round the buffer, the other 8 um, and the heavier side always lost | buffer stood over the latch, mirrored, so both outputs see the same wire |
+| metal4 spacing errors at short route ends | a 0.3 um wire beside a 0.4 um via pad leaves a notch narrower than the spacing rule | metal4 routes as wide as their pads |
+| large-metal3 spacing (met3.3c) at the input capacitors | a narrow strap joined the two bottom plates next to the generator's plate slot | each plate reached the VSS rail by its own stack (the capacitors have since gone with the T-switches) |
+| rpm width error under the code units | the implant of the rotated bottom rows merged with that of the units above | rows kept 2.5 um below the units |
+| TRN carried 7 fF more than TRP | the reference mux stood at the far end of the tree | reference mux beside the root, over the half-step segment that feeds it |
