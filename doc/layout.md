@@ -39,10 +39,10 @@ From `signoff run signoff/turc_comp.toml` at the layout's last commit, with the 
 | area of the cell | 22,876 um2 |
 | wiring capacitance | 1,330 fF |
 | delay row, extracted | 1.23 ns at tt, 1.94 ns at ss_cold, 1.00 ns at ff_hot (at most 2.5 ns) |
-| delay, schematic with no wire loads (`signoff sim ... delay --schematic`) | 0.57 ns at tt, 0.83 ns at ss_cold, 0.50 ns at ff_hot |
+| delay, schematic with no wire loads (`signoff sim signoff/turc_comp.toml delay --corner C --schematic`) | 0.57 ns at tt, 0.83 ns at ss_cold, 0.50 ns at ff_hot |
 | planted layout fault | caught by LVS |
 
-The wiring doubles the delay. Most of it sits on the buffer's internal nodes, whose minimum devices drive about 9 fF each through via stacks and channel tracks, and on the latch outputs (about 14 fF each). Removing the capacitance of the buffer's internal nets in the extracted netlist takes the tt delay from 1.25 ns to 0.73 ns, so a more compact buffer is the place to win back the stretch goal of 1.5 ns at ss_cold.
+The wiring doubles the delay. In the extraction, most of it sits on the buffer's internal nodes, whose minimum devices drive about 9 fF each through via stacks and channel tracks, and on the latch outputs (about 14 fF each). A more compact buffer, wired locally in metal1, is the place to win back the stretch goal of 1.5 ns at ss_cold.
 
 ## Problems met while drawing
 
