@@ -55,3 +55,8 @@ The wiring doubles the delay. In the extraction, most of it sits on the buffer's
 | large-metal3 spacing (met3.3c) at the input capacitors | a narrow strap joined the two bottom plates next to the generator's plate slot | each plate reached the VSS rail by its own stack (the capacitors have since gone with the T-switches) |
 | rpm width error under the code units | the implant of the rotated bottom rows merged with that of the units above | rows kept 2.5 um below the units |
 | TRN carried 7 fF more than TRP | the reference mux stood at the far end of the tree | reference mux beside the root, over the half-step segment that feeds it |
+
+## Open items
+
+- The decision bench on the extraction (`signoff sim signoff/turc.toml decision --corner tt`) shows one glitch at 125 C and 1.62 V, where the schematic (the same with `--schematic`) shows none, so the decision_glitches_hot_low row misses on the layout. The extra load on the latch outputs and on the buffer's internal nodes slows the separation that the buffer waits for. Placing each high detector beside the gate it feeds, with the latch outputs crossing the buffer instead, did not remove the glitch and was not kept. A compact buffer with local metal1 wiring is the next step.
+- Only capacitance is extracted. Wire resistance is not in the netlist.
