@@ -15,9 +15,9 @@ LOGIC_TEST_MODEL := tests/logic/turc_comparator_model.sv
 LOGIC_TEST_BENCH := tests/logic/turc_logic_bench.svh
 CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-.PHONY: all setup logic benches reset test-logic test-logic-gates test-bench test-scripts test-generated test run crossings clean
+.PHONY: all setup logic benches layout reset test-logic test-logic-gates test-bench test-scripts test-generated test run crossings clean
 
-all: logic benches
+all: logic benches layout
 
 # Tools of the machine image, checked rather than installed
 setup:
@@ -79,6 +79,19 @@ benches: $(BENCH_BUILD)/offset_bench.vvp
 $(BENCH_BUILD)/offset_bench.vvp: $(LOGIC_RTL) benches/offset_bench.sv
 	@mkdir -p $(BENCH_BUILD)
 	$(IVERILOG) -g2012 -o $@ $(LOGIC_RTL) benches/offset_bench.sv
+
+# Layout of turc_comp, drawn by the kit's generators into build/layout
+# Magic exits 0 after an error in the script, so the target checks that the
+# top cell was written. Its log is build/layout/magic.log.
+MAGIC ?= magic
+
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/turc_comp.mag
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		layout/turc_comp.tcl < /dev/null > build/layout/magic.log 2>&1
+	@grep -q '^Error' build/layout/magic.log && { grep '^Error' build/layout/magic.log; exit 1; } || true
+	@test -f build/layout/turc_comp.mag || { echo "layout: Magic wrote no turc_comp.mag"; exit 1; }
 
 # Reset test on the RTL, as the command bench of the logic_reset row
 reset: $(LOGIC_BUILD)/tests/test_reset.log
