@@ -134,10 +134,16 @@ run: setup all
 	@echo "Waveform table: $(RUN_DIR)/function.dat (time, then the columns named in its first line)"
 
 # Project tests, then the whole sign-off run
+# Every configuration in signoff/ runs whole; each must end in PASS or OPEN.
+SIGNOFF_CONFIGS := signoff/turc_comp.toml signoff/turc.toml
+
 test: setup all test-generated test-scripts test-logic test-logic-gates test-bench
-	signoff run signoff/turc.toml | tee build/signoff.log
-	@tail -n 1 build/signoff.log | grep -Eq "^SIGNOFF (PASS|OPEN)" || \
-		{ echo "test: sign-off did not pass"; exit 1; }
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		signoff run $$config | tee build/signoff.$$name.log; \
+		tail -n 1 build/signoff.$$name.log | grep -Eq "^SIGNOFF (PASS|OPEN)" || \
+			{ echo "test: sign-off of $$config did not pass"; status=1; }; \
+	done; exit $$status
 
 # Each block's shortest bench at the crossings of the specification's ranges,
 # run once outside CI; the table lands in build/crossings/spec/table.md
