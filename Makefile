@@ -15,7 +15,7 @@ LOGIC_TEST_MODEL := tests/logic/turc_comparator_model.sv
 LOGIC_TEST_BENCH := tests/logic/turc_logic_bench.svh
 CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-.PHONY: all setup logic benches layout reset test-logic test-logic-gates test-bench test-scripts test-generated test run crossings clean
+.PHONY: all setup logic benches layout layout-png reset test-logic test-logic-gates test-bench test-scripts test-generated test run crossings clean
 
 all: logic benches layout
 
@@ -92,6 +92,13 @@ layout:
 		layout/turc_comp.tcl < /dev/null > build/layout/magic.log 2>&1
 	@grep -q '^Error' build/layout/magic.log && { grep '^Error' build/layout/magic.log; exit 1; } || true
 	@test -f build/layout/turc_comp.mag || { echo "layout: Magic wrote no turc_comp.mag"; exit 1; }
+
+# Picture of the drawn core for doc/, from the GDS that the extraction writes
+PYTHON_EXE ?= python3
+
+layout-png: layout
+	signoff extract signoff/turc_comp.toml turc_comp
+	$(PYTHON_EXE) scripts/layout_png.py build/extracted/turc_comp.gds doc/turc_comp_layout.png
 
 # Reset test on the RTL, as the command bench of the logic_reset row
 reset: $(LOGIC_BUILD)/tests/test_reset.log
