@@ -7,6 +7,7 @@ YOSYS ?= yosys
 TCLSH ?= tclsh
 IVERILOG ?= iverilog
 VVP ?= vvp
+MAGIC ?= magic
 
 LOGIC_BUILD := build/logic
 LOGIC_RTL := rtl/turc_logic.sv
@@ -21,7 +22,7 @@ all: logic benches layout
 
 # Tools of the machine image, checked rather than installed
 setup:
-	@for tool in ngspice $(IVERILOG) $(VVP) $(YOSYS) $(TCLSH) signoff; do \
+	@for tool in ngspice $(IVERILOG) $(VVP) $(YOSYS) $(TCLSH) $(MAGIC) signoff; do \
 		command -v $$tool >/dev/null || { echo "setup: $$tool is not on the PATH"; exit 1; }; done
 	@echo 'package require json' | $(TCLSH) >/dev/null 2>&1 || \
 		{ echo "setup: tcllib is missing (apt-get install tcllib)"; exit 1; }
@@ -83,8 +84,6 @@ $(BENCH_BUILD)/offset_bench.vvp: $(LOGIC_RTL) benches/offset_bench.sv
 # Layout of turc_comp, drawn by the kit's generators into build/layout
 # Magic exits 0 after an error in the script, so the target checks that the
 # top cell was written. Its log is build/layout/magic.log.
-MAGIC ?= magic
-
 layout:
 	@mkdir -p build/layout
 	@rm -f build/layout/turc_comp.mag
