@@ -20,12 +20,13 @@ rclock clksrc clk 50
 xclkbuf clk ck1 ck2 ck3 ckl vdd 0 turc_clkbuf
 
 * reference and tap
-* VREF falls 2 mV in 1 us (10 uV a decision) across the trip at 0.9 V, so a
-* few hundred decisions are taken within a few tens of microvolts of zero.
-vrefsource vrefsrc 0 pwl(0 0.901 20n 0.901 1020n 0.899)
+* VREF falls 8 mV in 1 us (40 uV a decision) across the trip at 0.9 V. The
+* comparator is not calibrated here, so the ramp must also cover the drawn
+* comparator's own offset at code 16, which a 2 mV ramp missed at ss_cold.
+vrefsource vrefsrc 0 pwl(0 0.904 20n 0.904 1020n 0.896)
 rrefsource vrefsrc vref 100
 vtapsource tapsrc 0 0.9
-rtap tapsrc tap 20k
+xrtap tapsrc tap 0 sky130_fd_pr__res_high_po w=1.41 l=85.5
 xcf tap 0 sky130_fd_pr__cap_mim_m3_1 w=12.8 l=12.8
 
 * bias, unused outputs into copies of the preamp diode
