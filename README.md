@@ -66,8 +66,10 @@ Two commands do everything on a fresh machine of this kind (the EDA tools of the
 
 | command | what it does |
 |---|---|
-| `make run` | builds the logic views and runs the whole circuit at tt, printing the ratio that TURC selects at each VBAT level of a staircase from 2.5 V to 5.5 V |
-| `make test` | builds everything from source, runs the project's own tests, then `signoff run signoff/turc.toml` |
+| `make run` | builds the logic views and the layout and runs the whole circuit at tt, printing the ratio that TURC selects at each VBAT level of a staircase from 2.5 V to 5.5 V, and where its waveform table lies |
+| `make test` | builds everything from source, runs the project's own tests, then `signoff run` on signoff/turc_comp.toml (the drawn comparator: DRC, LVS, extraction and its delay row) and on signoff/turc.toml (every row, with the comparator simulated from its extraction) |
+
+Other targets: `make layout` draws turc_comp into build/layout, `make layout-png` redraws doc/turc_comp_layout.png, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (outside CI, doc/verification.md).
 
 The project needs the `signoff` command of this machine. It is the project's sign-off, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which the run prints. `.ci/run` installs the distribution packages, checks the tools and calls `make test`.
 
@@ -76,12 +78,14 @@ The project needs the `signoff` command of this machine. It is the project's sig
 | folder | content |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, turc.spice at the top; turc_divider.spice is typed out by scripts/divider.tcl |
+| layout/ | turc_comp.tcl, the Magic script that draws the comparator core from the kit's device generators |
 | rtl/ | turc_logic.sv, the calibration sequencer, decision register and ratio decoder |
 | benches/ | ngspice decks, one a bench, the harness around the whole circuit, the d_cosim view of the logic and the offset bench's search |
-| scripts/ | Yosys synthesis, the transistor-level netlist writer, the divider generator and the bench checks |
-| signoff/ | turc.toml, the locked turc.limits.toml, and pending |
+| scripts/ | Yosys synthesis, the transistor-level netlist writer, the divider generator, the bench checks, the deck writer of the command benches and the layout picture |
+| signoff/ | turc.toml, turc_comp.toml for the drawn core, the locked turc.limits.toml, and pending |
+| crossings/ | the configuration with the crossing corners, run by `make crossings` |
 | tests/ | tests of the logic, the offset search and the checks; tests/cases holds the inputs we wrote, tests/faults the planted faults |
-| doc/ | design notes of the blocks, the design review and the design failures met |
+| doc/ | design notes of the blocks and the layout, the design review and the design failures met |
 
 ## Run times
 
