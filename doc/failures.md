@@ -12,3 +12,7 @@ The blocks keep their own failures in doc/bias.md, doc/comparator.md and doc/log
 | ngspice crashed when device parameters were read before the first analysis | the devices are not set up until an analysis or a reset | the early_reset bench calls reset before it reads and alters the thresholds |
 | the whole-circuit benches ran at 0.76 s of CPU per ns | a 20 ps print step caps ngspice's internal step | 100 ps print step, 0.47 s per ns with the same result on the handover bench |
 | early_reset at ss_cold stopped at 74.7 ns with "time reversal in Icarus Shim VPI" (CI run of 2026-12-24 at commit 6f948e4) | with a 30 ps d_cosim output delay, an RTL output that came late in a 100 ps analog step made d_cosim cut the step; a rejected step after the cut left ngspice behind Icarus, which cannot step back | d_cosim output delay 200 ps, longer than the analog step and near a kit flip-flop's clock-to-Q; an 80 ns run of the same deck passed with 100 ps and the whole run with 200 ps |
+| the early_reset offsets could not be given to the extracted comparator | the deck altered the main-pair fingers by their schematic names, and the extraction numbers its devices | early_reset is a command bench that finds every main-pair device with its gate on INP in the netlist it is given (scripts/early_reset.tcl) |
+| early_reset.dat written into the project root and the check found no waveform | the command bench ran ngspice in the project root, where the deck's wrdata writes | command benches run ngspice in their run folder |
+| the decision bench found no crossing at ss_cold with the drawn comparator | the 2 mV ramp was centred on 0.9 V, and the uncalibrated drawn comparator's own offset at code 16 lies outside it | an 8 mV ramp over the same microsecond |
+| tap recovery 4.60 mV at tt against 4.5 mV with the drawn comparator (schematic 2.6 to 3.0 mV) | the extracted wiring on the input nodes takes more charge from the taps when CAL falls | not fixed yet, listed in signoff/pending |
