@@ -32,7 +32,13 @@ xdummy1 MID CALB MID MID sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 
 xdummy2 MID CALB MID MID sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * output shunt, holds the preamp input on VREF in calibration
-xoutshunt OUT CAL VREF VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* w=6, because it must also pull the input down to VREF from a tap above it
+* when a reset comes during operation. With its source on VREF its VGS is
+* only VDD - 0.9 V. At w=2 the early_reset row failed at ss_cold (a reset
+* during operation left codes up to 17 apart), and a scratch deck with the
+* preamp as load showed the input 97 mV high 60 ns after CAL rose from a
+* 1.23 V tap; at w=6 it is 3 uV.
+xoutshunt OUT CAL VREF VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 .ends turc_inswitch_tee
 

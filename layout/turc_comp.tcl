@@ -761,12 +761,12 @@ proc buffer {x y} {
 # three share a well on the middle node.
 proc tee {c0 in mid out} {
     global point
-    set yp 12.4
+    set yp 14.0
     set types {nfet_01v8_lvt pfet_01v8_lvt 0.15 0.35}
     set c $c0
     foreach {name nw gate strips} [list \
         outer 2 CAL [list VREF $mid rail $mid] \
-        inner 2 CAL [list VREF $out rail $out] \
+        inner 6 CAL [list VREF $out rail $out] \
         dummya 4 CALB [list $in $mid rail rail] \
         dummyb 4 CALB [list $out $mid rail rail]] {
         column $mid$name $c $nw 8 $gate $strips $yp $types
@@ -794,7 +794,7 @@ proc inswitch {x y} {
     tee 0 TAP MIDP INP
     tee 15.0 VREF MIDN INN
     # The switch input takes the top track, clear of the VREF shunts below it.
-    array set track [channel {VREF MIDP MIDN INN INP CAL CALB TAP} 6.0 0.7]
+    array set track [channel {VREF MIDP MIDN INN INP CAL CALB TAP} 7.6 0.7]
     wire m1 -1.2 0 26.0 0 0.23
     foreach net {INP INN CAL CALB TAP VREF} { pin inswitch $net m3 {*}$track($net) }
     pin inswitch VSS m1 12.4 0
