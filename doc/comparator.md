@@ -20,7 +20,7 @@ A higher TRP lowers PREP, so a higher code moves the null of the comparator up. 
 
 ### turc_inswitch
 
-Each input reaches the preamp through a T-switch: an outer gate from the input to a middle node MID, an inner gate from MID to the preamp input, and an NMOS shunt from each of MID and the output to VREF. Both gates are LVT transmission gates (PMOS 8/0.35, NMOS 4/0.15) and both shunts are LVT NMOS of 2/0.15. While CAL is high both gates are off and both shunts hold MID and the preamp input on VREF. While CAL is low the gates are on, two in series give 1.05 kOhm at tt and 3.52 kOhm at ss_cold near 0.9 V (inswitch bench), small against the divider's 15 to 20 kOhm.
+Each input reaches the preamp through a T-switch: an outer gate from the input to a middle node MID, an inner gate from MID to the preamp input, and an NMOS shunt from each of MID and the output to VREF. Both gates are LVT transmission gates (PMOS 8/0.35, NMOS 4/0.15). The shunts are LVT NMOS, 2/0.15 on MID and 6/0.15 on the preamp input. The output shunt is the wider one because a reset during operation must pull the preamp input down from a tap above VREF, with a VGS of only VDD minus 0.9 V. While CAL is high both gates are off and both shunts hold MID and the preamp input on VREF. While CAL is low the gates are on, two in series give 1.05 kOhm at tt and 3.52 kOhm at ss_cold near 0.9 V (inswitch bench), small against the divider's 15 to 20 kOhm.
 
 A tap can stand above VDD (TAP1 reaches 1.83 V at VBAT 5.5 V), so the outer PMOS, whose gate only reaches VDD, conducts a little while CAL is high at 125 C and 1.62 V. That current ends in VREF through the middle shunt. The inner gate then has only a few mV across it and the preamp input stays on VREF, which the offset_hot_tap row checks by calibrating with the tap at 1.833 V. The shunts are NMOS only, so with CAL low their gates sit at 0 V and neither end goes below 0.5 V, and no current flows from a tap above VDD into VREF in operation (tap_leak row, 1.5 nA at most). The outer PMOS well sits on its tap and the inner one on MID, so no p+ that follows a tap sits in a VDD well and none faces VREF in a tap well. With VBAT at 0 V and VREF driven the taps stay below 1 uV.
 
@@ -119,6 +119,7 @@ Attempt 2 was run before the T-switch input network was merged in. A second draw
 | latch offset sigma of 8.4 mV at its input | minimum-length cross-coupled devices (2/0.15 NMOS and PMOS) | cross-coupled pairs at L = 0.3 um and input pair at 4/0.5, 5.5 mV |
 | residual 3.75 mV at tt and 4.86 mV at ff, 125 C, 1.62 V after a calibration at VBAT 5.5 V | the tap-gate PMOS, gate at VDD, conducted from TAP1 at 1.83 V into the shorted input | T-switch with NMOS shunts to VREF; 0.25 to 0.50 mV (offset_hot_tap row) |
 | with the suggested T-switch (inner gate on during CAL), INP 63 to 132 mV off VREF at 125 C, 1.62 V in a scratch deck | the outer gate's leak flowed through the middle shunt and INP saw its drop | the inner gate switches with CAL and INP gets its own shunt |
+| early_reset at ss_cold: the calibration after a reset during operation ended 17 codes away from the first one (signoff run of commit afd386a on the schematic) | the 2/0.15 output shunt, with its source on VREF and only VDD - 0.9 V of VGS, pulled the preamp input down from TAP1 (1.23 V at VBAT 3.7 V) too slowly; the first trials saw it still high | output shunt 6/0.15, which brings the input within microvolts of VREF in the time the first trial waits |
 | TAP3 9.8 mV short 85 ns after CAL falls at ss_cold with 16 um gate PMOS | the two PMOS took 98 fC from the tap against 58 fC in the first cut, and TAP1 and TAP2 pulled TAP3 down through the string | 8 um gates, no input capacitors, and CALB-driven dummies that give the charge back; 2.8 mV (tap_recovery row) |
 | 235 uA into VDD with VREF driven and VDD held at zero | trim DAC PMOS in VDD wells with p+ on the string | PMOS wells on VREF (powerup_back row) |
 | both set-reset inputs low together in 10 decisions at ss_cold and 29 at ff, 125 C, 1.62 V on a 2 mV ramp, one OUT edge 3.13 ns late | the NAND latch took the common-mode dip of both StrongARM outputs as a decision | a latch side counts as high or low only past separated switching points (decision rows) |

@@ -34,14 +34,14 @@ The planted fault tests/faults/layout_main_finger.patch moves one gate via of th
 
 ## Results
 
-From `signoff run signoff/turc_comp.toml` at the layout's last commit, with the extraction of capacitance only.
+From `signoff run signoff/turc_comp.toml` on 2026-12-24 at commit 5f1af2b, with the extraction of capacitance only. The schematic delays come from a run of the same bench with `--schematic` before the output shunt of the input switch was widened, which does not touch the delay path.
 
 | item | result |
 |---|---|
 | DRC, KLayout deck and Magic | no violation |
 | LVS against circuits/turc_comp.spice and its blocks | match |
 | area of the cell | 22,876 um2 |
-| wiring capacitance | 1,330 fF |
+| wiring capacitance | 1,336 fF |
 | delay row, extracted | 1.23 ns at tt, 1.94 ns at ss_cold, 1.00 ns at ff_hot (at most 2.5 ns) |
 | delay, schematic with no wire loads (`signoff sim signoff/turc_comp.toml delay --corner C --schematic`) | 0.57 ns at tt, 0.83 ns at ss_cold, 0.50 ns at ff_hot |
 | planted layout fault | caught by LVS |
