@@ -10,6 +10,14 @@ namespace eval deck {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 }
 
+# a variable that the sign-off sets for a command bench
+proc deck::environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set"
+    }
+    return $::env($name)
+}
+
 proc deck::read_file {path} {
     set channel [open $path]
     set text [read $channel]

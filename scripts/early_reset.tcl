@@ -15,13 +15,6 @@ namespace eval early {
     variable model sky130_fd_pr__nfet_01v8_lvt
 }
 
-proc early::environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $::env($name)
-}
-
 # control lines that add offset k (volts) to each device of comparator k
 proc early::alterations {devices offsets} {
     if {[llength $devices] == 0} {
@@ -49,12 +42,12 @@ proc early::main {arguments} {
     if {[llength $arguments] != 1} {
         error "usage: early_reset.tcl STEP_MV"
     }
-    set folder [early::environment SIGNOFF_DIR]
-    set header [early::environment SIGNOFF_HEADER]
-    set netlist [early::environment SIGNOFF_NETLIST]
+    set folder [deck::environment SIGNOFF_DIR]
+    set header [deck::environment SIGNOFF_HEADER]
+    set netlist [deck::environment SIGNOFF_NETLIST]
     set offsets {}
     foreach k {1 2 3} {
-        lappend offsets [early::environment SIGNOFF_OFFSET$k]
+        lappend offsets [deck::environment SIGNOFF_OFFSET$k]
     }
 
     set devices [deck::gate_devices $netlist turc_comp INP $model]

@@ -16,13 +16,6 @@ namespace eval held {
     variable hottest 125
 }
 
-proc held::environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $::env($name)
-}
-
 # figures of one offset run
 proc held::figures {log} {
     set figures [deck::figures [deck::read_file $log]]
@@ -49,9 +42,9 @@ proc held::main {arguments} {
     } else {
         error "calibration temperature '$cal_temp' is neither $coldest nor $hottest"
     }
-    set folder [held::environment SIGNOFF_DIR]
-    set header [held::environment SIGNOFF_HEADER]
-    set netlist [held::environment SIGNOFF_NETLIST]
+    set folder [deck::environment SIGNOFF_DIR]
+    set header [deck::environment SIGNOFF_HEADER]
+    set netlist [deck::environment SIGNOFF_NETLIST]
 
     set first [file join $folder calibrate.sp]
     deck::write $first $bench $header $netlist $cal_temp {held -1}
