@@ -111,7 +111,7 @@ btrim0 trim2_0_b 0 v = {held} < 0 ? v(trim2_0_a) : {vdd} * ({held} - 2 * floor({
 .control
 set num_threads=1
 save v(search) v(vref) v(search_done) v(cal_done) v(trim2_4) v(trim2_3) v(trim2_2) v(trim2_1) v(trim2_0)
-tran 100p 540n
+tran 100p 780n
 
 * result at the end of the search
 meas tran finished when v(search_done)=0.9 rise=1

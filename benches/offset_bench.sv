@@ -2,10 +2,12 @@
 
 // Offset bench logic: the product's turc_logic calibrates the comparators,
 // then a successive-approximation search on the bench input finds the input
-// at which comparator 2 changes its decision. Each trial holds its input for
-// HOLD cycles and uses the last decision, so the input has settled. The search
+// at which comparator 2 changes its decision. The input reaches the tap
+// through the divider's Thevenin resistance and C_f (about 9 ns), so a trial
+// on bit k holds its input for HOLD + k cycles and uses the last decision:
+// a step of 2^k LSB then leaves less than about 50 uV unsettled. The search
 // starts PAUSE cycles after cal_done, so a tap held far from VREF during
-// calibration has come back through the divider's Thevenin resistance.
+// calibration has come back.
 module offset_bench #(
     parameter int BITS = 10,
     parameter int HOLD = 3,
@@ -35,7 +37,7 @@ module offset_bench #(
     // A high decision means the input is above the trip point, so the bit
     // under trial is cleared.
     logic [$clog2(BITS)-1:0] bit_index;
-    logic [$clog2(HOLD)-1:0] wait_count;
+    logic [$clog2(HOLD+BITS)-1:0] wait_count;
     logic [$clog2(PAUSE+1)-1:0] pause_count;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -48,7 +50,7 @@ module offset_bench #(
         end else if (cal_done && pause_count != PAUSE) begin
             pause_count <= pause_count + 1'b1;
         end else if (cal_done && !search_done) begin
-            if (wait_count != HOLD - 1) begin
+            if (wait_count != HOLD - 1 + bit_index) begin
                 wait_count <= wait_count + 1'b1;
             end else begin
                 wait_count <= '0;

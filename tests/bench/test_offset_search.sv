@@ -19,31 +19,40 @@ module test_offset_search;
     always #2.5 clk = ~clk;
 
     // comparator 2 reads the search input after its clock edge
+    // With lagged set it sees the input through a first-order lag of 9 ns,
+    // as the tap follows the bench source through 20 kOhm and C_f.
     real trip_mv;
     logic unknown_input;
+    logic lagged = 1'b0;
     real input_mv;
+    real seen_mv = 0.0;
     assign input_mv = (real'(search_code) - 512.0) * LSB_MV;
+    always #0.05 seen_mv = lagged ? seen_mv + (input_mv - seen_mv) * 0.05 / 9.0 : input_mv;
     always @(posedge clk) begin
         above_raw[1] <= 1'b0;
         above_raw[3] <= 1'b0;
-        above_raw[2] <= #1 (unknown_input ? 1'bx : (input_mv > trip_mv));
+        above_raw[2] <= #1 (unknown_input ? 1'bx : (seen_mv > trip_mv));
     end
 
     int passed = 0;
     int failed = 0;
 
     // the trip must lie between the final code and the next one up
-    task automatic run(input real trip, input logic garbled, input string name, input logic expect_ok);
-        real low, high;
+    // With a lag the trip must lie within 50 uV of that interval.
+    task automatic run(input real trip, input logic garbled, input string name, input logic expect_ok,
+                       input logic lag = 1'b0);
+        real low, high, slack;
         logic ok;
         trip_mv = trip;
         unknown_input = garbled;
+        lagged = lag;
+        slack = lag ? 0.05 : 0.0;
         rst_n = 1'b0;
         repeat (3) @(posedge clk);
         #1 rst_n = 1'b1;
         fork
             wait (search_done === 1'b1);
-            repeat (200) @(posedge clk);
+            repeat (400) @(posedge clk);
         join_any
         disable fork;
         low = input_mv;
@@ -51,7 +60,7 @@ module test_offset_search;
         if (search_done !== 1'b1 || $isunknown(search_code)) ok = 1'b0;
         else if (trip > 8.0) ok = (search_code == 10'h3ff);
         else if (trip < -8.0) ok = (search_code == 10'h000);
-        else ok = (low < trip) && (trip <= high);
+        else ok = (low - slack < trip) && (trip <= high + slack);
         if (ok == expect_ok) begin
             passed++;
             $display("PASS %s: code %0d, %.4f to %.4f mV", name, search_code, low, high);
@@ -68,6 +77,9 @@ module test_offset_search;
         run(-7.99, 1'b0, "trip near the bottom", 1'b1);
         run(9.0, 1'b0, "trip beyond the range ends at the top code", 1'b1);
         run(0.5, 1'b1, "unknown decisions give no result", 1'b0);
+        run(0.3, 1'b0, "positive trip seen through the tap lag", 1'b1, 1'b1);
+        run(-1.3, 1'b0, "negative trip seen through the tap lag", 1'b1, 1'b1);
+        run(0.0, 1'b0, "zero trip seen through the tap lag", 1'b1, 1'b1);
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
     end
