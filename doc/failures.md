@@ -16,3 +16,4 @@ The blocks keep their own failures in doc/bias.md, doc/comparator.md and doc/log
 | early_reset.dat written into the project root and the check found no waveform | the command bench ran ngspice in the project root, where the deck's wrdata writes | command benches run ngspice in their run folder |
 | the decision bench found no crossing at ss_cold with the drawn comparator | the 2 mV ramp was centred on 0.9 V, and the uncalibrated drawn comparator's own offset at code 16 lies outside it | an 8 mV ramp over the same microsecond |
 | tap recovery 4.60 mV at tt against 4.5 mV with the drawn comparator (schematic 2.6 to 3.0 mV) | the extracted wiring on the input nodes takes more charge from the taps when CAL falls | not fixed yet, listed in signoff/pending |
+| offset residuals clustered at 8, 24, 56, 120, 248 and 504 uV, (2^k - 1/2) steps of the search | once the search drove the tap through 20 kOhm and C_f, a trial of three cycles left up to a sixth of each step unsettled, so decisions near the trip were taken on the previous input | bit k of the search holds its input k + 3 cycles; tests/bench has a case with a 9 ns lag that the three-cycle search fails |

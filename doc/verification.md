@@ -25,7 +25,7 @@ The whole-circuit benches print every 250 ps and run on KLU. The noise bench set
 
 | bench | circuit | figure |
 |---|---|---|
-| offset | one comparator with bias, clock buffer, kit cells and the RTL, the tap driven through 20 kOhm and C_f, 20 mismatch seeds a corner | residual_mv: after calibration, a 10-bit successive-approximation search on the input (16 uV steps, three cycles each) finds where the decision changes |
+| offset | one comparator with bias, clock buffer, kit cells and the RTL, the tap driven through 20 kOhm and C_f, 20 mismatch seeds a corner | residual_mv: after calibration, a 10-bit successive-approximation search on the input (16 uV steps, bit k held k + 3 cycles, since the tap follows the source with a 9 ns lag) finds where the decision changes |
 | delay | turc_comp with turc_clkbuf and turc_bias, code 16, 5 mV of overdrive of alternating sign | delay_ns, the worse polarity |
 | noise | tap resistance and C_f, input switch, preamp with trim DAC, latch as load | input_mv_rms, output noise to 1 GHz over the low-frequency gain, with a stated latch estimate |
 | trim | input switch, trim DAC, preamp, latch as load | step, range, monotonicity, half step, drift from -40 C to 125 C |
