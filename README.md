@@ -65,7 +65,7 @@ Two commands do everything on a fresh machine of this kind (the EDA tools of the
 | command | what it does |
 |---|---|
 | `make run` | builds the logic views and the layout and runs the whole circuit at tt, printing the ratio that TURC selects at each VBAT level of a staircase from 2.5 V to 5.5 V, and where its waveform table lies |
-| `make test` | builds everything from source, runs the project's own tests, then `signoff run` on signoff/turc_comp.toml (the drawn comparator: DRC, LVS, extraction and its delay row) and on signoff/turc.toml (every row, with the comparator simulated from its extraction) |
+| `make test` | builds everything from source, runs the project's own tests, then `signoff run` on signoff/turc_comp.toml (the drawn comparator: DRC, LVS, extraction and its delay row) and on signoff/turc.toml (every row; its benches still simulate the comparator's schematic, see signoff/pending) |
 
 Other targets: `make layout` draws turc_comp into build/layout, `make layout-png` redraws doc/turc_comp_layout.png, and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges (outside CI, doc/verification.md).
 
