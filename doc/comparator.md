@@ -117,10 +117,10 @@ Attempt 2 was run before the T-switch input network was merged in. A second draw
 | trim bench took 7 minutes at tt | under the sign-off tool's HSPICE compatibility mode, ngspice needs gmin stepping at most DC points of this circuit, and 97 sweeps of 41 points were run | predicted five-point sweeps with a coarse fallback, 64 s |
 | 10 mV of latch hysteresis | a NAND input carries a channel or not depending on the stored state, so the two latch outputs were loaded unequally and favoured the last decision | a pair of inverters between each latch output and the set-reset latch |
 | latch offset sigma of 8.4 mV at its input | minimum-length cross-coupled devices (2/0.15 NMOS and PMOS) | cross-coupled pairs at L = 0.3 um and input pair at 4/0.5, 5.5 mV |
-| residual 3.75 mV at tt and 4.86 mV at ff, 125 C, 1.62 V after a calibration at VBAT 5.5 V | the tap-gate PMOS, gate at VDD, conducted from TAP1 at 1.83 V into the shorted input | T-switch with NMOS shunts to VREF; 0.25 to 0.50 mV (offset_hot_tap row) |
+| residual 3.75 mV at tt and 4.86 mV at ff, 125 C, 1.62 V after a calibration at VBAT 5.5 V | the tap-gate PMOS, gate at VDD, conducted from TAP1 at 1.83 V into the shorted input | T-switch with NMOS shunts to VREF (offset_hot_tap row) |
 | with the suggested T-switch (inner gate on during CAL), INP 63 to 132 mV off VREF at 125 C, 1.62 V in a scratch deck | the outer gate's leak flowed through the middle shunt and INP saw its drop | the inner gate switches with CAL and INP gets its own shunt |
 | early_reset at ss_cold: the calibration after a reset during operation ended 17 codes away from the first one (signoff run of commit afd386a on the schematic) | the 2/0.15 output shunt, with its source on VREF and only VDD - 0.9 V of VGS, pulled the preamp input down from TAP1 (1.23 V at VBAT 3.7 V) too slowly; the first trials saw it still high | output shunt 6/0.15, which brings the input within microvolts of VREF in the time the first trial waits |
-| TAP3 9.8 mV short 85 ns after CAL falls at ss_cold with 16 um gate PMOS | the two PMOS took 98 fC from the tap against 58 fC in the first cut, and TAP1 and TAP2 pulled TAP3 down through the string | 8 um gates, no input capacitors, and CALB-driven dummies that give the charge back; 2.8 mV (tap_recovery row) |
+| TAP3 9.8 mV short 85 ns after CAL falls at ss_cold with 16 um gate PMOS | the two PMOS took 98 fC from the tap against 58 fC in the first cut, and TAP1 and TAP2 pulled TAP3 down through the string | 8 um gates, no input capacitors, and CALB-driven dummies that give the charge back; 2.8 mV at ss_cold on the schematic in a signoff sim run of 2026-12-24 before the output shunt was widened (tap_recovery row) |
 | 235 uA into VDD with VREF driven and VDD held at zero | trim DAC PMOS in VDD wells with p+ on the string | PMOS wells on VREF (powerup_back row) |
 | both set-reset inputs low together in 10 decisions at ss_cold and 29 at ff, 125 C, 1.62 V on a 2 mV ramp, one OUT edge 3.13 ns late | the NAND latch took the common-mode dip of both StrongARM outputs as a decision | a latch side counts as high or low only past separated switching points (decision rows) |
 | output common mode 0.78 to 0.83 V at 125 C and 1.62 V | the load drop follows I/gm of a constant-gm tail | not fixed; PMOS current sources beside the loads gave 1.02 to 1.15 V but raised the preamp's offset sigma from 2.4 to 3.7 mV (scratch deck, tt, 20 seeds), and the doubled pair with 100 uA tails gives 0.82 to 0.88 V |
