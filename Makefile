@@ -162,3 +162,12 @@ crossings: setup all
 
 clean:
 	rm -rf build
+
+# Trip point at ss_cold and the 3.3 V threshold with the synthesised logic on
+# transistors, to set beside the cosim trip row; run once outside CI
+.PHONY: trip-gates
+
+trip-gates: setup logic
+	@test -f build/layout/turc_comp.mag || $(MAKE) layout
+	signoff sim crossings/turc_crossings.toml trip_gates --corner ss_cold --samples 0 --at vth=3.3 \
+		--out build/trip_gates

@@ -19,6 +19,9 @@ vbat battery 0 pwl(0 2.5 330n 2.5 340n 3.0 480n 3.0 490n 3.8 630n 3.8
 
 .control
 set num_threads=1
+* With a code model in the circuit ngspice lowers trtol from 7 to 1 for the
+* whole run. The analog part keeps the default, as in the benches without one.
+set xtrtol=7
 save v(clk) v(vbat) v(cal_done) v(uv) v(r43) v(r32) v(r21) v(above1) v(above2) v(above3)
 tran 250p 1080n
 set wr_singlescale

@@ -14,6 +14,9 @@ vbat battery 0 {vstart}
 
 .control
 set num_threads=1
+* With a code model in the circuit ngspice lowers trtol from 7 to 1 for the
+* whole run. The analog part keeps the default, as in the benches without one.
+set xtrtol=7
 save v(clk) v(vbat) v(cal_done) v(uv) v(r43) v(r32) v(r21) v(above1) v(above2) v(above3) v(xturc.cal) v(xturc.tap3) v(vref)
 tran 250p 380n
 

@@ -69,13 +69,17 @@ vstep step_node 0 {step}
 rlsb lsb_node 0 1meg
 rstep step_node 0 1meg
 
-abridge_in [clk_a rst_n_a bias_ok_a tie_lo raw2_a tie_lo]
-+ [clk_d rst_n_d bias_ok_d raw3_d raw2_d raw1_d] logic_input
+abridge_in [clk_a rst_n_a bias_ok_a tie_lo raw2_a tie_lo long_pause]
++ [clk_d rst_n_d bias_ok_d raw3_d raw2_d raw1_d long_pause_d] logic_input
 .model logic_input adc_bridge in_low={vdd/2} in_high={vdd/2}
 + rise_delay=20p fall_delay=20p
 
+* The search waits 16 cycles after CAL_DONE for a tap held away from VREF
+* during CAL to come back, and 2 otherwise.
+blong long_pause 0 v = {abs(vcal - 0.9) > 0.01 ? vdd : 0}
+
 * turc_logic with the search, in one Icarus run
-alogic [clk_d rst_n_d bias_ok_d raw3_d raw2_d raw1_d]
+alogic [clk_d rst_n_d bias_ok_d raw3_d raw2_d raw1_d long_pause_d]
 + [cal_d t1_4 t1_3 t1_2 t1_1 t1_0 trim2_4_d trim2_3_d trim2_2_d trim2_1_d trim2_0_d
 + t3_4 t3_3 t3_2 t3_1 t3_0 a3 a2 a1 uv_d r43_d r32_d r21_d cal_done_d
 + s9_d s8_d s7_d s6_d s5_d s4_d s3_d s2_d s1_d s0_d search_done_d] logic_rtl
@@ -110,12 +114,18 @@ btrim0 trim2_0_b 0 v = {held} < 0 ? v(trim2_0_a) : {vdd} * ({held} - 2 * floor({
 
 .control
 set num_threads=1
+* With a code model in the circuit ngspice lowers trtol from 7 to 1 for the
+* whole run. The analog part keeps the default, as in the benches without one.
+set xtrtol=7
 save v(search) v(vref) v(search_done) v(cal_done) v(trim2_4) v(trim2_3) v(trim2_2) v(trim2_1) v(trim2_0)
+* The run stops once the search is done. The code settles a cycle before
+* search_done rises, so it is read 1 ns before that edge.
+stop when v(search_done) > 1.4
 tran 100p 780n
 
 * result at the end of the search
 meas tran finished when v(search_done)=0.9 rise=1
-let sample = finished + 2e-9
+let sample = finished - 1e-9
 meas tran input find v(search) at=$&sample
 meas tran reference find v(vref) at=$&sample
 

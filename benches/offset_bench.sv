@@ -6,17 +6,21 @@
 // through the divider's Thevenin resistance and C_f (about 9 ns), so a trial
 // on bit k holds its input for HOLD + k cycles and uses the last decision:
 // a step of 2^k LSB then leaves less than about 50 uV unsettled. The search
-// starts PAUSE cycles after cal_done, so a tap held far from VREF during
-// calibration has come back.
+// starts PAUSE cycles after cal_done when long_pause is set, so a tap held
+// far from VREF during calibration has come back, and SHORT_PAUSE cycles
+// after it otherwise. search_done rises one cycle after the last trial, with
+// the code already settled.
 module offset_bench #(
     parameter int BITS = 10,
     parameter int HOLD = 3,
-    parameter int PAUSE = 16
+    parameter int PAUSE = 16,
+    parameter int SHORT_PAUSE = 2
 ) (
     input  logic            clk,
     input  logic            rst_n,
     input  logic            bias_ok,
     input  logic [3:1]      above_raw,
+    input  logic            long_pause,
     output logic            cal,
     output logic [4:0]      trim1,
     output logic [4:0]      trim2,
@@ -39,24 +43,28 @@ module offset_bench #(
     logic [$clog2(BITS)-1:0] bit_index;
     logic [$clog2(HOLD+BITS)-1:0] wait_count;
     logic [$clog2(PAUSE+1)-1:0] pause_count;
+    logic last_trial;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             search_code <= BITS'(1) << (BITS - 1);
             search_done <= 1'b0;
+            last_trial  <= 1'b0;
             bit_index   <= ($clog2(BITS))'(BITS - 1);
             wait_count  <= '0;
             pause_count <= '0;
-        end else if (cal_done && pause_count != PAUSE) begin
+        end else if (cal_done && pause_count != (long_pause ? PAUSE : SHORT_PAUSE)) begin
             pause_count <= pause_count + 1'b1;
-        end else if (cal_done && !search_done) begin
+        end else if (last_trial) begin
+            search_done <= 1'b1;
+        end else if (cal_done) begin
             if (wait_count != HOLD - 1 + bit_index) begin
                 wait_count <= wait_count + 1'b1;
             end else begin
                 wait_count <= '0;
                 if (above_raw[2]) search_code[bit_index] <= 1'b0;
                 if (bit_index == 0) begin
-                    search_done <= 1'b1;
+                    last_trial <= 1'b1;
                 end else begin
                     search_code[bit_index - 1] <= 1'b1;
                     bit_index <= bit_index - 1'b1;

@@ -27,6 +27,9 @@ rlength length 0 1meg
 * latches stay in reset, so the long ramp costs little CPU time.
 .control
 set num_threads=1
+* With a code model in the circuit ngspice lowers trtol from 7 to 1 for the
+* whole run. The analog part keeps the default, as in the benches without one.
+set xtrtol=7
 save v(clk) v(vbat) v(cal_done) v(uv) v(r43) v(r32) v(r21) v(above1) v(above2) v(above3) i(vsupply) v(xturc.tap1) v(xturc.tap3) i(vreference)
 let stop = @vlength[dc]
 tran 10n $&stop

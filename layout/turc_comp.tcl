@@ -234,18 +234,21 @@ proc latch {x y} {
     }
 
     # inner nodes up to the precharge switches
+    # The run across to each switch is on metal4. On metal2 it lay nearer the
+    # OUTP track than the OUTN one, and that coupling alone gave the drawn
+    # comparator 1.3 mV of offset.
     set yx 7.7
     foreach {a b reset strip far} {crossnn inp resetxn left -1 inn crossnp resetxp right 1} {
         set xs [gapx $a $b]
         via1 $xs 1.5
         via2 $xs 1.5
         wire m3 $xs 1.5 $xs $yx
-        via2 $xs $yx
+        via3 $xs $yx
         set xd $dev($reset,$strip)
         stack $xd [expr {$dev($reset,bottom) + 0.3}]
         wire m3 $xd [expr {$dev($reset,bottom) + 0.3}] $xd $yx
-        via2 $xd $yx
-        wire m2 $xs $yx $xd $yx
+        via3 $xd $yx
+        wire m4 $xs $yx $xd $yx
     }
 
     # clock, reset gates on top, tail gate at the bottom
@@ -415,13 +418,17 @@ proc trimdac {x y} {
     wire m1 [expr {$tap(15) + 5.75}] $ytop $tap(16) $ytop
     set tap(half) $xhalf
 
-    # dummies
+    # dummies, shorted and tied to VSS, so no node of theirs floats in the
+    # extraction (a floating one leaves the operating point singular)
     foreach {name xu} [list dummy0 -4.6 dummy1 [expr {$tap(31) + 2.3}]] {
         res $name 0p35 1.15 $xu $ys
         wire m1 $xu $ytop [expr {$xu + 0.6}] $ytop
         wire m1 [expr {$xu + 0.6}] $ytop [expr {$xu + 0.6}] $ybot
         wire m1 [expr {$xu + 0.6}] $ybot $xu $ybot
     }
+    wire m1 -5.5 $ybot -4.6 $ybot
+    set xd [expr {$tap(31) + 2.9}]
+    wire m1 $xd $ytop $xd 0
 
     # taps up to the leaves, HALF and tap 16 also to the reference mux
     foreach k [array names tap] {
@@ -443,6 +450,8 @@ proc trimdac {x y} {
             via1 $xleft $yr h
             via1 $xright $yr h
             wire m2 $xleft $yr $xright $yr
+            wire m2 -5.5 $yr $xleft $yr
+            via1 -5.5 $yr
         } elseif {$j > 0} {
             set xj [expr {$j % 2 ? $xright : $xleft}]
             wire m1 $xj [expr {$yr + 0.9}] $xj $yr
@@ -452,12 +461,12 @@ proc trimdac {x y} {
     wire m1 $tap(0) -18.5 $tap(0) $ybot
     set yend [expr {-18.5 - 0.9 * ($bottomunits - 1)}]
     wire m1 $xleft $yend -5.5 $yend
-    wire m1 -5.5 $yend -5.5 0
+    wire m1 -5.5 [expr {-18.5 - 0.9 * $bottomunits}] -5.5 0
 
     # rails and wells
     set xl -20.5
     set xr [expr {$tap(31) + 0.5}]
-    wire m1 $xl 0 $xr 0 0.23
+    wire m1 $xl 0 [expr {$tap(31) + 3.0}] 0 0.23
     wire m1 -19.8 $yp -5.2 $yp 0.23
     rect nwell -20.06 [expr {$yp - 0.27}] -4.94 [expr {$yp + 2.77}]
     wire m1 -1.78 $yp $xr $yp 0.23
@@ -515,9 +524,11 @@ proc pairrow {prefix order yb nets} {
     set last [lindex $devices end 0]
     set xl [expr {$dev($first,x) - 1.5}]
     set xr [expr {$dev($last,x) + 1.5}]
-    set yp [expr {$yb + 1.585}]
-    set yt [expr {$yb + 2.585}]
-    set yn [expr {$yb + 3.585}]
+    # drain and tail tracks centred on the gates, so each output lies as far
+    # from its gate track as the other
+    set yp [expr {$yb + 1.535}]
+    set yt [expr {$yb + 2.535}]
+    set yn [expr {$yb + 3.535}]
     set ygt [expr {$yb + 4.605}]
     set ygb [expr {$yb + 0.465}]
     foreach d $devices {
@@ -717,8 +728,8 @@ set buffercolumns {
     qb    0.42 1 QB     {Q rail QMIDP Q}
     qa    0.42 1 RESET  {rail Q rail QMIDP}
     dummy 1    2 Q      {rail QDUMMY rail QDUMMY}
-    rstb  0.42 1 INNLOW {RESET rail RSTMIDP RESET}
-    rsta  0.42 1 INP    {rail RESET rail RSTMIDP}
+    rstb  0.42 1 INNLOW {rail RESET RESET RSTMIDP}
+    rsta  0.42 1 INP    {RESET rail RSTMIDP rail}
     highp 0.42 2 INP    {rail INPLOW rail INPLOW}
 }
 # Nets whose spans do not overlap share a track.

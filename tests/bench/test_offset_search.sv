@@ -9,6 +9,7 @@ module test_offset_search;
     logic rst_n = 1'b0;
     logic bias_ok = 1'b1;
     logic [3:1] above_raw;
+    logic long_pause = 1'b1;
     logic cal, uv, r43, r32, r21, cal_done, search_done;
     logic [4:0] trim1, trim2, trim3;
     logic [3:1] above;
@@ -40,12 +41,13 @@ module test_offset_search;
     // the trip must lie between the final code and the next one up
     // With a lag the trip must lie within 50 uV of that interval.
     task automatic run(input real trip, input logic garbled, input string name, input logic expect_ok,
-                       input logic lag = 1'b0);
+                       input logic lag = 1'b0, input logic long = 1'b1);
         real low, high, slack;
         logic ok;
         trip_mv = trip;
         unknown_input = garbled;
         lagged = lag;
+        long_pause = long;
         slack = lag ? 0.05 : 0.0;
         rst_n = 1'b0;
         repeat (3) @(posedge clk);
@@ -80,6 +82,8 @@ module test_offset_search;
         run(0.3, 1'b0, "positive trip seen through the tap lag", 1'b1, 1'b1);
         run(-1.3, 1'b0, "negative trip seen through the tap lag", 1'b1, 1'b1);
         run(0.0, 1'b0, "zero trip seen through the tap lag", 1'b1, 1'b1);
+        run(-0.4, 1'b0, "negative trip after the short pause", 1'b1, 1'b1, 1'b0);
+        run(1.7, 1'b0, "positive trip after the short pause", 1'b1, 1'b1, 1'b0);
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
     end
