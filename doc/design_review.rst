@@ -209,7 +209,10 @@ signoff/turc.toml (or a project test) that fails if the fault comes back.
        level 85 ns after CAL fell, 0.6% of the 1% trip band.
      - moderate
      - No input capacitors, 8 um gate PMOS and CALB-driven dummies that give
-       the channel charge back; 2.8 mV short at ss_cold.
+       the channel charge back; 2.8 mV short at ss_cold on the schematic.
+       With the drawn comparator it is 6.0 mV again, because the extracted
+       wiring adds charge on the input nodes, so the row stands in
+       signoff/pending.
      - tap_recovery (at most 4.5 mV, half the band), handover
    * - F8
      - Preamp loads and bias resistors (w = 1 um) and divider units

@@ -105,7 +105,11 @@ Two untrimmed sigma attempts were made against the 3.5 mV target of the plan (of
 | 1 | pairs 12 and 6 fingers, tails 100 and 50 uA, loads 0.69/16.9, first-cut buffer | 2.03 mV |
 | 2, the design | pairs 12 and 6 fingers, tails 100 and 50 uA, loads 0.69/16.3, separated-decision buffer | 2.31, 2.30 and 2.31 mV at tt, ss_cold and ff_hot; worst residual 0.81 mV |
 
-Attempt 2 was run before the T-switch input network was merged in. A second draw of seeds outside CI has not been run yet.
+Attempt 2 was run before the T-switch input network was merged in.
+
+A second draw of seeds was run outside CI with `signoff sim signoff/turc.toml offset --corner tt,ss_cold,ff_hot --seed 2` on the drawn comparator (seeds 20001 to 20020). On the layout of commit f5d2011 it was run at ss_cold only. The worst residual there is 1.016 mV and the untrimmed sigma 2.07 mV. A first run of the same draw at all three corners, on the layout before the latch's inner-node runs moved to metal4 (drawn offset +1.1 mV), gave untrimmed sigmas of 2.15, 2.01 and 2.16 mV at tt, ss_cold and ff_hot. Its worst residuals were 0.78 and 0.62 mV at tt and ff_hot and 2.04 mV at ss_cold (seed 20001, code 9), which misses the 2 mV row. The same seed gives 0.008 mV on the final layout. The sigma stays near 2.1 mV in both draws, well inside the 3.5 mV target, and the 15.8 mV trim range covers 4 sigma plus the drawn offset.
+
+Note that the searched residuals fall on a few values (-1.016, -0.504, -0.248, -0.008, +0.504 mV). These are codes of the form 512 - 2^k or 512 + 2^k - 1, where every trial after one change of decision went the same way. The search is tested against a lagged input in tests/bench, so the cause is probably in the comparator and its source impedance. Each decision may leave a decision-dependent part of its kickback on the tap or the trim nodes into the next cycles, which would look like hysteresis to the search. We have not analysed this yet. It bounds the resolution of the offset figure to a few tenths of a millivolt.
 
 ## Design failures met
 
@@ -129,6 +133,9 @@ Attempt 2 was run before the T-switch input network was merged in. A second draw
 ## Open items
 
 - The preamp output common mode at 125 C and 1.62 V misses its 1.1 V target (preamp_cm_hot_low).
+- With the drawn comparator, TAP3 is 6.0 mV short of its static level 85 ns after CAL falls at ss_cold (tap_recovery, 4.5 mV). The handover row still has no wrong output there.
+- In the early_reset bench at ss_cold, the comparator given +7 mV calibrates to code 7 where 8 or 9 is right, and own_offsets reads 1.76 mV against 1.5. The same happens with the offsets of comparators 1 and 2 swapped, so it follows the code and not the position. We probed that calibration by hand (the CI deck of early_reset at ss_cold with TRP, TRN, INP and INN saved). After the code changes to 8, TRP - TRN reads -13.4, -15.2 and -15.9 mV on the next three edges and settles near -16.5 mV, so the decisions of the trial see up to 0.7 mV less correction at the input. INP - INN, with both inputs on their shunts, is kicked to -1.0 mV by the code change and is still -0.6 to -0.2 mV on those edges. The three decisions read 0 and the fourth reads 1, so the majority takes the wrong side of a code that was within 1 mV of the trip. The trim DAC's output resistance is largest at the low codes, where the tap is about 50 kOhm from VREF down the string, and at ss_cold the extracted tree nodes and trim wires (7 to 20 fF each) add to the load. A lower string resistance costs VREF current (vref_load) and a longer trial costs calibration cycles, so this stays open.
+- The searched residuals fall on a few values (see Results), which may point to decisions that depend on the one before.
 - The latch noise term is an estimate and not a simulation.
-- The settling of TRP within a trial has no bench of its own.
+- The settling of TRP within a trial has no bench of its own; the probe above is the only measurement of it.
 - The on-resistance of the T-switch is 3.5 kOhm at ss_cold near 0.9 V, above the plan's 2 kOhm, and small against the divider.

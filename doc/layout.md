@@ -34,15 +34,15 @@ The planted fault tests/faults/layout_main_finger.patch moves one gate via of th
 
 ## Results
 
-From `signoff run signoff/turc_comp.toml` on 2026-12-24 at commit 5f1af2b, with the extraction of capacitance only. The schematic delays come from a run of the same bench with `--schematic` before the output shunt of the input switch was widened, which does not touch the delay path.
+From the `signoff run signoff/turc_comp.toml` of the .ci/run on a clean clone of commit f5d2011 (2026-12-24), with the extraction of capacitance only. The schematic delays come from a run of the same bench with `--schematic` at commit 5f1af2b, before the output shunt of the input switch was widened, which does not touch the delay path.
 
 | item | result |
 |---|---|
 | DRC, KLayout deck and Magic | no violation |
 | LVS against circuits/turc_comp.spice and its blocks | match |
-| area of the cell | 22,876 um2 |
-| wiring capacitance | 1,336 fF |
-| delay row, extracted | 1.23 ns at tt, 1.94 ns at ss_cold, 1.00 ns at ff_hot (at most 2.5 ns) |
+| area of the cell | 22,891 um2 |
+| wiring capacitance | 1,321 fF |
+| delay row, extracted | 1.21 ns at tt, 1.94 ns at ss_cold, 0.98 ns at ff_hot (at most 2.5 ns) |
 | delay, schematic with no wire loads (`signoff sim signoff/turc_comp.toml delay --corner C --schematic`) | 0.57 ns at tt, 0.83 ns at ss_cold, 0.50 ns at ff_hot |
 | planted layout fault | caught by LVS |
 
@@ -59,8 +59,26 @@ The wiring doubles the delay. In the extraction, most of it sits on the buffer's
 | large-metal3 spacing (met3.3c) at the input capacitors | a narrow strap joined the two bottom plates next to the generator's plate slot | each plate reached the VSS rail by its own stack (the capacitors have since gone with the T-switches) |
 | rpm width error under the code units | the implant of the rotated bottom rows merged with that of the units above | rows kept 2.5 um below the units |
 | TRN carried 7 fF more than TRP | the reference mux stood at the far end of the tree | reference mux beside the root, over the half-step segment that feeds it |
+| no operating point for the calibration and power benches with the drawn comparator (gmin and source stepping failed, singular matrix at a trim string dummy) | the shorted dummy resistors at the ends of the trim string and of its bottom rows had both ends on one net that reached nothing else | every dummy tied to VSS |
+| the drawn comparator had 1.0 to 1.3 mV of its own offset, against -0.27 mV on the schematic (offset bench at ss_cold with no mismatch) | the runs that take the latch's inner nodes to their precharge switches lay on metal2 0.9 um from the OUTP track and 1.5 um from the OUTN one | those runs on metal4; the drawn comparator then reads -0.27 mV, as the schematic does |
+| LATP carried 0.7 fF more coupling to the buffer's RESET side than LATN to its SET side | the RESET strips of the buffer's last NAND faced outwards, between the two INP gates, where the SET strips faced inwards | the RESET NAND's strips mirrored to match the SET one |
+
+## Offset of the drawn comparator
+
+The capacitance between the two sides of a clocked comparator sets an offset that the trim takes out, but which costs trim range and shows in every figure that assumes a centred code. We traced it by running the offset bench at ss_cold with no mismatch on copies of the extracted netlist, each with one group of coupling capacitors moved to ground (same capacitance on every net, no coupling between them). The runs were made by hand in build/ on the extraction of the layout before the metal4 fix. The search resolves about 0.25 mV here, so only the larger moves count.
+
+| netlist | offset estimate at ss_cold |
+|---|---|
+| schematic | -0.26 mV |
+| extraction, no wiring capacitance | -0.26 mV |
+| extraction, every coupling to ground | +0.27 mV |
+| extraction as drawn | +1.04 mV |
+| extraction, latch output to inner node couplings (four capacitors, 0.36 to 0.66 fF) to ground | -0.27 mV |
+| layout with the inner-node runs on metal4, as drawn | -0.27 mV |
+
+So four sub-femtofarad capacitors between the latch outputs and the inner nodes were worth 1.3 mV at the input, and the fix was to move the wire that made them unequal. The latch outputs and inner nodes are the nodes to watch in any later edit of the latch.
 
 ## Open items
 
-- The decision bench on the extraction (`signoff sim signoff/turc.toml decision --corner tt`) shows one glitch at 125 C and 1.62 V, where the schematic (the same with `--schematic`) shows none, so the decision_glitches_hot_low row misses on the layout. The extra load on the latch outputs and on the buffer's internal nodes slows the separation that the buffer waits for. Placing each high detector beside the gate it feeds, with the latch outputs crossing the buffer instead, did not remove the glitch and was not kept. A compact buffer with local metal1 wiring is the next step.
+- The decision bench on the extraction (`signoff sim signoff/turc.toml decision --corner tt`) shows one glitch at 125 C and 1.62 V, where the schematic (the same with `--schematic`) shows none, so the decision_glitches_hot_low row misses on the layout (one glitch in the .ci/run of commit f5d2011, listed in signoff/pending). The extra load on the latch outputs and on the buffer's internal nodes slows the separation that the buffer waits for. Placing each high detector beside the gate it feeds, with the latch outputs crossing the buffer instead, did not remove the glitch and was not kept. A compact buffer with local metal1 wiring is the next step.
 - Only capacitance is extracted. Wire resistance is not in the netlist.

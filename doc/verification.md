@@ -10,22 +10,24 @@ These instantiate turc through benches/turc_harness.spice, which adds the source
 |---|---|---|---|
 | function | RTL | VBAT at 2.5 V through calibration, then 3.0, 3.8, 4.8, 5.5 and 3.1 V, 150 ns each | errors: clock edges from the first one after CAL_DONE whose ratio or ABOVE outputs differ from VBAT, skipping 110 ns after each step |
 | handover | RTL | VBAT held at 2.65 V or 4.3 V, so calibration ends near a threshold | errors, as above, every edge after CAL_DONE; tap3_shortfall_mv, TAP3 below its static level 85 ns after CAL falls |
-| trip | RTL | calibrated at 0.97 vth, then a ramp of 6% of vth per us, stopped once that threshold's ABOVE rises after CAL_DONE, or 0.7 us into the ramp | error_pct: VBAT at the first rise of ABOVE for that threshold, against vth |
+| trip | RTL | calibrated at 0.98 vth, then a ramp of 6% of vth per us, stopped once that threshold's ABOVE rises after CAL_DONE, or 0.53 us into the ramp | error_pct: VBAT at the first rise of ABOVE for that threshold, against vth |
 | calibration | transistor | VBAT 3.7 V, RST_N released at 52.5 ns with the bias up | cycles: clock edges from the release to CAL_DONE, and the three codes |
 | power | transistor | VBAT 3.7 V | total_mw: VDD power plus VBAT current times 3.7 V over 20 cycles after CAL_DONE |
-| early_reset | RTL | 100 ns VDD ramp, RST_N released at the 1.62 V crossing, then a late release at 1.65 us; comparators given offsets of +7, -7 and +3 mV | code_difference between the two calibrations; worst_residual_mv, each comparator's offset plus its code's correction with the designed step |
+| early_reset | RTL | 100 ns VDD ramp, RST_N released at the 1.62 V crossing, then pulled low again from the second to the twelfth falling clock edge after the first CAL_DONE; comparators given offsets of +7, -7 and +3 mV; the run stops 5 ns after the second CAL_DONE | code_difference between the two calibrations; worst_residual_mv, each comparator's offset plus its code's correction with the designed step |
 | powerup | RTL | VBAT at 5.5 V and VREF at 0.9 V, VDD held at zero for 300 ns, then a 100 ns or 100 us ramp; reset released 2 us later | vdd_back_ua while VDD is held; errors after calibration |
 | vrefload | none | VBAT at 5.5 V in operation, at 125 C and 1.62 V | vref_load_ua, tap_leak_na |
 
 The offsets of the early_reset bench are given by raising the threshold of every main-pair device whose gate is on INP, on top of the corner's own shift. scripts/early_reset.tcl finds those devices in the netlist that the sign-off gives (schematic or extracted, where the devices carry other names) and writes the alter lines into the deck, so early_reset is a command bench. Crossed trim buses between two comparators then leave over 10 mV of residual, where the nominal wiring leaves under a step.
 
-The whole-circuit benches print every 250 ps and run on KLU. The noise bench sets the sparse solver again, since KLU has no noise analysis. The RTL's outputs in d_cosim come 300 ps after the clock, longer than any analog step, because an output inside a step that is later rejected puts ngspice behind Icarus.
+Every bench that instantiates turc_comp simulates the extraction of its layout (capacitance only), because signoff/turc.toml gives the cell its layout. `--schematic` on `signoff sim` runs the same bench on the schematic.
+
+The whole-circuit benches print every 250 ps and run on KLU. Any XSPICE code model in a circuit makes ngspice lower its truncation-error factor trtol from 7 to 1 for the whole run, so the benches with d_cosim or bridges set `xtrtol=7` to give the analog part the default back. On the trip bench at tt this took the CPU time of the three runs from 885 s to 515 s with the trip points unchanged to 0.0001% (signoff sim of the trip bench at tt before and after, 2026-12-24). On four seeds of the offset bench at ss_cold it took 350 s to 231 s, with the same residual on three seeds and 0.128 mV less on the fourth. The noise bench sets the sparse solver again, since KLU has no noise analysis. The RTL's outputs in d_cosim come 300 ps after the clock, longer than any analog step, because an output inside a step that is later rejected puts ngspice behind Icarus.
 
 ## Block benches
 
 | bench | circuit | figure |
 |---|---|---|
-| offset | one comparator with bias, clock buffer, kit cells and the RTL, the tap driven through 20 kOhm and C_f, 20 mismatch seeds a corner | residual_mv: after calibration, a 10-bit successive-approximation search on the input (16 uV steps, bit k held k + 3 cycles, since the tap follows the source with a 9 ns lag) finds where the decision changes |
+| offset | one comparator with bias, clock buffer, kit cells and the RTL, the tap driven through 20 kOhm and C_f, 20 mismatch seeds a corner | residual_mv: after calibration, a 10-bit successive-approximation search on the input (16 uV steps, bit k held k + 3 cycles, since the tap follows the source with a 9 ns lag) finds where the decision changes; the search starts 2 cycles after CAL_DONE, or 16 when the tap was held away from VREF during CAL, and the run stops when it is done |
 | delay | turc_comp with turc_clkbuf and turc_bias, code 16, 5 mV of overdrive of alternating sign | delay_ns, the worse polarity |
 | noise | tap resistance and C_f, input switch, preamp with trim DAC, latch as load | input_mv_rms, output noise to 1 GHz over the low-frequency gain, with a stated latch estimate |
 | trim | input switch, trim DAC, preamp, latch as load | step, range, monotonicity, half step, drift from -40 C to 125 C |
@@ -36,6 +38,17 @@ The whole-circuit benches print every 250 ps and run on KLU. The noise bench set
 | held_code | the offset bench twice on one seed: calibrated at -40 C or 125 C, searched at the other with the code held | held_residual_mv |
 
 The offset bench runs the product's turc_logic and the bench's search (benches/offset_bench.sv) in one Icarus run, because ngspice takes one Icarus instance a simulation.
+
+## Logic at transistor level
+
+The trip and function rows run the logic as RTL through d_cosim, with kit cells on every pin. To see what that view leaves out, the trip bench was run once, outside CI, at ss_cold for the 3.3 V threshold with the synthesised logic as kit cells at transistor level (benches/trip_gates.sp, `make trip-gates`), beside the same run of the CI deck (`signoff sim signoff/turc.toml trip --corner ss_cold --samples 0 --at vth=3.3`). Both ran on commit f5d2011 with the drawn comparator, on 2026-12-24.
+
+| logic view | trip VBAT | error | run time |
+|---|---|---|---|
+| RTL through d_cosim (trip row) | 3.30838 V | 0.254 % | 156 s |
+| synthesised cells at transistor level (trip_gates) | 3.30836 V | 0.253 % | 509 s |
+
+The two agree to 20 uV of VBAT, well inside one clock cycle of the ramp (0.03% of VBAT), so the cosim view does not move the trip point.
 
 ## Checks and their tests
 
