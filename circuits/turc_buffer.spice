@@ -8,9 +8,12 @@
 * the start of every decision, and near a zero input they stay close for a
 * long time, so neither side may set or reset the latch until the winner is
 * back above this point.
-xhighpp INPLOW INP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* PMOS w=3: with w=2 the drawn comparator glitched once in 200 decisions at
+* ff, 125 C and 1.62 V (decision_glitches_hot_low), where the latch outputs
+* separate slowest.
+xhighpp INPLOW INP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xhighpn INPLOW INP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xhighnp INNLOW INN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhighnp INNLOW INN VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xhighnn INNLOW INN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * set, INN low while INP is still high

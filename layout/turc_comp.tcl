@@ -719,7 +719,7 @@ proc channel {groups y0 {pitch 0.5}} {
 }
 
 set buffercolumns {
-    highn 0.42 2 INN    {rail INNLOW rail INNLOW}
+    highn 0.42 3 INN    {rail INNLOW rail INNLOW}
     seta  0.42 1 INN    {rail SET rail SETMIDP}
     setb  0.42 1 INPLOW {SET rail SETMIDP SET}
     out   1    2 QB     {rail OUT rail OUT}
@@ -730,7 +730,7 @@ set buffercolumns {
     dummy 1    2 Q      {rail QDUMMY rail QDUMMY}
     rstb  0.42 1 INNLOW {rail RESET RESET RSTMIDP}
     rsta  0.42 1 INP    {RESET rail RSTMIDP rail}
-    highp 0.42 2 INP    {rail INPLOW rail INPLOW}
+    highp 0.42 3 INP    {rail INPLOW rail INPLOW}
 }
 # Nets whose spans do not overlap share a track.
 set buffertracks {{SET RESET} Q QB INNLOW INPLOW {OUT QDUMMY} {INN INP} {SETMIDP QBMIDP QMIDP RSTMIDP}}

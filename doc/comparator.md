@@ -64,7 +64,7 @@ A StrongARM latch with a clocked tail of 4/0.15, an input pair of 4/0.5 (2 um2 e
 
 ### turc_buffer
 
-The buffer is a NOR set-reset latch that is set only while LATN is low and LATP still high, and reset only in the opposite case. A latch side counts as high above the switching point of a high-detector inverter (2/0.15 PMOS over 0.42/0.15 NMOS), well above mid-supply, and as low below the point of a NOR with two series PMOS, well below it. Both StrongARM outputs fall together at the start of every decision and, near a zero input, stay close for a long time. In that window neither set nor reset is asserted, so OUT changes once per decision and only after the outputs have separated. Both latch outputs see the same gates. The output inverter (2/0.15 PMOS, 1/0.15 NMOS) drives OUT, and a dummy inverter on Q keeps the two latch nodes equally loaded.
+The buffer is a NOR set-reset latch that is set only while LATN is low and LATP still high, and reset only in the opposite case. A latch side counts as high above the switching point of a high-detector inverter (3/0.15 PMOS over 0.42/0.15 NMOS), well above mid-supply, and as low below the point of a NOR with two series PMOS, well below it. Both StrongARM outputs fall together at the start of every decision and, near a zero input, stay close for a long time. In that window neither set nor reset is asserted, so OUT changes once per decision and only after the outputs have separated. Both latch outputs see the same gates. The output inverter (2/0.15 PMOS, 1/0.15 NMOS) drives OUT, and a dummy inverter on Q keeps the two latch nodes equally loaded.
 
 On a slow ramp across the trip (decision bench, VREF falling 2 mV in 1 us, 200 decisions), OUT never glitched. The latest OUT edge after its clock edge was 1.37 ns at tt, 2.77 ns at ss_cold and 1.71 ns at ff, 125 C and 1.62 V. The vote gate that reads OUT then still had 3.54, 2.07 and 3.20 ns before the next logic clock edge (decision_slack row, at least 0.5 ns), so none of the 200 decisions, 10 uV apart across the trip, reached the sampling flip-flop inside its setup window. A narrower input window than these 10 uV steps has not been simulated. The tt figures come from a run before the final preamp sizing.
 
@@ -129,6 +129,7 @@ Note that the searched residuals fall on a few values (-1.016, -0.504, -0.248, -
 | both set-reset inputs low together in 10 decisions at ss_cold and 29 at ff, 125 C, 1.62 V on a 2 mV ramp, one OUT edge 3.13 ns late | the NAND latch took the common-mode dip of both StrongARM outputs as a decision | a latch side counts as high or low only past separated switching points (decision rows) |
 | output common mode 0.78 to 0.83 V at 125 C and 1.62 V | the load drop follows I/gm of a constant-gm tail | not fixed; PMOS current sources beside the loads gave 1.02 to 1.15 V but raised the preamp's offset sigma from 2.4 to 3.7 mV (scratch deck, tt, 20 seeds), and the doubled pair with 100 uA tails gives 0.82 to 0.88 V |
 | pole 273 MHz at ss_cold with 1.41 um loads | the wider drawable poly adds capacitance to the outputs | loads at 0.69 um |
+| one OUT glitch in 200 decisions at ff, 125 C and 1.62 V with the drawn comparator (decision_glitches_hot_low, .ci/run of commit f5d2011); none on the schematic | the extracted load on the latch outputs slows their separation at that corner; the exact sequence in the failing cycle was not traced | high detector PMOS at 3 um, which raises the point above which a side counts as high; a copy of the extracted netlist with that change gave no glitch, and so did the drawn layout (signoff sim of the decision bench at its four runs, 2026-12-24), with the delay at ss_cold 1.96 ns instead of 1.94 |
 
 ## Open items
 

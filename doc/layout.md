@@ -80,5 +80,4 @@ So four sub-femtofarad capacitors between the latch outputs and the inner nodes 
 
 ## Open items
 
-- The decision bench on the extraction (`signoff sim signoff/turc.toml decision --corner tt`) shows one glitch at 125 C and 1.62 V, where the schematic (the same with `--schematic`) shows none, so the decision_glitches_hot_low row misses on the layout (one glitch in the .ci/run of commit f5d2011, listed in signoff/pending). The extra load on the latch outputs and on the buffer's internal nodes slows the separation that the buffer waits for. Placing each high detector beside the gate it feeds, with the latch outputs crossing the buffer instead, did not remove the glitch and was not kept. A compact buffer with local metal1 wiring is the next step.
 - Only capacitance is extracted. Wire resistance is not in the netlist.
