@@ -15,17 +15,17 @@ TURC is a self-calibrating three-threshold ratio selector for a SKY130 power-man
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit f5d2011 on 2026-12-24 (8 cores), which ran `signoff run` on signoff/turc_comp.toml and signoff/turc.toml. turc_comp is drawn: signoff/turc_comp.toml passed DRC (KLayout and Magic), LVS and extraction (22,891 um2, 1,321 fF of wiring), its delay row on the extraction and its planted layout fault. Every bench of signoff/turc.toml that instantiates turc_comp simulated its extraction (circuit column "extracted"); the other blocks are simulated from their schematics, since only turc_comp is drawn. In the logic column, RTL means turc_logic ran as SystemVerilog in Icarus through d_cosim, cells means the synthesised logic ran as kit cells at transistor level, and none means the bench has no logic.
+The figures below come from one run of `.ci/run` on a clean clone of commit d4d4fab on 2026-12-24 (8 cores), which ran `signoff run` on signoff/turc_comp.toml and signoff/turc.toml and ended SIGNOFF PASS and SIGNOFF OPEN. turc_comp is drawn: signoff/turc_comp.toml passed DRC (KLayout and Magic), LVS and extraction (22,891 um2, 1,322 fF of wiring), its delay row on the extraction and its planted layout fault. Every bench of signoff/turc.toml that instantiates turc_comp simulated its extraction (circuit column "extracted"); the other blocks are simulated from their schematics, since only turc_comp is drawn. In the logic column, RTL means turc_logic ran as SystemVerilog in Icarus through d_cosim, cells means the synthesised logic ran as kit cells at transistor level, and none means the bench has no logic.
 
-That run ended SIGNOFF FAIL on one row that was not on the pending list, decision_glitches_hot_low (one glitch at ff, 125 C and 1.62 V on the extraction). It is now listed in signoff/pending with the other open rows.
+Everything that failed is on the list in signoff/pending. The run before it, on commit f5d2011, ended SIGNOFF FAIL on decision_glitches_hot_low (one glitch at ff, 125 C and 1.62 V on the extraction), which the buffer's wider high-detector PMOS of d4d4fab removed.
 
 | row | limit | tt | ss_cold | ff_hot | circuit | logic | status |
 |---|---|---|---|---|---|---|---|
-| delay, 5 mV overdrive, worse polarity | at most 2.5 ns (stretch 1.5) | 1.21 | 1.93 | 0.98 | extracted | none | met; stretch missed at ss_cold |
-| offset, residual after calibration, worst of 20 seeds | at most 2 mV (stretch 1) | 0.78 | 1.02 | 0.71 | extracted | RTL | met; stretch missed in 11 of 60 runs |
-| untrimmed_sigma, 20 seeds (own) | at most 3.5 mV | 1.97 | 1.95 | 2.00 | extracted | RTL | met |
-| offset_hot_tap, calibration with the tap at 1.833 V, 125 C, 1.62 V (own) | at most 2 mV | 0.49 | 0.25 | 0.31 | extracted | RTL | met |
-| held_code_offset, 5 seeds, -40 C / 125 C (own) | at most 2 mV | 1.22 / 1.75 | | | extracted | RTL | met |
+| delay, 5 mV overdrive, worse polarity | at most 2.5 ns (stretch 1.5) | 1.23 | 1.95 | 1.04 | extracted | none | met; stretch missed at ss_cold |
+| offset, residual after calibration, worst of 20 seeds | at most 2 mV (stretch 1) | 0.78 | 1.02 | 0.74 | extracted | RTL | met; stretch missed in 12 of 60 runs |
+| untrimmed_sigma, 20 seeds (own) | at most 3.5 mV | 1.97 | 1.96 | 2.00 | extracted | RTL | met |
+| offset_hot_tap, calibration with the tap at 1.833 V, 125 C, 1.62 V (own) | at most 2 mV | 0.49 | 1.54 | 0.25 | extracted | RTL | met |
+| held_code_offset, 5 seeds, -40 C / 125 C (own) | at most 2 mV | 1.26 / 1.78 | | | extracted | RTL | met |
 | function_tt and function, wrong ratio outputs | 0 errors | 0 | 0 | 0 | extracted | RTL | met |
 | trip, error at 2.7 / 3.3 / 4.2 V | at most 1 % | 0.13 / 0.16 / 0.19 | 0.22 / 0.25 / 0.28 | 0.13 / 0.13 / 0.16 | extracted | RTL | met |
 | calibration, release to CAL_DONE | at most 48 cycles | 45 | 45 | 45 | extracted | cells | met |
@@ -35,17 +35,17 @@ That run ended SIGNOFF FAIL on one row that was not on the pending list, decisio
 | logic_reset | 0 unknowns | 0 (Icarus) | | | | RTL | met |
 | model_delay, logic_bench, flow rows | | | | | | | open: not built yet |
 | handover (own), errors at 2.65 and 4.3 V | 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted | RTL | met |
-| tap_recovery (own), TAP3 shortfall 85 ns after CAL | at most 4.5 mV | 4.72 | 5.99 | 4.60 | extracted | RTL | open (signoff/pending); 3.4 to 3.8 mV on the schematic |
+| tap_recovery (own), TAP3 shortfall 85 ns after CAL | at most 4.5 mV | 4.72 | 5.98 | 4.61 | extracted | RTL | open (signoff/pending); 3.4 to 3.8 mV on the schematic |
 | early_reset / own_offsets (own) | at most 1 code, at most 1.5 mV | 0 / 0.73 | 0 / 1.76 | 0 / 0.73 | extracted | RTL | own_offsets open at ss_cold (signoff/pending) |
 | trim_step / range / drift (own) | 0.9 to 1.2, at least 14, at most 1 mV | 1.025 / 15.86 / 0.21 | 1.022 / 15.81 / 0.20 | 1.021 / 15.79 / 0.22 | schematic | none | met |
 | trim_monotonic, trim_half_step, trim_step_min (own) | 0 codes, 0.4 to 0.65 mV, at least 0.5 mV | 0 / 0.523 / 0.98 | 0 / 0.527 / 0.96 | 0 / 0.516 / 1.00 | schematic | none | met |
-| powerup_back, 100 ns and 100 us ramps (own) | at most 1 uA | 2e-11 | 3e-11 | 1e-12 | extracted | RTL | met |
+| powerup_back, 100 ns and 100 us ramps (own) | at most 1 uA | 1e-11 | 4e-11 | 1e-12 | extracted | RTL | met |
 | powerup_function (own) | 0 errors | 0 | 0 | 0 | extracted | RTL | met |
 | preamp_cm / gain / pole (own) | at least 1.1 V, 6 to 10, at least 300 MHz | 1.21 / 6.79 / 405 | 1.17 / 6.23 / 341 | 1.16 / 7.25 / 467 | schematic | none | met |
 | preamp_cm_hot_low, 125 C and 1.62 V (own) | at least 1.1 V | 0.85 | 0.88 | 0.82 | schematic | none | open (signoff/pending) |
-| decision_glitches / decision_slack (own) | 0, at least 0.5 ns | 0 / 2.96 | 0 / 1.97 | 0 / 3.46 | extracted | none | met |
-| decision_glitches_hot_low, ff, 125 C, 1.62 V (own) | 0 | | | 1 | extracted | none | open (signoff/pending) |
-| vref_load / tap_leak, 125 C and 1.62 V (own) | at most 4 uA, at most 100 nA | 2.83 / 1.3 | 2.57 / 1.0 | 3.21 / 1.1 | schematic | none | met |
+| decision_glitches / decision_slack (own) | 0, at least 0.5 ns | 0 / 2.78 | 0 / 1.91 | 0 / 3.27 | extracted | none | met |
+| decision_glitches_hot_low, ff, 125 C, 1.62 V (own) | 0 | | | 0 | extracted | none | met |
+| vref_load / tap_leak, 125 C and 1.62 V (own) | at most 4 uA, at most 100 nA | 2.83 / 1.3 | 2.57 / 1.1 | 3.21 / 1.2 | schematic | none | met |
 | clock_edge (own) | at most 100 ps | 68 | 83 | 66 | schematic | none | met |
 
 The crossings of the specification's ranges were run once outside CI, and so were a second draw of offset seeds and the trip bench with the logic at transistor level (doc/verification.md, doc/comparator.md). The planted faults bias_no_kick (startup row) and layout_main_finger (LVS of turc_comp) are [[fault]] entries.
@@ -92,22 +92,22 @@ The project needs the `signoff` command of this machine. It is the project's sig
 
 ## Run times
 
-The `.ci/run` on a clean clone of commit f5d2011 (8 cores, comparator simulated from its extraction) took 26.6 minutes of wall time and 194 minutes of user CPU, for the builds, the tests and both sign-off runs. On a machine with 2 cores that would be about 100 minutes of wall time, an estimate from the CPU time that was not run. The sign-off runs each ngspice simulation on one thread. A run's time below is from its deck being written to its log being closed, so it is wall time with eight runs side by side, close to its CPU time.
+The `.ci/run` on a clean clone of commit d4d4fab (8 cores, comparator simulated from its extraction) took 29.5 minutes of wall time and 216 minutes of user CPU, for the builds, the tests and both sign-off runs. The run of commit f5d2011 the same evening, with the same benches, took 26.6 minutes and 194 CPU-minutes, so the run-to-run spread on this machine is about 10%, and the 200 CPU-minute target is met in one of the two runs and missed in the other. On a machine with 2 cores that would be 100 to 110 minutes of wall time, an estimate from the CPU time that was not run. The sign-off runs each ngspice simulation on one thread. A run's time below is from its deck being written to its log being closed, so it is wall time with eight runs side by side, close to its CPU time.
 
-| bench (extracted turc_comp, commit f5d2011) | runs | time of all runs | longest run |
+| bench (extracted turc_comp, commit d4d4fab) | runs | time of all runs | longest run |
 |---|---|---|---|
-| offset | 63 | 2843 s | 59 s |
-| trip | 9 | 1849 s | 235 s |
-| powerup | 6 | 1096 s | 250 s |
-| function | 3 | 1001 s | 339 s |
-| held_code | 10 | 948 s | 101 s |
-| calibration | 3 | 886 s | 314 s |
-| early_reset | 3 | 794 s | 330 s |
-| decision | 4 | 745 s | 195 s |
-| handover | 6 | 662 s | 128 s |
-| power | 1 | 325 s | 325 s |
-| trim | 3 | 181 s | 62 s |
-| clock | 3 | 155 s | 55 s |
-| other benches | 19 | 127 s | 16 s |
+| offset | 63 | 3361 s | 71 s |
+| trip | 9 | 2149 s | 261 s |
+| powerup | 6 | 1202 s | 285 s |
+| function | 3 | 1058 s | 361 s |
+| held_code | 10 | 1025 s | 107 s |
+| calibration | 3 | 906 s | 320 s |
+| early_reset | 3 | 859 s | 375 s |
+| handover | 6 | 831 s | 150 s |
+| decision | 4 | 680 s | 173 s |
+| power | 1 | 355 s | 355 s |
+| trim | 3 | 209 s | 73 s |
+| clock | 3 | 153 s | 52 s |
+| other benches | 19 | 149 s | 20 s |
 
 Against the CI preview of commit 5f1af2b (63.6 minutes, 440 CPU-minutes), the time went down because the cosim decks give the analog part ngspice's default trtol back (`set xtrtol=7`), the trip ramp starts at 0.98 of the threshold instead of 0.97, the offset search starts two cycles after CAL_DONE unless the tap was held away from VREF and its run stops when the search is done, and early_reset's late release follows the first CAL_DONE instead of a fixed 1.65 us. Before the dummies of the trim string were tied, the calibration and power runs on the extraction had no operating point and ran into their time-outs.

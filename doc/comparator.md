@@ -129,7 +129,7 @@ Note that the searched residuals fall on a few values (-1.016, -0.504, -0.248, -
 | both set-reset inputs low together in 10 decisions at ss_cold and 29 at ff, 125 C, 1.62 V on a 2 mV ramp, one OUT edge 3.13 ns late | the NAND latch took the common-mode dip of both StrongARM outputs as a decision | a latch side counts as high or low only past separated switching points (decision rows) |
 | output common mode 0.78 to 0.83 V at 125 C and 1.62 V | the load drop follows I/gm of a constant-gm tail | not fixed; PMOS current sources beside the loads gave 1.02 to 1.15 V but raised the preamp's offset sigma from 2.4 to 3.7 mV (scratch deck, tt, 20 seeds), and the doubled pair with 100 uA tails gives 0.82 to 0.88 V |
 | pole 273 MHz at ss_cold with 1.41 um loads | the wider drawable poly adds capacitance to the outputs | loads at 0.69 um |
-| one OUT glitch in 200 decisions at ff, 125 C and 1.62 V with the drawn comparator (decision_glitches_hot_low, .ci/run of commit f5d2011); none on the schematic | the extracted load on the latch outputs slows their separation at that corner; the exact sequence in the failing cycle was not traced | high detector PMOS at 3 um, which raises the point above which a side counts as high; a copy of the extracted netlist with that change gave no glitch, and so did the drawn layout (signoff sim of the decision bench at its four runs, 2026-12-24), with the delay at ss_cold 1.96 ns instead of 1.94 |
+| one OUT glitch in 200 decisions at ff, 125 C and 1.62 V with the drawn comparator (decision_glitches_hot_low, .ci/run of commit f5d2011); none on the schematic | the extracted load on the latch outputs slows their separation at that corner; the exact sequence in the failing cycle was not traced | high detector PMOS at 3 um, which raises the point above which a side counts as high; a copy of the extracted netlist with that change gave no glitch, and so did the drawn layout (signoff sim of the decision bench at its four runs, 2026-12-24), with the extracted delay at ss_cold 1.95 ns against 1.94 ns before (turc_comp.toml in the .ci/runs of commits d4d4fab and f5d2011) |
 
 ## Open items
 

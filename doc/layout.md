@@ -34,15 +34,15 @@ The planted fault tests/faults/layout_main_finger.patch moves one gate via of th
 
 ## Results
 
-From the `signoff run signoff/turc_comp.toml` of the .ci/run on a clean clone of commit f5d2011 (2026-12-24), with the extraction of capacitance only. The schematic delays come from a run of the same bench with `--schematic` at commit 5f1af2b, before the output shunt of the input switch was widened, which does not touch the delay path.
+From the `signoff run signoff/turc_comp.toml` of the .ci/run on a clean clone of commit d4d4fab (2026-12-24), with the extraction of capacitance only. The schematic delays come from a run of the same bench with `--schematic` at commit 5f1af2b, before the output shunt of the input switch was widened, which does not touch the delay path.
 
 | item | result |
 |---|---|
 | DRC, KLayout deck and Magic | no violation |
 | LVS against circuits/turc_comp.spice and its blocks | match |
 | area of the cell | 22,891 um2 |
-| wiring capacitance | 1,321 fF |
-| delay row, extracted | 1.21 ns at tt, 1.94 ns at ss_cold, 0.98 ns at ff_hot (at most 2.5 ns) |
+| wiring capacitance | 1,322 fF |
+| delay row, extracted | 1.23 ns at tt, 1.95 ns at ss_cold, 1.04 ns at ff_hot (at most 2.5 ns) |
 | delay, schematic with no wire loads (`signoff sim signoff/turc_comp.toml delay --corner C --schematic`) | 0.57 ns at tt, 0.83 ns at ss_cold, 0.50 ns at ff_hot |
 | planted layout fault | caught by LVS |
 
