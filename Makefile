@@ -125,8 +125,10 @@ test-scripts:
 test-generated:
 	@mkdir -p build/generated
 	$(TCLSH) scripts/divider.tcl build/generated/turc_divider.spice
+	$(TCLSH) scripts/trip_gates.tcl build/generated/trip_gates.sp
 	@cmp circuits/turc_divider.spice build/generated/turc_divider.spice && \
-		echo "test-generated: 1 passed, 0 failed"
+		cmp benches/trip_gates.sp build/generated/trip_gates.sp && \
+		echo "test-generated: 2 passed, 0 failed"
 
 # The whole circuit at tt: ratio outputs over the VBAT staircase
 RUN_DIR := build/run/spec/function/tt
@@ -167,7 +169,6 @@ clean:
 # transistors, to set beside the cosim trip row; run once outside CI
 .PHONY: trip-gates
 
-trip-gates: setup logic
-	@test -f build/layout/turc_comp.mag || $(MAKE) layout
+trip-gates: setup logic layout
 	signoff sim crossings/turc_crossings.toml trip_gates --corner ss_cold --samples 0 --at vth=3.3 \
 		--out build/trip_gates

@@ -203,6 +203,8 @@ signoff/turc.toml (or a project test) that fails if the fault comes back.
      - serious
      - The set-reset latch takes a side as high or low only past separated
        switching points, so it waits for the StrongARM outputs to separate.
+       On the drawn comparator the high detectors' PMOS went from 2 to 3 um,
+       after one glitch at ff, 125 C, 1.62 V in the .ci/run of f5d2011.
      - decision_glitches, decision_glitches_hot_low, decision_slack
    * - F7
      - At ss_cold and VBAT 4.242 V, TAP3 was 7.3 mV short of its static

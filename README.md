@@ -83,8 +83,8 @@ The project needs the `signoff` command of this machine. It is the project's sig
 | circuits/ | one hand-written SPICE subcircuit a block, turc.spice at the top; turc_divider.spice is typed out by scripts/divider.tcl |
 | layout/ | turc_comp.tcl, the Magic script that draws the comparator core from the kit's device generators |
 | rtl/ | turc_logic.sv, the calibration sequencer, decision register and ratio decoder |
-| benches/ | ngspice decks, one a bench, the harness around the whole circuit, the d_cosim view of the logic and the offset bench's search |
-| scripts/ | Yosys synthesis, the transistor-level netlist writer, the divider generator, the bench checks, the deck writer of the command benches and the layout picture |
+| benches/ | ngspice decks, one a bench (trip_gates.sp is typed out from trip.sp), the harness around the whole circuit, the d_cosim view of the logic and the offset bench's search |
+| scripts/ | Yosys synthesis, the transistor-level netlist writer, the divider generator, the writer of the transistor-level trip deck, the bench checks, the deck writer of the command benches and the layout picture |
 | signoff/ | turc.toml, turc_comp.toml for the drawn core, the locked turc.limits.toml, and pending |
 | crossings/ | the configuration with the crossing corners, run by `make crossings` |
 | tests/ | tests of the logic, the offset search and the checks; tests/cases holds the inputs we wrote, tests/faults the planted faults |

@@ -74,7 +74,7 @@ The capacitance between the two sides of a clocked comparator sets an offset tha
 | extraction, every coupling to ground | +0.27 mV |
 | extraction as drawn | +1.04 mV |
 | extraction, latch output to inner node couplings (four capacitors, 0.36 to 0.66 fF) to ground | -0.27 mV |
-| layout with the inner-node runs on metal4, as drawn | -0.27 mV |
+| layout with the inner-node runs on metal4, as drawn (signoff sim of the offset bench with no mismatch, the layout of commit f5d2011) | -0.27 mV |
 
 So four sub-femtofarad capacitors between the latch outputs and the inner nodes were worth 1.3 mV at the input, and the fix was to move the wire that made them unequal. The latch outputs and inner nodes are the nodes to watch in any later edit of the latch.
 

@@ -21,7 +21,7 @@ The offsets of the early_reset bench are given by raising the threshold of every
 
 Every bench that instantiates turc_comp simulates the extraction of its layout (capacitance only), because signoff/turc.toml gives the cell its layout. `--schematic` on `signoff sim` runs the same bench on the schematic.
 
-The whole-circuit benches print every 250 ps and run on KLU. Any XSPICE code model in a circuit makes ngspice lower its truncation-error factor trtol from 7 to 1 for the whole run, so the benches with d_cosim or bridges set `xtrtol=7` to give the analog part the default back. On the trip bench at tt this took the CPU time of the three runs from 885 s to 515 s with the trip points unchanged to 0.0001% (signoff sim of the trip bench at tt before and after, 2026-12-24). On four seeds of the offset bench at ss_cold it took 350 s to 231 s, with the same residual on three seeds and 0.128 mV less on the fourth. The noise bench sets the sparse solver again, since KLU has no noise analysis. The RTL's outputs in d_cosim come 300 ps after the clock, longer than any analog step, because an output inside a step that is later rejected puts ngspice behind Icarus.
+The whole-circuit benches print every 250 ps and run on KLU. Any XSPICE code model in a circuit makes ngspice lower its truncation-error factor trtol from 7 to 1 for the whole run, so the benches with d_cosim or bridges set `xtrtol=7` to give the analog part the default back. On the trip bench at tt this took the CPU time of the three runs from 885 s to 515 s with the trip points unchanged to 0.0001% (signoff sim of the trip bench at tt before and after, on the working tree of 2026-12-24 that became commit f5d2011, before the last layout edits). On four seeds of the offset bench at ss_cold it took 350 s to 231 s, with the same residual on three seeds and 0.128 mV less on the fourth. The noise bench sets the sparse solver again, since KLU has no noise analysis. The RTL's outputs in d_cosim come 300 ps after the clock, longer than any analog step, because an output inside a step that is later rejected puts ngspice behind Icarus.
 
 ## Block benches
 
@@ -41,7 +41,7 @@ The offset bench runs the product's turc_logic and the bench's search (benches/o
 
 ## Logic at transistor level
 
-The trip and function rows run the logic as RTL through d_cosim, with kit cells on every pin. To see what that view leaves out, the trip bench was run once, outside CI, at ss_cold for the 3.3 V threshold with the synthesised logic as kit cells at transistor level (benches/trip_gates.sp, `make trip-gates`), beside the same run of the CI deck (`signoff sim signoff/turc.toml trip --corner ss_cold --samples 0 --at vth=3.3`). Both ran on commit f5d2011 with the drawn comparator, on 2026-12-24.
+The trip and function rows run the logic as RTL through d_cosim, with kit cells on every pin. To see what that view leaves out, the trip bench was run once, outside CI, at ss_cold for the 3.3 V threshold with the synthesised logic as kit cells at transistor level (benches/trip_gates.sp, typed out from benches/trip.sp by scripts/trip_gates.tcl and checked by `make test-generated`; `make trip-gates` runs it), beside the same run of the CI deck (`signoff sim signoff/turc.toml trip --corner ss_cold --samples 0 --at vth=3.3`). Both ran on commit f5d2011 with the drawn comparator, on 2026-12-24.
 
 | logic view | trip VBAT | error | run time |
 |---|---|---|---|
