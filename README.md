@@ -92,7 +92,7 @@ The project needs the `signoff` command of this machine. It is the project's sig
 
 ## Run times
 
-The `.ci/run` on a clean clone of commit d4d4fab (8 cores, comparator simulated from its extraction) took 29.5 minutes of wall time and 216 minutes of user CPU, for the builds, the tests and both sign-off runs. The run of commit f5d2011 the same evening, with the same benches, took 26.6 minutes and 194 CPU-minutes, and the run of commit 32f3247 (documents only after d4d4fab) 24.5 minutes and 179 CPU-minutes. So the run-to-run spread on this machine is about 10%, and the 200 CPU-minute target is met in two of the three runs and missed in one. On a machine with 2 cores that would be 90 to 110 minutes of wall time, an estimate from the CPU time that was not run. The sign-off runs each ngspice simulation on one thread. A run's time below is from its deck being written to its log being closed, so it is wall time with eight runs side by side, close to its CPU time.
+The `.ci/run` on a clean clone of commit d4d4fab (8 cores, comparator simulated from its extraction) took 29.5 minutes of wall time and 216 minutes of user CPU, for the builds, the tests and both sign-off runs. The run of commit f5d2011 the same evening, with the same benches, took 26.6 minutes and 194 CPU-minutes, the run of commit 32f3247 (documents only after d4d4fab) 24.5 minutes and 179 CPU-minutes, and the run of commit f3fa250 (the trip_gates generator and documents after it) 31.1 minutes and 228 CPU-minutes. So the spread between runs on this machine is about 25%, and the 200 CPU-minute target is met in two of the four runs and missed in two. On a machine with 2 cores that would be 90 to 115 minutes of wall time, close to CI's 120-minute limit; this is an estimate from the CPU time that was not run. The sign-off runs each ngspice simulation on one thread. A run's time below is from its deck being written to its log being closed, so it is wall time with eight runs side by side, close to its CPU time.
 
 | bench (extracted turc_comp, commit d4d4fab) | runs | time of all runs | longest run |
 |---|---|---|---|
