@@ -172,3 +172,89 @@ clean:
 trip-gates: setup logic layout
 	signoff sim crossings/turc_crossings.toml trip_gates --corner ss_cold --samples 0 --at vth=3.3 \
 		--out build/trip_gates
+
+# Logic bench: the RTL inside the real-number model, one Icarus run. Failing
+# cases are counted on the closing line, which is the result to read; the
+# target itself fails only when the bench does not compile, crashes or stops
+# before that line.
+.PHONY: logic-bench
+
+LOGIC_BENCH_BUILD := build/logic_bench
+LOGIC_BENCH_SOURCES := $(LOGIC_RTL) model/turc_divider.sv model/turc_comp.sv model/turc.sv benches/logic_bench.sv
+
+logic-bench:
+	@mkdir -p $(LOGIC_BENCH_BUILD)
+	@$(IVERILOG) -g2012 -o $(LOGIC_BENCH_BUILD)/logic_bench.vvp -s logic_bench $(LOGIC_BENCH_SOURCES)
+	@$(VVP) -n $(LOGIC_BENCH_BUILD)/logic_bench.vvp +seed=1 > $(LOGIC_BENCH_BUILD)/logic_bench.log; \
+		status=$$?; grep -v '\$$finish called' $(LOGIC_BENCH_BUILD)/logic_bench.log; \
+		test $$status -eq 0 || { echo "logic-bench: vvp exited with $$status"; exit 1; }; \
+		grep -q '^failures = [0-9]' $(LOGIC_BENCH_BUILD)/logic_bench.log || \
+			{ echo "logic-bench: no closing line"; exit 1; }
+
+# Stock ORFS flow of turc_logic at the slow and fast corners, in build/flow
+.PHONY: flow
+
+flow:
+	$(TCLSH) flow/turc_logic.tcl
+
+# Model parameters from the transistor runs, then the model's long runs, each
+# recorded in its own section of doc/model.md, failures too. The record
+# targets read the plusargs files and never rerun model-params themselves.
+.PHONY: model-params model-stats model-trip model-sweep datasheet-plots
+
+MODEL_PARAMS := build/model_params
+MODEL_CORNER_PLUSARGS := $(foreach corner,tt ss_cold ff_hot,$(MODEL_PARAMS)/spec/model/$(corner)/model.plusargs)
+MODEL_SWEPT_PLUSARGS := $(MODEL_PARAMS)/temp/spec/model/tt_temp_-40.0/model.plusargs \
+	$(MODEL_PARAMS)/temp/spec/model/tt_temp_125.0/model.plusargs \
+	$(MODEL_PARAMS)/vdd/spec/model/tt_vdd_1.62/model.plusargs \
+	$(MODEL_PARAMS)/vdd/spec/model/tt_vdd_1.98/model.plusargs
+MODEL_PLUSARGS := $(MODEL_CORNER_PLUSARGS) $(MODEL_SWEPT_PLUSARGS)
+MODEL_SOURCES := $(LOGIC_RTL) model/turc_divider.sv model/turc_comp.sv model/turc.sv
+
+model-params: $(MODEL_PLUSARGS)
+
+# The corner run empties build/model_params, so the temperature and supply
+# runs at tt go into folders under it afterwards, two cores each.
+$(MODEL_PLUSARGS) &: scripts/model.tcl scripts/deck.tcl benches/model_dc.sp benches/model_delay.sp \
+		benches/model_divider.sp benches/model_bench.sv benches/noise.sp model/turc_comp.sv
+	@rm -f $(MODEL_PLUSARGS)
+	@status=0; \
+	signoff sim signoff/turc.toml model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out $(MODEL_PARAMS) || status=1; \
+	if [ $$status -eq 0 ]; then \
+		signoff sim signoff/turc.toml model --corner tt --at temp=-40,125 --samples 0 -j 2 \
+			--out $(MODEL_PARAMS)/temp > $(MODEL_PARAMS)/temp.log 2>&1 & temp=$$!; \
+		signoff sim signoff/turc.toml model --corner tt --at vdd=1.62,1.98 --samples 0 -j 2 \
+			--out $(MODEL_PARAMS)/vdd > $(MODEL_PARAMS)/vdd.log 2>&1 || status=1; \
+		wait $$temp || status=1; \
+		cat $(MODEL_PARAMS)/temp.log $(MODEL_PARAMS)/vdd.log; \
+	fi; \
+	grep -q '^\.temp -40' $(MODEL_PARAMS)/temp/spec/model/tt_temp_-40.0/header.spice && \
+		grep -q '^\.param vdd=1.62' $(MODEL_PARAMS)/vdd/spec/model/tt_vdd_1.62/header.spice || \
+		{ echo "model-params: a swept header lacks its temperature or supply"; status=1; }; \
+	$(TCLSH) scripts/model_record.tcl params || status=1; \
+	if [ $$status -ne 0 ]; then rm -f $(MODEL_PLUSARGS); echo "model-params: failed"; exit 1; fi
+
+build/model_stats/model_stats.vvp: $(MODEL_SOURCES) benches/model_stats.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ -s model_stats $^
+
+build/model_trip/model_trip.vvp: $(MODEL_SOURCES) benches/model_trip.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ -s model_trip $^
+
+build/model_sweep/model_sweep.vvp: $(MODEL_SOURCES) benches/model_sweep.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ -s model_sweep $^
+
+model-stats: $(MODEL_CORNER_PLUSARGS) build/model_stats/model_stats.vvp
+	$(TCLSH) scripts/model_record.tcl stats
+
+model-trip: $(MODEL_PLUSARGS) build/model_trip/model_trip.vvp
+	$(TCLSH) scripts/model_record.tcl trip
+
+model-sweep: $(MODEL_PARAMS)/spec/model/tt/model.plusargs build/model_sweep/model_sweep.vvp
+	$(TCLSH) scripts/model_record.tcl sweep
+
+# Plots of the recorded runs, which stop when their data is missing
+datasheet-plots:
+	$(TCLSH) scripts/datasheet_plots.tcl

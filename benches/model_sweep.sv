@@ -1,0 +1,177 @@
+`timescale 1ns / 1ps
+
+// Ratio outputs of the model over a slow VBAT ramp from 0 to 5.5 V and back
+module model_sweep;
+
+    localparam real PERIOD_NS = 5.0;
+    localparam real VREF = 0.9;
+    localparam int DONE_EDGE = 45;
+    localparam real STEP_NS = 0.25;
+    localparam real TOP_V = 5.5;
+
+    real vbat = 0.0;
+    real vref = VREF;
+    logic clk = 1'b0;
+    logic rst_n = 1'b0;
+    logic bias_ok = 1'b1;
+    logic [3:1] above;
+    logic uv, r43, r32, r21, cal_done, cal;
+    logic [4:0] trim1, trim2, trim3;
+
+    turc dut (
+        .vbat, .vref, .clk, .rst_n, .bias_ok, .above, .uv, .r43, .r32, .r21,
+        .cal_done, .cal, .trim1, .trim2, .trim3
+    );
+
+    always #(PERIOD_NS / 2.0) clk = ~clk;
+
+    int edge_count = 0;
+    always @(posedge clk) edge_count++;
+
+    // Icarus misreads $onehot of a concatenation, hence the vector
+    wire [3:0] ratios = {uv, r43, r32, r21};
+
+    real rate_v_us = 0.01;
+    string changes_path = "";
+    int changes_file = 0;
+    bit watching = 1'b0;
+    bit rising = 1'b1;
+    int changes = 0;
+    int not_onehot_changes = 0;
+    int not_onehot_samples = 0;
+    int samples = 0;
+    int skips = 0;
+    logic [3:0] ratios_seen = '0;
+    logic [3:0] last_ratios = '0;
+
+    // Changes across threshold k (between levels k-1 and k, UV being level 0)
+    // on the rising and the falling ramp
+    int count [1:3][0:1];
+    real first_vbat [1:3][0:1];
+    real last_vbat [1:3][0:1];
+
+    function automatic int level_of(input logic [3:0] value);
+        return value[0] ? 3 : value[1] ? 2 : value[2] ? 1 : 0;
+    endfunction
+
+    function automatic string name_of(input logic [3:0] value);
+        case (value)
+            4'b1000: return "UV";
+            4'b0100: return "R43";
+            4'b0010: return "R32";
+            4'b0001: return "R21";
+            default: return $sformatf("%b", value);
+        endcase
+    endfunction
+
+    // Every change, once the outputs have settled for the time step
+    always @(ratios) begin
+        #0.01;
+        if (watching && ratios !== last_ratios) begin
+            int from;
+            int to;
+            int threshold;
+            bit onehot;
+            from = level_of(last_ratios);
+            to = level_of(ratios);
+            onehot = $onehot(ratios);
+            changes++;
+            if (!onehot) not_onehot_changes++;
+            if (to - from > 1 || from - to > 1) skips++;
+            threshold = to > from ? to : from;
+            if (threshold >= 1 && threshold <= 3 && onehot) begin
+                if (count[threshold][rising] == 0) first_vbat[threshold][rising] = vbat;
+                last_vbat[threshold][rising] = vbat;
+                count[threshold][rising]++;
+            end
+            if (changes_file != 0)
+                $fdisplay(changes_file, "%.2f %.5f %s %s %s %0d", $realtime, vbat, rising ? "up" : "down",
+                          name_of(last_ratios), name_of(ratios), onehot);
+            last_ratios = ratios;
+        end
+    end
+
+    always @(negedge clk) begin
+        if (watching) begin
+            samples++;
+            ratios_seen |= ratios;
+            if (!$onehot(ratios)) not_onehot_samples++;
+        end
+    end
+
+    task automatic ramp_to(input real target);
+        real slope = (target > vbat ? 1.0 : -1.0) * rate_v_us * 1e-3;
+        rising = target > vbat;
+        while (rising ? vbat < target : vbat > target) begin
+            #(STEP_NS);
+            vbat += slope * STEP_NS;
+        end
+        vbat = target;
+    endtask
+
+    initial begin
+        int start;
+        int done_edge;
+
+        void'($value$plusargs("rate_v_us=%f", rate_v_us));
+        void'($value$plusargs("changes=%s", changes_path));
+        if (changes_path != "") begin
+            changes_file = $fopen(changes_path, "w");
+            if (changes_file == 0) $fatal(1, "cannot write %s", changes_path);
+            $fdisplay(changes_file, "time_ns vbat_v ramp from to onehot");
+        end
+        for (int k = 1; k <= 3; k++)
+            for (int up = 0; up < 2; up++) count[k][up] = 0;
+
+        // Calibration at VBAT = 0
+        // CAL shorts the comparator inputs to VREF, so the taps take no part.
+        #1.0;
+        repeat (3) @(posedge clk);
+        @(negedge clk);
+        #1.0;
+        rst_n = 1'b1;
+        start = edge_count;
+        done_edge = -1;
+        repeat (100) begin
+            @(posedge clk);
+            #0.1;
+            if (cal_done === 1'b1) begin
+                done_edge = edge_count - start;
+                break;
+            end
+        end
+        if (done_edge != DONE_EDGE) $fatal(1, "CAL_DONE at edge %0d", done_edge);
+        repeat (2) @(posedge clk);
+        #0.5;
+        last_ratios = ratios;
+        $display("model sweep: rate %.4f V/us, codes %0d %0d %0d, %s at %.2f V after CAL_DONE",
+                 rate_v_us, trim1, trim2, trim3, name_of(ratios), vbat);
+        $display("start = %s", name_of(ratios));
+        watching = 1'b1;
+
+        ramp_to(TOP_V);
+        repeat (20) @(posedge clk);
+        $display("top = %s", name_of(ratios));
+        ramp_to(0.0);
+        repeat (20) @(posedge clk);
+        $display("end = %s", name_of(ratios));
+        watching = 1'b0;
+
+        for (int k = 1; k <= 3; k++)
+            for (int up = 1; up >= 0; up--)
+                if (count[k][up] > 0)
+                    $display("threshold %0d %s changes %0d first %.5f last %.5f", k, up ? "up" : "down",
+                             count[k][up], first_vbat[k][up], last_vbat[k][up]);
+                else
+                    $display("threshold %0d %s changes 0", k, up ? "up" : "down");
+        $display("changes = %0d", changes);
+        $display("skips = %0d", skips);
+        $display("not_onehot_changes = %0d", not_onehot_changes);
+        $display("not_onehot_samples = %0d of %0d", not_onehot_samples, samples);
+        $display("ratios_seen = %b", ratios_seen);
+        if (changes_file != 0) $fclose(changes_file);
+        $display("done");
+        $finish;
+    end
+
+endmodule
