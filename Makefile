@@ -184,7 +184,7 @@ LOGIC_BENCH_SOURCES := $(LOGIC_RTL) model/turc_divider.sv model/turc_comp.sv mod
 
 logic-bench:
 	@mkdir -p $(LOGIC_BENCH_BUILD)
-	@$(IVERILOG) -g2012 -o $(LOGIC_BENCH_BUILD)/logic_bench.vvp -s logic_bench $(LOGIC_BENCH_SOURCES)
+	@$(IVERILOG) -g2012 -I benches -o $(LOGIC_BENCH_BUILD)/logic_bench.vvp -s logic_bench $(LOGIC_BENCH_SOURCES)
 	@$(VVP) -n $(LOGIC_BENCH_BUILD)/logic_bench.vvp +seed=1 > $(LOGIC_BENCH_BUILD)/logic_bench.log; \
 		status=$$?; grep -v '\$$finish called' $(LOGIC_BENCH_BUILD)/logic_bench.log; \
 		test $$status -eq 0 || { echo "logic-bench: vvp exited with $$status"; exit 1; }; \
@@ -234,17 +234,17 @@ $(MODEL_PLUSARGS) &: scripts/model.tcl scripts/deck.tcl benches/model_dc.sp benc
 	$(TCLSH) scripts/model_record.tcl params || status=1; \
 	if [ $$status -ne 0 ]; then rm -f $(MODEL_PLUSARGS); echo "model-params: failed"; exit 1; fi
 
-build/model_stats/model_stats.vvp: $(MODEL_SOURCES) benches/model_stats.sv
+build/model_stats/model_stats.vvp: $(MODEL_SOURCES) benches/model_stats.sv benches/model_harness.svh
 	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -o $@ -s model_stats $^
+	$(IVERILOG) -g2012 -I benches -o $@ -s model_stats $(filter %.sv,$^)
 
-build/model_trip/model_trip.vvp: $(MODEL_SOURCES) benches/model_trip.sv
+build/model_trip/model_trip.vvp: $(MODEL_SOURCES) benches/model_trip.sv benches/model_harness.svh
 	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -o $@ -s model_trip $^
+	$(IVERILOG) -g2012 -I benches -o $@ -s model_trip $(filter %.sv,$^)
 
-build/model_sweep/model_sweep.vvp: $(MODEL_SOURCES) benches/model_sweep.sv
+build/model_sweep/model_sweep.vvp: $(MODEL_SOURCES) benches/model_sweep.sv benches/model_harness.svh
 	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -o $@ -s model_sweep $^
+	$(IVERILOG) -g2012 -I benches -o $@ -s model_sweep $(filter %.sv,$^)
 
 model-stats: $(MODEL_CORNER_PLUSARGS) build/model_stats/model_stats.vvp
 	$(TCLSH) scripts/model_record.tcl stats

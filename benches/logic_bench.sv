@@ -3,31 +3,15 @@
 // Self-checking testbench: the product's logic inside the real-number model
 module logic_bench;
 
-    localparam real PERIOD_NS = 5.0;
-    localparam real VREF = 0.9;
-    localparam int DONE_EDGE = 45;
     localparam int CAL_FALL_EDGE = 27;
     localparam int FIRST_COUNT_EDGE = 3;
     localparam real RAMP_V_PER_NS = 1e-4;
 
     real vbat = 3.0;
-    real vref = VREF;
-    logic clk = 1'b0;
-    logic rst_n;
-    logic bias_ok = 1'b1;
-    logic [3:1] above;
-    logic uv, r43, r32, r21, cal_done, cal;
-    logic [4:0] trim1, trim2, trim3;
 
-    turc dut (
-        .vbat, .vref, .clk, .rst_n, .bias_ok, .above, .uv, .r43, .r32, .r21,
-        .cal_done, .cal, .trim1, .trim2, .trim3
-    );
-
-    always #(PERIOD_NS / 2.0) clk = ~clk;
+    `include "model_harness.svh"
 
     int failures = 0;
-    int edge_count = 0;
     int start_edge = 0;
     int cal_fall_edge = -1;
     int cal_falls = 0;
@@ -36,12 +20,7 @@ module logic_bench;
     string first_unknown = "";
     string first_early = "";
 
-    // Icarus 13 misreads $isunknown and $onehot of a concatenation, so the
-    // checks below go through these vectors.
-    wire [3:0] ratios = {uv, r43, r32, r21};
-    wire [24:0] observed = {above, ratios, cal_done, cal, trim1, trim2, trim3};
-
-    always @(posedge clk) edge_count++;
+    wire [24:0] observed = {above, ratios, cal_done, cal, codes};
 
     always @(negedge cal) begin
         cal_fall_edge = edge_count - start_edge;

@@ -3,33 +3,12 @@
 // Calibration statistics of the model: many dice in one run, re-reset between dice
 module model_stats;
 
-    localparam real PERIOD_NS = 5.0;
-    localparam real VREF = 0.9;
-    localparam int DONE_EDGE = 45;
     localparam real BIN_MV = 0.05;
     localparam int BINS = 120;
 
     real vbat = 3.0;
-    real vref = VREF;
-    logic clk = 1'b0;
-    logic rst_n = 1'b0;
-    logic bias_ok = 1'b1;
-    logic [3:1] above;
-    logic uv, r43, r32, r21, cal_done, cal;
-    logic [4:0] trim1, trim2, trim3;
 
-    turc dut (
-        .vbat, .vref, .clk, .rst_n, .bias_ok, .above, .uv, .r43, .r32, .r21,
-        .cal_done, .cal, .trim1, .trim2, .trim3
-    );
-
-    always #(PERIOD_NS / 2.0) clk = ~clk;
-
-    // Icarus misreads $isunknown of a concatenation, hence the vector
-    wire [14:0] codes = {trim1, trim2, trim3};
-
-    int edge_count = 0;
-    always @(posedge clk) edge_count++;
+    `include "model_harness.svh"
 
     // Die offsets come from a generator of our own, so the model's noise
     // sequence stays the one its +seed gives.
@@ -73,25 +52,6 @@ module model_stats;
     function automatic int ideal_code(input real offset_mv);
         return int'($floor(16.0 + (systematic_mv() + offset_mv - half_mv()) / step_mv() + 0.5));
     endfunction
-
-    task automatic calibrate(output int done_edge);
-        int start;
-        rst_n = 1'b0;
-        repeat (3) @(posedge clk);
-        @(negedge clk);
-        #1.0;
-        rst_n = 1'b1;
-        start = edge_count;
-        done_edge = -1;
-        repeat (100) begin
-            @(posedge clk);
-            #0.1;
-            if (cal_done === 1'b1) begin
-                done_edge = edge_count - start;
-                return;
-            end
-        end
-    endtask
 
     // Tallies
     int dice = 10000;
@@ -222,7 +182,7 @@ module model_stats;
             outside_before = outside_range;
             for (int k = 1; k <= 3; k++) offsets[k] = sigma_mv * gaussian();
             set_offsets(offsets[1], offsets[2], offsets[3]);
-            calibrate(done_edge);
+            reset_and_calibrate(done_edge);
             if (done_edge != DONE_EDGE || cal !== 1'b0) begin
                 if (wrong_done == 0)
                     first_wrong_done = $sformatf("die %0d: CAL_DONE at edge %0d, CAL %b", die, done_edge, cal);

@@ -3,33 +3,12 @@
 // Ratio outputs of the model over a slow VBAT ramp from 0 to 5.5 V and back
 module model_sweep;
 
-    localparam real PERIOD_NS = 5.0;
-    localparam real VREF = 0.9;
-    localparam int DONE_EDGE = 45;
     localparam real STEP_NS = 0.25;
     localparam real TOP_V = 5.5;
 
     real vbat = 0.0;
-    real vref = VREF;
-    logic clk = 1'b0;
-    logic rst_n = 1'b0;
-    logic bias_ok = 1'b1;
-    logic [3:1] above;
-    logic uv, r43, r32, r21, cal_done, cal;
-    logic [4:0] trim1, trim2, trim3;
 
-    turc dut (
-        .vbat, .vref, .clk, .rst_n, .bias_ok, .above, .uv, .r43, .r32, .r21,
-        .cal_done, .cal, .trim1, .trim2, .trim3
-    );
-
-    always #(PERIOD_NS / 2.0) clk = ~clk;
-
-    int edge_count = 0;
-    always @(posedge clk) edge_count++;
-
-    // Icarus misreads $onehot of a concatenation, hence the vector
-    wire [3:0] ratios = {uv, r43, r32, r21};
+    `include "model_harness.svh"
 
     real rate_v_us = 0.01;
     string changes_path = "";
@@ -110,7 +89,6 @@ module model_sweep;
     endtask
 
     initial begin
-        int start;
         int done_edge;
 
         void'($value$plusargs("rate_v_us=%f", rate_v_us));
@@ -125,21 +103,7 @@ module model_sweep;
 
         // Calibration at VBAT = 0
         // CAL shorts the comparator inputs to VREF, so the taps take no part.
-        #1.0;
-        repeat (3) @(posedge clk);
-        @(negedge clk);
-        #1.0;
-        rst_n = 1'b1;
-        start = edge_count;
-        done_edge = -1;
-        repeat (100) begin
-            @(posedge clk);
-            #0.1;
-            if (cal_done === 1'b1) begin
-                done_edge = edge_count - start;
-                break;
-            end
-        end
+        reset_and_calibrate(done_edge);
         if (done_edge != DONE_EDGE) $fatal(1, "CAL_DONE at edge %0d", done_edge);
         repeat (2) @(posedge clk);
         #0.5;

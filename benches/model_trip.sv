@@ -3,9 +3,6 @@
 // Trip points of the model after calibration, against ramp rate and direction
 module model_trip;
 
-    localparam real PERIOD_NS = 5.0;
-    localparam real VREF = 0.9;
-    localparam int DONE_EDGE = 45;
     localparam real STEP_NS = 0.25;
 
     // Ramp starts this far from the threshold, in % of it, and gives up this
@@ -17,47 +14,13 @@ module model_trip;
     real rates_pct_us [0:2] = '{0.6, 6.0, 60.0};
 
     real vbat = 3.0;
-    real vref = VREF;
-    logic clk = 1'b0;
-    logic rst_n = 1'b0;
-    logic bias_ok = 1'b1;
-    logic [3:1] above;
-    logic uv, r43, r32, r21, cal_done, cal;
-    logic [4:0] trim1, trim2, trim3;
 
-    turc dut (
-        .vbat, .vref, .clk, .rst_n, .bias_ok, .above, .uv, .r43, .r32, .r21,
-        .cal_done, .cal, .trim1, .trim2, .trim3
-    );
-
-    always #(PERIOD_NS / 2.0) clk = ~clk;
-
-    int edge_count = 0;
-    always @(posedge clk) edge_count++;
+    `include "model_harness.svh"
 
     int repeats = 5;
     string table_path = "";
     int table_file = 0;
     int misses = 0;
-
-    task automatic calibrate(output int done_edge);
-        int start;
-        rst_n = 1'b0;
-        repeat (3) @(posedge clk);
-        @(negedge clk);
-        #1.0;
-        rst_n = 1'b1;
-        start = edge_count;
-        done_edge = -1;
-        repeat (100) begin
-            @(posedge clk);
-            #0.1;
-            if (cal_done === 1'b1) begin
-                done_edge = edge_count - start;
-                return;
-            end
-        end
-    endtask
 
     function automatic real residual_mv(input int k);
         real offset_mv;
@@ -130,7 +93,7 @@ module model_trip;
         dut.comp3.offset_v = 0.0;
         vbat = 3.0;
         #1.0;
-        calibrate(done_edge);
+        reset_and_calibrate(done_edge);
         if (done_edge != DONE_EDGE) $fatal(1, "CAL_DONE at edge %0d", done_edge);
         $display("model trip %s: codes %0d %0d %0d, residuals %+.3f %+.3f %+.3f mV, noise %.3f mV rms, lags %.2f %.2f %.2f ns",
                  point, trim1, trim2, trim3, residual_mv(1), residual_mv(2), residual_mv(3), dut.comp1.noise_mv,

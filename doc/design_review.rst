@@ -33,7 +33,8 @@ First round
      - The trim reference moves by half a step while CAL is high, so the
        search rounds.
      - offset row; tests/logic search cases (residual within half a step,
-       unequal offsets per comparator)
+       unequal offsets per comparator); logic bench calibration cases on the
+       model; model-stats residual distribution (doc/model.md)
    * - DR3
      - CAL_DONE rose one cycle before the first decision taken on the taps, so
        at VBAT 3.0 V the outputs showed R21 for a cycle.
@@ -41,7 +42,7 @@ First round
      - The decision register and CAL_DONE are enabled after CAL falls, now 18
        cycles later (see S1).
      - function bench, checked from the first edge after CAL_DONE; tests/logic
-       timing case
+       timing case; logic bench quiet_before_cal_done
    * - DR4
      - With 180 kOhm and 0.5 pF, TAP3 lags 66 ns at ss_cold because the three
        capacitors share one string.
@@ -55,7 +56,7 @@ First round
        on zero tail current and left codes at 0 or 31.
      - serious
      - BIAS_OK, synchronised, holds the search.
-     - early_reset bench; tests/logic late-bias case
+     - early_reset bench; tests/logic late-bias case; logic bench late_bias
    * - DR6
      - With VBAT present and VDD at zero, switch PMOS junctions in a VDD well
        clamp TAP1 and push about 28 uA into VDD.
@@ -81,7 +82,9 @@ First round
        leaving 2.06 mV.
      - moderate
      - Majority of three decisions per trial.
-     - tests/logic search cases; the model's statistics are not built yet
+     - tests/logic search cases; logic bench outvoted cases, which the
+       planted fault logic_majority_twice fails; model-stats with the
+       decision noise (@DR9@)
    * - DR10
      - The planned runs take about 275 CPU-minutes against a 30-minute aim.
      - moderate

@@ -119,7 +119,8 @@ proc record::provenance {} {
     set commit [string trim [exec git -C $root rev-parse --short HEAD]]
     set changed 0
     foreach line [split [exec git -C $root status --porcelain] "\n"] {
-        if {$line ne "" && ![string match "??*" $line]} {
+        # untracked files ("??") leave the commit's sources as they are
+        if {$line ne "" && [string range $line 0 1] ne "??"} {
             set changed 1
         }
     }

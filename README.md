@@ -72,7 +72,21 @@ Two commands do everything on a fresh machine of this kind (the EDA tools of the
 | `make run` | builds the logic views and the layout and runs the whole circuit at tt, printing the ratio that TURC selects at each VBAT level of a staircase from 2.5 V to 5.5 V, and where its waveform table lies |
 | `make test` | builds everything from source, runs the project's own tests, then `signoff run` on signoff/turc_comp.toml (the drawn comparator: DRC, LVS, extraction and its delay row) and on signoff/turc.toml (every row, with the comparator simulated from its extraction) |
 
-Other targets: `make layout` draws turc_comp into build/layout, `make layout-png` redraws doc/turc_comp_layout.png, `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, and `make trip-gates` runs the trip bench at ss_cold and 3.3 V with the synthesised logic at transistor level (both outside CI, doc/verification.md).
+Other targets:
+
+| target | what it does |
+|---|---|
+| `make layout` | draws turc_comp into build/layout |
+| `make layout-png` | redraws doc/turc_comp_layout.png |
+| `make logic-bench` | runs the self-checking logic bench around the behavioural model in Icarus (doc/logic.md) |
+| `make flow` | runs the stock OpenROAD flow on turc_logic into build/flow and prints its slacks and violations (doc/logic.md) |
+| `make model-params` | fits the model's parameters to transistor runs at tt, ss_cold and ff_hot and at tt with -40 C, 125 C, 1.62 V and 1.98 V (about 12 minutes on 3 cores) |
+| `make model-stats`, `make model-trip`, `make model-sweep` | the model's long records: 10,000 calibrations a corner, trip points against ramp rate, temperature and supply, and a VBAT sweep from 0 V to 5.5 V and back |
+| `make datasheet-plots` | redraws the datasheet's plots from those records (needs gnuplot, which CI does not install) |
+| `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges (doc/verification.md) |
+| `make trip-gates` | runs the trip bench at ss_cold and 3.3 V with the synthesised logic at transistor level (doc/verification.md) |
+
+Every target in this table runs outside CI. The model's records write their results into doc/model.md, failures too, with the command and the commit.
 
 The project needs the `signoff` command of this machine. It is the project's sign-off, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which the run prints. `.ci/run` installs the distribution packages, checks the tools and calls `make test`.
 
@@ -83,12 +97,14 @@ The project needs the `signoff` command of this machine. It is the project's sig
 | circuits/ | one hand-written SPICE subcircuit a block, turc.spice at the top; turc_divider.spice is typed out by scripts/divider.tcl |
 | layout/ | turc_comp.tcl, the Magic script that draws the comparator core from the kit's device generators |
 | rtl/ | turc_logic.sv, the calibration sequencer, decision register and ratio decoder |
-| benches/ | ngspice decks, one a bench (trip_gates.sp is typed out from trip.sp), the harness around the whole circuit, the d_cosim view of the logic and the offset bench's search |
-| scripts/ | Yosys synthesis, the transistor-level netlist writer, the divider generator, the writer of the transistor-level trip deck, the bench checks, the deck writer of the command benches and the layout picture |
+| model/ | the real-number SystemVerilog model: divider, comparator and the top around rtl/turc_logic.sv |
+| flow/ | the script, configuration and constraints of the stock OpenROAD flow for turc_logic |
+| benches/ | ngspice decks, one a bench (trip_gates.sp is typed out from trip.sp), the harness around the whole circuit, the d_cosim view of the logic, the offset bench's search, and the model's testbenches (logic_bench.sv and the model_*.sv records) with the decks of the model bench (model_*.sp) |
+| scripts/ | Yosys synthesis, the transistor-level netlist writer, the divider generator, the writer of the transistor-level trip deck, the bench checks, the deck writer of the command benches, the layout picture, the model bench with its fit (model.tcl), the writer of the model's records (model_record.tcl) and the datasheet plots |
 | signoff/ | turc.toml, turc_comp.toml for the drawn core, the locked turc.limits.toml, and pending |
 | crossings/ | the configuration with the crossing corners, run by `make crossings` |
 | tests/ | tests of the logic, the offset search and the checks; tests/cases holds the inputs we wrote, tests/faults the planted faults |
-| doc/ | design notes of the blocks and the layout, the design review and the design failures met |
+| doc/ | the datasheet (doc/datasheet.md), design notes of the blocks, the model and the layout, the design review and the design failures met |
 
 ## Run times
 

@@ -20,3 +20,7 @@ The blocks keep their own failures in doc/bias.md, doc/comparator.md and doc/log
 | calibration and power runs with the drawn comparator found no operating point and timed out (CI preview at commit 5f1af2b) | three shorted dummy resistors in the trim DAC's layout had a node of their own that reached nothing else, so the matrix was singular | the dummies are tied to VSS in layout/turc_comp.tcl |
 | the whole-circuit benches with d_cosim ran with trtol at 1 | ngspice lowers trtol from 7 to 1 for the whole circuit as soon as it holds an XSPICE code model | `set xtrtol=7` in those decks; 42% less CPU on the trip bench with the same trip points |
 | early_reset spent most of its run at tt and ff_hot waiting for a late release timed for ss_cold | the late release came at a fixed 1.65 us | a digital bench instrument pulls RST_N low 2 to 12 falling clock edges after the first CAL_DONE and stops the run after the second; 201 s at tt instead of about 700 s |
+| delays.dat of `make model-params` on commit 2c24434 listed every model delay as missed, although the model's own delay run resolved them all | the two sources of the table were keyed differently | one key, overdrive and direction, for both sources in scripts/model.tcl; the run on commit 7851bc2 fills both columns |
+| the logic bench's outvoted case needed a hook inside the comparator model to flip one decision | a forced output does not go through the latch or the register as a real disturbance would | the bench shifts the comparator's offset for one edge, so the decision on the other side comes from the model's own equation |
+| the model resolved the 1 mV decisions at ss_cold that the extracted comparator missed | the transistor latch does not resolve 1 mV within the 2.53 ns high phase at ss_cold, while the model drops a decision only when its regeneration alone outlasts that phase | kept as a stated limit of the model (doc/model.md, Limits); the delay fit leaves the missed points out |
+| the model's records named a bare commit although the tree held uncommitted changes | the test for untracked lines of `git status --porcelain` was `string match "??*"`, in which each `?` is a wildcard, so every line matched | the first two characters are compared with `??` as a string |

@@ -111,6 +111,37 @@ The comparator model (tests/logic/turc_comparator_model.sv) has an offset, a tri
 
 Changing the RTL in a scratch copy showed that the cases catch crossed trim buses, a short SETTLE, a decision register without reset, a single decision per bit and a decoder that ignores bubbles.
 
+## Logic bench around the model
+
+The logic bench (benches/logic_bench.sv, `make logic-bench`, the logic row) runs the product's turc_logic inside the behavioural model of doc/model.md in Icarus, so the search sees a real divider, a trim DAC with its half step and a comparator with noise and a delay. It uses the model's built-in parameters (step 1.03 mV, half step 0.52 mV, noise 0.46 mV rms, the plan's figures, which are coarser and noisier than the fitted ones) and seed 1. A calibrated comparator passes when its code leaves at most half a step plus twice the noise, 1.44 mV, and the bench prints the ideal code beside the one found. Each case prints PASS or FAIL with what it saw, and the bench ends with `failures = N`.
+
+| case | stimulus | passes when |
+|---|---|---|
+| calibration_mixed, calibration_mixed_swapped | offsets of +7.3, -11.2 and +2.4 mV, then the same set rotated | CAL falls once on edge 27, CAL_DONE rises on edge 45, each residual within the limit, R43 at 3.0 V |
+| calibration_small, calibration_near_top, calibration_near_bottom, calibration_ends | offsets within a step of zero, near +15 mV, near -15 mV, and +15.9, -15.9 and 0 mV | the same |
+| sweep_2v5_5v5_2v5 | VBAT ramped from 2.5 V to 5.5 V and back at 0.1 V/us | every ratio seen, one-hot on every edge, no skipped ratio, and every switch inside the band that the calibrated trip point, the tap lag, one to two clock periods and four times the noise allow |
+| reset_pulse | RST_N pulsed low during operation | every output low at once, codes back to 16, and a new calibration |
+| bias_loss | BIAS_OK lost for 40 edges during operation, then back | no ratio or ABOVE output while it is low, then a new calibration |
+| late_bias | BIAS_OK rises 100 edges after RST_N is released | nothing asserted before it, then a normal calibration |
+| outvoted_position1 to 3 | the offset shifted for one edge so that one of the three votes of a bit lands 20 mV on the wrong side, at each position and every bit | the codes of a calibration without the shift, in all 15 runs, and the shifted decision really flipped |
+| no_unknowns, quiet_before_cal_done | every case above | no unknown output at any sample, and no ABOVE or ratio output while CAL_DONE is low |
+
+`make logic-bench` on commit 7851bc2 passed all 17 cases in 2.8 s. The planted fault tests/faults/logic_majority_twice.patch makes the majority read the first vote twice. On a copy with it, outvoted_position1 fails (8 of 15 calibrations wrong).
+
+## Place and route
+
+flow/turc_logic.tcl runs the kit's stock OpenROAD flow (ORFS under $FLOW_HOME, platform sky130hd) on rtl/turc_logic.sv with flow/config.mk and flow/turc_logic.sdc, in a fresh build/flow, and prints the worst setup and hold slack and the count of routing, DRC, antenna and electrical-rule violations from the flow's own reports. The clock is 5 ns, timed at the slow (ss, 100 C, 1.6 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate. The comparator outputs arrive 2.5 ns after the edge, which is their delay limit, RST_N and BIAS_OK are false paths into their synchronisers, and every output has 1 ns and 10 fF.
+
+| figure | value |
+|---|---|
+| worst setup slack (above_raw3 to a trim flop, slow corner) | 0.461 ns |
+| worst hold slack (fast corner) | 0.117 ns |
+| violations | 0 |
+| cells, with fill and tap cells | 759 |
+| run time | 1.9 min of wall time on 2 cores |
+
+These are from `make flow` on commit 7851bc2. The platform's half-adder map put 0.5 ns at the slow corner into the sequence counter's decode and missed setup by 0.3 ns, so config.mk leaves it out and ABC maps the counter from gates.
+
 ## Problems met
 
 | problem | cause | fix |

@@ -39,6 +39,25 @@ The whole-circuit benches print every 250 ps and run on KLU. Any XSPICE code mod
 
 The offset bench runs the product's turc_logic and the bench's search (benches/offset_bench.sv) in one Icarus run, because ngspice takes one Icarus instance a simulation.
 
+## Model, logic and flow benches
+
+| bench | what it runs | figures |
+|---|---|---|
+| model | scripts/model.tcl: DC nulls of the extracted comparator at all 32 codes and for 20 mismatch seeds, its noise, its delay at 1 to 50 mV in both directions, and the divider with the three comparators on its taps, then the fit and the model's own delay run in Icarus (doc/model.md) | delay_error_pct, trim_step_mv, range_sigma |
+| logic | `make -s logic-bench`, turc_logic inside the model in Icarus, no corner (doc/logic.md) | failures |
+| flow | flow/turc_logic.tcl, the stock OpenROAD flow at the slow and fast corners, no corner of its own (doc/logic.md) | setup_slack_ns, hold_slack_ns, violations |
+
+The model bench runs at each corner of the sign-off, so the model row compares the model with the extracted comparator at the same corner. The bench fails on a tap threshold more than 2 % from its design value or a lag outside 0 to 100 ns, an incomplete set of nulls, a delay fit with fewer than six resolved points, no delay of both polarities at 5 mV, and any missing or unparsed figure. The records that are too long for CI (10,000 calibrations a corner, the trip points against ramp, temperature and supply, and the VBAT sweep) run on the model as make targets and are kept in doc/model.md.
+
+## Planted faults
+
+| fault | patch | must fail |
+|---|---|---|
+| bias_no_kick | tests/faults/bias_no_kick.patch | startup |
+| layout_main_finger | tests/faults/layout_main_finger.patch | LVS of turc_comp |
+| trim_tail_fingers | tests/faults/trim_tail_fingers.patch, three of the five trim-tail fingers drawn and netlisted | model_trim_step |
+| logic_majority_twice | tests/faults/logic_majority_twice.patch, the majority reads the first vote twice | logic_bench |
+
 ## Logic at transistor level
 
 The trip and function rows run the logic as RTL through d_cosim, with kit cells on every pin. To see what that view leaves out, the trip bench was run once, outside CI, at ss_cold for the 3.3 V threshold with the synthesised logic as kit cells at transistor level (benches/trip_gates.sp, typed out from benches/trip.sp by scripts/trip_gates.tcl and checked by `make test-generated`; `make trip-gates` runs it), beside the same run of the CI deck (`signoff sim signoff/turc.toml trip --corner ss_cold --samples 0 --at vth=3.3`). Both ran on commit f5d2011 with the drawn comparator, on 2026-12-24.

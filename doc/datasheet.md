@@ -1,0 +1,171 @@
+# TURC datasheet
+
+TURC tells a reconfigurable switched-capacitor converter which conversion ratio suits its battery input. It compares VBAT with three thresholds (2.7 V, 3.3 V and 4.2 V) on every rising edge of the converter's 200 MHz phase clock and drives one of four one-hot outputs: UV below 2.7 V, then R43, R32 and R21. It cancels its own comparator offsets after every reset, so the trip points hold within 1 % without trimming at test.
+
+A res_high_po divider of about 92 kOhm runs from VBAT to ground and is always on. Its three taps carry a 0.33 pF MIM filter capacitor each and cross the 0.9 V reference exactly when VBAT crosses a threshold. Each tap feeds a clocked comparator (a preamplifier with a 5-bit trim DAC, a StrongARM latch and a set-reset output buffer) that decides while CLK is high. The logic registers the three decisions on the next rising edge and decodes them. After reset the logic shorts each preamplifier input to VREF, runs a successive-approximation search on all three trim codes at once, and only then asserts CAL_DONE and a ratio output.
+
+## Sources of the figures
+
+Every figure below names its corner, its source and the run that made it. The corners are tt (typical, 1.8 V, 27 C), ss_cold (slow, 1.62 V, -40 C, high R and C) and ff_hot (fast, 1.98 V, 125 C, low R and C).
+
+| source | meaning |
+|---|---|
+| extracted | turc_comp simulated from its Magic extraction (capacitance only), the other blocks from their schematics |
+| schematic | the hand-written subcircuits, with junction areas and estimated wire loads |
+| model | the real-number SystemVerilog model of doc/model.md, with parameters fitted at the named corner |
+| routed | the logic after the stock OpenROAD flow, timed on its extracted parasitics |
+
+| run | what it is |
+|---|---|
+| CI d4d4fab | `.ci/run` on a clean clone of commit d4d4fab, 2026-12-24: `signoff run` on signoff/turc_comp.toml and signoff/turc.toml |
+| model-params 7851bc2 | `make model-params` on commit 7851bc2, 2026-12-25 (doc/model.md, Fitted parameters) |
+| model-stats, model-trip, model-sweep @REC@ | the model's long records on commit @REC@, 2026-12-25 (doc/model.md) |
+| flow 7851bc2 | `make flow` on commit 7851bc2, 2026-12-25 |
+| crossings 04d9233 | `make crossings` on commit 04d9233, 2026-12-24, schematic comparator (doc/verification.md, Crossings) |
+
+## Pins
+
+| pin | direction | range | meaning |
+|---|---|---|---|
+| VDD | supply | 1.62 to 1.98 V | core supply of the bias, comparators and logic |
+| VSS | supply | 0 V | ground, also the body of the divider resistors |
+| VBAT | analog in | 2.5 to 5.5 V | battery input; the divider loads it whether VDD is on or not |
+| VREF | analog in | 0.9 V | reference; feeds the trim DAC strings and the comparator's reference input, and may be driven while VDD is off |
+| CLK | in | 200 MHz, VDD levels | phase clock; the comparators decide while it is high, and the logic registers on its rising edge |
+| RST_N | in | VDD levels | asynchronous active-low reset; calibration starts when it is released and the bias is good |
+| ABOVE1, ABOVE2, ABOVE3 | out | VDD levels | registered decisions, ABOVEk high when VBAT was above threshold k (2.7, 3.3, 4.2 V) one edge earlier; low until CAL_DONE |
+| UV, R43, R32, R21 | out | VDD levels | one-hot ratio select decoded from ABOVE; all low until CAL_DONE |
+| CAL_DONE | out | VDD levels | high once the trim codes are found and ABOVE holds a decision made on the taps |
+
+The outputs are flip-flop outputs or gates after them, and were loaded with a kit buffer input (sky130_fd_sc_hd__buf_1) in every transistor bench and with 10 fF in the flow. TRIM1 to TRIM3, CAL and BIAS_OK are internal.
+
+## Operating conditions
+
+| parameter | min | typ | max | note |
+|---|---|---|---|---|
+| VDD | 1.62 | 1.8 | 1.98 V | |
+| temperature | -40 | | 125 C | junction |
+| VBAT | 2.5 | | 5.5 V | the outputs are right down to 0 V in the model sweep (model-sweep @REC@, tt); the transistor benches start at 2.5 V |
+| VREF | | 0.9 | V | see accuracy below |
+| VREF source impedance | | 100 | Ohm | the only value simulated |
+| VREF load | | | 3.21 uA | worst of the vref_load row, ff_hot process at 125 C and 1.62 V, schematic, CI d4d4fab (2.57 uA at ss, 2.83 uA at tt) |
+| CLK frequency | | 200 | MHz | every bench ran at 200 MHz |
+| CLK duty cycle | | 50 | % | the only value simulated; the latch has the high phase to decide in |
+| CLK edges | | 50 | ps | from a 50 Ohm source |
+
+The trip points are the divider ratios times VREF, so an error in VREF moves every trip point by the same percentage. The trip row was met with an exact 0.9 V behind 100 Ohm and a worst error of 0.28 % (ss_cold, 4.2 V, extracted, CI d4d4fab). A VREF within plus or minus 0.7 % therefore keeps every trip point within 1 %, and a VREF that is exact to 0.1 % leaves 0.6 % for the rest.
+
+The clock's high phase is the window in which the latch must resolve. At 5 mV of overdrive the decision takes up to 1.95 ns (ss_cold, extracted, CI d4d4fab) of the 2.5 ns high phase. A clock with a shorter high phase has not been simulated. A decision that has not resolved when the clock falls is dropped by the buffer, which keeps its last value, so a short high phase costs resolution near the threshold and not a wrong output level.
+
+## Power-up and reset
+
+RST_N must be low while VDD comes up. The logic holds every output low and the comparators in calibration until both RST_N and BIAS_OK have passed two-flop synchronisers, so RST_N may be released as early as the moment VDD reaches 1.62 V. The early_reset row releases it there, pulls it low again after the first calibration and compares the two sets of codes, which agreed exactly at every corner (extracted, CI d4d4fab). We recommend holding RST_N low for 2 us after VDD reaches 1.62 V, which covers the bias start-up with margin.
+
+| figure | tt | ss_cold | ff_hot | source, run |
+|---|---|---|---|---|
+| bias current within 5 % after VDD reaches 1.62 V, worse of a 100 ns and a 100 us ramp | 0.52 us | 0.64 us | 0.23 us | schematic, CI d4d4fab |
+| rising edges from the release of RST_N (bias up) to CAL_DONE | 45 | 45 | 45 | extracted, logic as kit cells on transistors, CI d4d4fab |
+| that time at 200 MHz | 225 ns | 225 ns | 225 ns | |
+
+BIAS_OK rose 0.31 to 0.93 us after VDD reached 1.62 V at the four crossing corners (schematic, crossings 04d9233).
+
+If BIAS_OK rises after RST_N is released, the 45 edges count from its rise. During those edges CAL is high for the first 27, the trim codes change on every fifth edge, and the inputs then have 18 edges to recover from the switch charge. Every output is low until CAL_DONE rises, so the converter must hold its ratio while no ratio output is asserted.
+
+A low level on RST_N of any length, down to the 0.5 ns pulse in the logic's reset test, clears the logic asynchronously and starts a new calibration on its release. A loss of BIAS_OK does the same three edges after it falls. Both were run in the logic bench around the model (logic row) and in the logic's own Icarus tests.
+
+## Output timing
+
+The comparator decides on the rising edge of CLK, and turc_logic loads the decision into ABOVE on the next rising edge. The ratio outputs are gates after the ABOVE flip-flops. So ABOVE and the ratio outputs at edge n carry the comparison made at edge n - 1.
+
+| figure | tt | ss_cold | ff_hot | source, run |
+|---|---|---|---|---|
+| clock edge to comparator output at mid-supply, 5 mV overdrive, worse polarity | 1.23 ns | 1.95 ns | 1.04 ns | extracted, CI d4d4fab |
+| the same in the model, against the transistor delay of the same run | 1.27 / 1.26 ns | 2.06 / 2.06 ns | 1.06 / 1.07 ns | model and extracted, model-params 7851bc2 |
+| margin of the decision to the logic's sampling edge (decision_slack row) | 2.78 ns | 1.91 ns | 3.27 ns | extracted, CI d4d4fab |
+| setup slack of the routed logic at 200 MHz, slow and fast corners with a 5 % derate | 0.461 ns | | | routed, flow 7851bc2 |
+| hold slack, the same | 0.117 ns | | | routed, flow 7851bc2 |
+
+The flow times the comparator outputs as arriving 2.5 ns after the edge (the delay limit) and requires every output 1 ns before the next edge into 10 fF, so ABOVE, CAL_DONE and the ratio outputs are valid within 4 ns of the edge at the slow corner. Because the ratio outputs are decoded after the flip-flops, two of them can overlap or both be low for a gate delay when the ratio changes. Sample them on the following rising edge.
+
+The taps lag VBAT through the divider's resistance and filter capacitors. The model fits each tap with a single time constant, which the following table gives (schematic divider loaded by the extracted comparators, model-params 7851bc2).
+
+| tap | threshold | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| TAP1 | 2.7 V | 30.0 ns | 35.8 ns | 24.5 ns |
+| TAP2 | 3.3 V | 33.2 ns | 39.9 ns | 27.6 ns |
+| TAP3 | 4.2 V | 34.8 ns | 41.5 ns | 30.5 ns |
+
+A step of VBAT from V0 to V1 across threshold k brings its tap across VREF after about tau_k × ln((V1 - V0) / (V1 - V_k)). The comparator then decides on the next rising edge, and ABOVE and the ratio outputs follow one edge later, so up to two clock periods (10 ns) come on top. For example, a step from 3.2 V to 3.4 V shows as R32 within 23 ns + 10 ns at tt and 28 ns + 10 ns at ss_cold. A fall from 5.5 V to 3.1 V takes 2.5 tau_2 before R43, about 100 ns at ss_cold, and the function bench therefore skips 110 ns after each step of its staircase.
+
+Under a ramp the trip point moves by the ramp rate times the tap lag. The trip row, a ramp of 6 % of the threshold per microsecond, gave errors of 0.13 % to 0.28 % (extracted, CI d4d4fab). The model gives 0.11 % to 0.38 % for 6 %/us in either direction and 1.8 % to 2.7 % for 60 %/us (model-trip @REC@).
+
+## Behaviour near a threshold
+
+TURC has no hysteresis. Each edge is a fresh comparison, with an input-referred noise of 0.28 to 0.32 mV rms (a .noise estimate, schematic, CI d4d4fab), which is 0.03 % to 0.04 % of VREF. While VBAT stays within about 0.1 % of a trip point, the outputs can therefore change on any edge, between the two neighbouring ratios only. In the model's sweep of VBAT from 0 V to 5.5 V and back at 0.01 V/us (model-sweep @REC@, tt), the outputs changed 144 times, always between neighbours and always one-hot, inside bands of 0.02 % to 0.15 % of each threshold. A converter that must not switch its ratio that often needs its own filter, for example a count of equal decisions.
+
+## Calibration accuracy
+
+| figure | tt | ss_cold | ff_hot | source, run |
+|---|---|---|---|---|
+| residual offset after calibration, worst of 20 mismatch seeds | 0.78 mV | 1.02 mV | 0.74 mV | extracted, RTL, CI d4d4fab |
+| untrimmed offset sigma, 20 seeds | 1.97 mV | 1.96 mV | 2.00 mV | extracted, CI d4d4fab |
+| trim step | 1.025 mV | 1.022 mV | 1.021 mV | schematic, CI d4d4fab |
+| trim range, smaller end | 15.86 mV | 15.81 mV | 15.79 mV | schematic, CI d4d4fab |
+| residual sigma over 10,000 dice (30,000 comparators) | 0.354 mV | 0.354 mV | 0.364 mV | model, model-stats @REC@ |
+| worst comparator of those | 1.20 mV | 1.28 mV | 1.22 mV | model, model-stats @REC@ |
+| comparators beyond 1 mV / beyond 2 mV | 0.08 % / 0 | 0.10 % / 0 | 0.16 % / 0 | model, model-stats @REC@ |
+| comparators whose offset lies outside the trim range | 0 | 0 | 0 | model, model-stats @REC@ |
+
+The trim range covers 7.1 to 7.3 sigma of the untrimmed offset (model_trim_cover row, model-params 7851bc2).
+
+## Battery drain and power
+
+| figure | value | corner, source, run |
+|---|---|---|
+| total power, 1.8 V supply plus divider at VBAT 3.7 V, 200 MHz, after calibration | 1.48 mW | tt, extracted, logic as kit cells, CI d4d4fab |
+| of which the divider | @DIVIDER@ | the same run |
+| battery current at 5.5 V | @DIVIDER55@ | calculated from the same run's divider current |
+| VREF current | 2.57 to 3.21 uA | 125 C and 1.62 V, schematic, CI d4d4fab |
+
+The divider draws from VBAT whether VDD is on or not, and the res_high_po sheet resistance moves that current by its process spread.
+
+## Beyond the operating range
+
+VBAT above 5.5 V has not been simulated. TAP1 then rises above 1.83 V, the highest tap voltage for which the input switches were designed and simulated, and the divider's top resistors hold more than 5.5 V from poly to substrate across the field oxide. Keep VBAT at or below 5.5 V.
+
+With VDD held at zero for 300 ns while VBAT sits at 5.5 V and VREF at 0.9 V, the current back into VDD stays below 1e-10 uA, and the circuit calibrates and selects the right ratio once VDD comes up on a 100 ns or a 100 us ramp (powerup_back and powerup_function rows, extracted, CI d4d4fab). The p+ diffusions on the taps and on the VREF string sit in wells of their own for this reason. A VDD outside 1.62 to 1.98 V has not been simulated.
+
+## Specification rows
+
+Each row of the specification, with its limit and the worst figure of the three corners. The project's own rows are in the README's results table.
+
+| row | limit | worst | corner | source | run |
+|---|---|---|---|---|---|
+| decision delay, 5 mV overdrive | at most 2.5 ns | 1.95 ns | ss_cold | extracted | CI d4d4fab |
+| decision delay, stretch | at most 1.5 ns | 1.95 ns, missed | ss_cold | extracted | CI d4d4fab |
+| residual offset, worst of 20 seeds | at most 2 mV | 1.02 mV | ss_cold | extracted, RTL | CI d4d4fab |
+| residual offset, stretch | at most 1 mV | 1.02 mV, missed in 12 of 60 runs | ss_cold | extracted, RTL | CI d4d4fab |
+| calibration time | at most 48 cycles | 45 cycles | all three | extracted, kit cells | CI d4d4fab |
+| trip point, 6 % per us ramp | within 1 % | 0.28 % | ss_cold, 4.2 V | extracted, RTL | CI d4d4fab |
+| input-referred noise | at most 0.6 mV rms | 0.32 mV rms, an estimate | ff_hot | schematic | CI d4d4fab |
+| total power at VBAT 3.7 V | at most 2 mW | 1.48 mW | tt | extracted, kit cells | CI d4d4fab |
+| wrong ratio outputs, staircase 2.5 to 5.5 V | 0 | 0 | all three | extracted, RTL | CI d4d4fab |
+| bias start-up, within 5 % | at most 2 us | 0.64 us | ss_cold | schematic | CI d4d4fab |
+| model delay against the transistors, 5 mV | within 15 % | 1.53 % | ff_hot | model and extracted | model-params 7851bc2 |
+| logic bench failures | 0 | 0 | | model, RTL | @LOGIC_RUN@ |
+| unknown outputs after reset | 0 | 0 | | RTL in Icarus | CI d4d4fab |
+| setup slack at 200 MHz, slow and fast, 5 % derate | at least 0 | 0.461 ns | slow | routed | flow 7851bc2 |
+| hold slack, the same | at least 0 | 0.117 ns | fast | routed | flow 7851bc2 |
+| routing, DRC and antenna violations | 0 | 0 | | routed | flow 7851bc2 |
+
+## Plots
+
+| plot | |
+|---|---|
+| ![delay against overdrive](delay_overdrive.png) | Decision delay against overdrive in both directions, extracted comparator (points) and the model's fitted law (lines), model-params 7851bc2. At ss_cold the 1 mV decisions did not resolve within the clock's high phase. |
+| ![trip error against temperature](trip_temperature.png) | Trip error at 6 %/us against temperature, rising and falling ramps, model at tt and 1.8 V, model-trip @REC@ |
+| ![residual offset](residual_histogram.png) | Residual offset after calibration over 10,000 dice a corner, model, model-stats @REC@ |
+| ![trim transfer](trim_transfer.png) | Preamplifier null against trim code, extracted comparator (points) and the model (lines), model-params 7851bc2 |
+| ![layout of turc_comp](turc_comp_layout.png) | The drawn comparator core, 22,891 um2 |
+
+`make datasheet-plots` redraws the first four from the records of those runs (scripts/datasheet_plots.tcl with gnuplot), and `make layout-png` the last.
