@@ -26,6 +26,7 @@ setup:
 		command -v $$tool >/dev/null || { echo "setup: $$tool is not on the PATH"; exit 1; }; done
 	@echo 'package require json' | $(TCLSH) >/dev/null 2>&1 || \
 		{ echo "setup: tcllib is missing (apt-get install tcllib)"; exit 1; }
+	@test -f "$$FLOW_HOME/Makefile" || { echo "setup: FLOW_HOME does not hold the OpenROAD flow"; exit 1; }
 
 # Logic views
 logic: $(LOGIC_BUILD)/turc_logic.spice $(LOGIC_BUILD)/turc_logic.vvp

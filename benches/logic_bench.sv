@@ -304,16 +304,34 @@ module logic_bench;
         report(name, ok, seen);
     endtask
 
+    // Codes before a disturbance, and the checks around it
+    int first_codes [1:3];
+
+    task automatic keep_codes();
+        for (int k = 1; k <= 3; k++) first_codes[k] = code_of(k);
+    endtask
+
+    task automatic compare_codes(input int done_edge, inout bit ok, inout string seen);
+        check_calibration(done_edge, ok, seen);
+        for (int k = 1; k <= 3; k++)
+            if (code_of(k) - first_codes[k] > 1 || first_codes[k] - code_of(k) > 1) ok = 1'b0;
+        seen = {seen, $sformatf(", first calibration %0d %0d %0d", first_codes[1], first_codes[2], first_codes[3])};
+    endtask
+
+    function automatic bit held();
+        return cal === 1'b1 && cal_done === 1'b0 && above === 3'b0 && ratios === 4'b0
+               && codes === {3{5'd16}};
+    endfunction
+
     // c. Reset pulse during operation
     task automatic case_reset_pulse(input string name);
         int done_edge;
-        int reference [1:3];
         bit ok = 1'b1;
         string seen = "";
         set_offsets(-3.1, 0.4, 13.9);
         vbat = 3.5;
         calibrate(done_edge);
-        for (int k = 1; k <= 3; k++) reference[k] = code_of(k);
+        keep_codes();
         repeat (20) @(posedge clk);
         seen = $sformatf("%s before, ", ratio_name());
         if (!r32) ok = 1'b0;
@@ -324,31 +342,25 @@ module logic_bench;
         #0.1;
         seen = {seen, $sformatf("at once cal %b cal_done %b above %b ratios %b%b%b%b codes %0d %0d %0d; ",
                                 cal, cal_done, above, uv, r43, r32, r21, trim1, trim2, trim3)};
-        if (cal !== 1'b1 || cal_done !== 1'b0 || above !== 3'b0 || ratios !== 4'b0
-            || trim1 !== 5'd16 || trim2 !== 5'd16 || trim3 !== 5'd16)
-            ok = 1'b0;
+        if (!held()) ok = 1'b0;
         repeat (2) @(posedge clk);
 
         release_reset();
         wait_done(done_edge);
-        check_calibration(done_edge, ok, seen);
-        for (int k = 1; k <= 3; k++)
-            if (code_of(k) - reference[k] > 1 || reference[k] - code_of(k) > 1) ok = 1'b0;
-        seen = {seen, $sformatf(", first calibration %0d %0d %0d", reference[1], reference[2], reference[3])};
+        compare_codes(done_edge, ok, seen);
         report(name, ok, seen);
     endtask
 
     // d. Bias lost and regained
     task automatic case_bias_loss(input string name);
         int done_edge;
-        int reference [1:3];
         int wrong = 0;
         bit ok = 1'b1;
         string seen = "";
         set_offsets(4.4, -8.0, -0.6);
         vbat = 4.5;
         calibrate(done_edge);
-        for (int k = 1; k <= 3; k++) reference[k] = code_of(k);
+        keep_codes();
         repeat (20) @(posedge clk);
         if (!r21) ok = 1'b0;
 
@@ -360,19 +372,14 @@ module logic_bench;
         repeat (40) begin
             @(posedge clk);
             #0.1;
-            if (cal !== 1'b1 || cal_done !== 1'b0 || above !== 3'b0 || ratios !== 4'b0
-                || trim1 !== 5'd16 || trim2 !== 5'd16 || trim3 !== 5'd16)
-                wrong++;
+            if (!held()) wrong++;
         end
         seen = $sformatf("%0d of 40 edges wrong while BIAS_OK low; ", wrong);
         if (wrong != 0) ok = 1'b0;
 
         raise_bias();
         wait_done(done_edge);
-        check_calibration(done_edge, ok, seen);
-        for (int k = 1; k <= 3; k++)
-            if (code_of(k) - reference[k] > 1 || reference[k] - code_of(k) > 1) ok = 1'b0;
-        seen = {seen, $sformatf(", first calibration %0d %0d %0d", reference[1], reference[2], reference[3])};
+        compare_codes(done_edge, ok, seen);
         report(name, ok, seen);
     endtask
 
@@ -390,8 +397,7 @@ module logic_bench;
         repeat (100) begin
             @(posedge clk);
             #0.1;
-            if (cal !== 1'b1 || cal_done !== 1'b0 || trim1 !== 5'd16 || trim2 !== 5'd16 || trim3 !== 5'd16)
-                wrong++;
+            if (!held()) wrong++;
         end
         seen = $sformatf("%0d of 100 edges wrong before BIAS_OK; ", wrong);
         if (wrong != 0) ok = 1'b0;

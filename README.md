@@ -48,7 +48,7 @@ Everything that failed is on the list in signoff/pending. The run before it, on 
 | vref_load / tap_leak, 125 C and 1.62 V (own) | at most 4 uA, at most 100 nA | 2.83 / 1.3 | 2.57 / 1.1 | 3.21 / 1.2 | schematic | none | met |
 | clock_edge (own) | at most 100 ps | 68 | 83 | 66 | schematic | none | met |
 
-The crossings of the specification's ranges were run once outside CI, and so were a second draw of offset seeds and the trip bench with the logic at transistor level (doc/verification.md, doc/comparator.md). The planted faults bias_no_kick (startup row) and layout_main_finger (LVS of turc_comp) are [[fault]] entries.
+The crossings of the specification's ranges were run once outside CI, and so were a second draw of offset seeds and the trip bench with the logic at transistor level (doc/verification.md, doc/comparator.md). The planted faults are [[fault]] entries, each a patch applied to a copy: bias_no_kick (must fail the startup row), layout_main_finger (LVS of turc_comp), trim_tail_fingers (model_trim_step, through the trim step that the model takes from the extracted comparator) and logic_majority_twice (the logic bench).
 
 ## Pins
 

@@ -126,7 +126,7 @@ The logic bench (benches/logic_bench.sv, `make logic-bench`, the logic row) runs
 | outvoted_position1 to 3 | the offset shifted for one edge so that one of the three votes of a bit lands 20 mV on the wrong side, at each position and every bit | the codes of a calibration without the shift, in all 15 runs, and the shifted decision really flipped |
 | no_unknowns, quiet_before_cal_done | every case above | no unknown output at any sample, and no ABOVE or ratio output while CAL_DONE is low |
 
-`make logic-bench` on commit 7851bc2 passed all 17 cases in 2.8 s. The planted fault tests/faults/logic_majority_twice.patch makes the majority read the first vote twice. On a copy with it, outvoted_position1 fails (8 of 15 calibrations wrong).
+`make logic-bench` on commit 7851bc2 passed all 16 cases in 2.8 s. The planted fault tests/faults/logic_majority_twice.patch makes the majority read the first vote twice. On a copy with it, outvoted_position1 fails (8 of 15 calibrations wrong).
 
 ## Place and route
 
