@@ -118,9 +118,10 @@ proc record::provenance {} {
     variable root
     set commit [string trim [exec git -C $root rev-parse --short HEAD]]
     set changed 0
+    # Untracked files ("??") leave the commit's sources as they are, and so
+    # does doc/model.md, which the records themselves rewrite.
     foreach line [split [exec git -C $root status --porcelain] "\n"] {
-        # untracked files ("??") leave the commit's sources as they are
-        if {$line ne "" && [string range $line 0 1] ne "??"} {
+        if {$line ne "" && [string range $line 0 1] ne "??" && [string range $line 3 end] ne "doc/model.md"} {
             set changed 1
         }
     }
