@@ -4,7 +4,6 @@
 module logic_bench;
 
     localparam int CAL_FALL_EDGE = 27;
-    localparam int FIRST_COUNT_EDGE = 3;
     localparam real RAMP_V_PER_NS = 1e-4;
 
     real vbat = 3.0;
@@ -412,9 +411,21 @@ module logic_bench;
     // Noise is off here, so the only wrong decision is the one we cause: for
     // the one target edge the die's own offset is moved so that the
     // difference at the latch changes sign and lands 20 mV on the other side,
-    // then it is put back. Position j (1 to 3) of slot s is the decision taken
-    // on the edge where the count is 5s+j, which the logic reads one edge later.
+    // then it is put back. Vote j (1 to 3) of a bit is the decision taken
+    // four edges before the one that resolves the bit, plus j, which the logic
+    // reads one edge later.
     int reference [1:3];
+
+    // Edge after the release that resolves bit 4 - slot
+    function automatic int resolve_edge(input int slot);
+        case (slot)
+            0: return 5;
+            1: return 12;
+            2: return 17;
+            3: return 22;
+            default: return 27;
+        endcase
+    endfunction
 
     function automatic real latch_difference(input int comparator);
         case (comparator)
@@ -452,7 +463,7 @@ module logic_bench;
                 real shift;
                 hold_reset();
                 release_reset();
-                flip_edge = start_edge + FIRST_COUNT_EDGE + 5 * slot + position;
+                flip_edge = start_edge + resolve_edge(slot) - 4 + position;
                 wait (edge_count == flip_edge - 1);
                 #1.0;
                 ahead = latch_difference(comparator);

@@ -25,11 +25,28 @@ module turc_logic #(
 );
 
     localparam int BITS = 5;
-    localparam int SLOT = 5;
-    localparam int SEARCH = BITS * SLOT;
+    localparam int VOTES = 3;
+    localparam logic [4:0] MIDSCALE = 5'd16;
+
+    // Cycles each trial waits before its votes
+    // Bit 4 is tried at the held code 16, so it needs no wait. Bit 3 moves
+    // the code by eight steps, the largest change of the search, and the
+    // trim DAC settles through up to 50 kOhm of its string, so it waits four
+    // cycles. The smaller changes of bits 2 to 0 wait two.
+    function automatic int wait_cycles(input int b);
+        return b == 4 ? 0 : b == 3 ? 4 : 2;
+    endfunction
+
+    // Counter value whose edge takes the third vote and resolves bit b
+    function automatic int resolve_count(input int b);
+        int total = 0;
+        for (int i = BITS - 1; i >= b; i--) total += wait_cycles(i) + VOTES;
+        return total - 1;
+    endfunction
+
+    localparam int SEARCH = resolve_count(0) + 1;
     localparam int FINISH = SEARCH - 1 + SETTLE;
     localparam int WIDTH = $clog2(FINISH + 1);
-    localparam logic [4:0] MIDSCALE = 5'd16;
 
     // Reset and bias synchronisers
     logic [1:0] reset_sync;
@@ -50,11 +67,9 @@ module turc_logic #(
 
     // Sequence counter
     // The counter value before an edge selects what that edge does. Values
-    // 0 to 24 are five slots of five cycles, one slot per trim bit, and the
-    // counter then runs on to FINISH, where it stops.
+    // 0 to SEARCH - 1 run the search, bit 4 first, and the counter then runs
+    // on to FINISH, where it stops.
     logic [WIDTH-1:0] count;
-    wire [2:0] phase = 3'(count % SLOT);
-    wire [2:0] bit_index = 3'(BITS - 1 - count / SLOT);
 
     wire searching = count < SEARCH;
     wire finishing = count == FINISH;
@@ -83,20 +98,22 @@ module turc_logic #(
             if (!cal_done) count <= count + 1'b1;
 
             if (searching) begin
-                if (phase == 2) vote_first <= above_raw;
-                if (phase == 3) vote_second <= above_raw;
+                for (int b = 0; b < BITS; b++) begin
+                    if (count == resolve_count(b) - 2) vote_first <= above_raw;
+                    if (count == resolve_count(b) - 1) vote_second <= above_raw;
 
-                // Resolve this bit and try the next one
-                // A high majority means the offset is still positive, so we
-                // keep the bit and the code stays high.
-                if (phase == 4) begin
-                    for (int k = 1; k <= 3; k++) begin
-                        code[k][bit_index] <= (vote_first[k] & vote_second[k])
-                                            | (vote_first[k] & above_raw[k])
-                                            | (vote_second[k] & above_raw[k]);
-                        if (bit_index != 0) code[k][bit_index - 1] <= 1'b1;
+                    // Resolve this bit and try the next one
+                    // A high majority means the offset is still positive, so
+                    // we keep the bit and the code stays high.
+                    if (count == resolve_count(b)) begin
+                        for (int k = 1; k <= 3; k++) begin
+                            code[k][b] <= (vote_first[k] & vote_second[k])
+                                        | (vote_first[k] & above_raw[k])
+                                        | (vote_second[k] & above_raw[k]);
+                            if (b != 0) code[k][b - 1] <= 1'b1;
+                        end
+                        if (b == 0) cal <= 1'b0;
                     end
-                    if (bit_index == 0) cal <= 1'b0;
                 end
             end
 

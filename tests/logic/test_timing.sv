@@ -69,10 +69,13 @@ module test_timing;
                $sformatf("trim codes changed on edges%s", edges));
     endtask
 
-    // Codes may change only on the five edges that resolve a bit
+    // Codes may change only on the five edges that resolve a bit: bit 4
+    // votes at once, bit 3 waits four edges and the others two
     function automatic bit edges_on_slots();
-        foreach (trim_change_edges[k])
-            if ((trim_change_edges[k] - 2) % 5 != 0 || trim_change_edges[k] < 7) return 1'b0;
+        foreach (trim_change_edges[k]) begin
+            int e = trim_change_edges[k];
+            if (e != 5 && e != 12 && e != 17 && e != 22 && e != 27) return 1'b0;
+        end
         return 1'b1;
     endfunction
 

@@ -4,11 +4,14 @@
 // The decision taken on a rising clock edge sees the input offset, the trim
 // correction and optional decision noise, and appears on above_raw 2 ns later.
 // Trim codes must be stable for settle_cycles edges before a decision uses them,
+// and for large_settle_cycles after a change of large_step codes or more,
 // and for recovery_cycles edges after cal falls the decision reads the tap
 // disturbance instead of the tap. Noise is either seeded and normal or a
 // fixed pattern of inverted decisions.
 module turc_comparator_model #(
     parameter int SETTLE_CYCLES = 2,
+    parameter int LARGE_SETTLE_CYCLES = 4,
+    parameter int LARGE_STEP = 8,
     parameter int RECOVERY_CYCLES = 17
 ) (
     input  logic       clk,
@@ -50,10 +53,19 @@ module turc_comparator_model #(
     always @(posedge clk) begin
         real differential_mv;
         logic [4:0] settled_code;
+        int change;
 
         for (int k = 7; k > 0; k--) code_history[k] = code_history[k - 1];
         code_history[0] = trim;
         settled_code = code_history[SETTLE_CYCLES - 1];
+
+        // A large change still settling leaves the code before it in force,
+        // and the oldest such change counts
+        for (int k = 0; k <= LARGE_SETTLE_CYCLES - 2; k++) begin
+            change = int'(code_history[k]) - int'(code_history[k + 1]);
+            if ((change >= LARGE_STEP || change <= -LARGE_STEP) && k + 1 > SETTLE_CYCLES - 1)
+                settled_code = code_history[k + 1];
+        end
 
         if (cal) edges_since_cal = 0;
         else edges_since_cal = edges_since_cal + 1;

@@ -24,3 +24,4 @@ The blocks keep their own failures in doc/bias.md, doc/comparator.md and doc/log
 | the logic bench's outvoted case needed a hook inside the comparator model to flip one decision | a forced output does not go through the latch or the register as a real disturbance would | the bench shifts the comparator's offset for one edge, so the decision on the other side comes from the model's own equation |
 | the model resolved the 1 mV decisions at ss_cold that the extracted comparator missed | the transistor latch does not resolve 1 mV within the 2.53 ns high phase at ss_cold, while the model drops a decision only when its regeneration alone outlasts that phase | kept as a stated limit of the model (doc/model.md, Limits); the delay fit leaves the missed points out |
 | the model's records named a bare commit although the tree held uncommitted changes | the test for untracked lines of `git status --porcelain` was `string match "??*"`, in which each `?` is a wildcard, so every line matched | the first two characters are compared with `??` as a string |
+| own_offsets 1.76 mV at ss_cold against 1.5 with the drawn comparator (.ci/run of commit f5d2011): the comparator given +7 mV calibrated to code 7 where 8 is right | the trial of bit 3 moves the code by eight steps, and the trim DAC's output, about 50 kOhm from VREF at the low codes, had not settled within the two edges the logic waited (doc/comparator.md); wider tree switches on a copy of the extraction left the code at 7 | bit 4, tried at the held code, votes at once, and bit 3 waits four edges instead of two, with the same 45 edges in all; own_offsets 0.725 mV at every corner; the logic tests' comparator model needs four edges after a change of eight codes, so the old wait fails test_search |

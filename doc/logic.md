@@ -23,7 +23,9 @@ The SPICE views flatten the buses in this order, most significant bit first. ABO
 
 Two flops synchronise the release of RST_N, and two more synchronise BIAS_OK. Both pairs are cleared asynchronously by RST_N. While either is low the logic sits in its held state: CAL high, every code at 16, CAL_DONE low, ABOVE at zero and no ratio output asserted. A fall of BIAS_OK at any later time returns the logic to this state three edges later, and calibration starts again when it comes back.
 
-A single counter then steps through the sequence. Each trim bit gets a slot of five edges. On the first edge of a slot the bit under trial is set in all three codes. The decisions sampled on the next two edges are ignored while the trim DAC settles. The next three are stored or used directly and their majority decides the bit. A high majority means the offset is still positive, so the bit is kept, and a low majority clears it. The edge that resolves one bit also sets the trial of the next, so five bits take 25 edges. Bit 4 needs no trial edge of its own because the held code 16 already has it set.
+A single counter then steps through the sequence. The edge that resolves one bit also sets the trial of the next bit in all three codes. The logic then ignores the decisions of a few edges while the trim DAC settles, and takes the majority of the next three. A high majority means the offset is still positive, so the bit is kept, and a low majority clears it. Bit 4 is tried at the held code 16, which already has it set, so its three votes start on the first edge. Bit 3 moves the code by eight steps, the largest change of the search, and waits four edges. Bits 2 to 0 wait two. The five bits take 3 + 7 + 5 + 5 + 5 = 25 edges.
+
+The wait of bit 3 comes from the drawn comparator. At the low codes the trim DAC's output sits about 50 kOhm from VREF down its string, and with the extracted wiring it settles with a time constant of about 6 ns. With a two-edge wait, the votes of a comparator whose offset lay within 1 mV of a trip saw up to 0.7 mV less correction than the settled code gives, and it calibrated one code low at ss_cold (doc/comparator.md). Bit 4 needs no wait, so the two edges moved from bit 4 to bit 3 and the sequence kept its length.
 
 Edges are counted from the release of RST_N with BIAS_OK already high (or from the rise of BIAS_OK when it comes later). Edge n samples the decision the comparators made on edge n-1.
 
@@ -31,10 +33,12 @@ Edges are counted from the release of RST_N with BIAS_OK already high (or from t
 |---|---|
 | 1 | first flop of each synchroniser goes high |
 | 2 | synchronisers released, search starts with code 16 (trial of bit 4) |
-| 3, 4 | decisions ignored |
-| 5, 6 | first and second votes for bit 4 stored |
-| 7 | bit 4 resolved with the third vote, trial of bit 3 set |
-| 12, 17, 22 | bits 3, 2 and 1 resolved in the same way, trial of the next bit set |
+| 3, 4 | first and second votes for bit 4 stored |
+| 5 | bit 4 resolved with the third vote, trial of bit 3 set |
+| 6 to 9 | decisions ignored while the trim DAC settles |
+| 10, 11, 12 | votes for bit 3, bit 3 resolved on 12, trial of bit 2 set |
+| 13, 14 | decisions ignored |
+| 17, 22 | bits 2 and 1 resolved after two ignored edges and three votes, trial of the next bit set |
 | 27 | bit 0 resolved, CAL falls |
 | 28 to 44 | inputs back on the taps, decisions ignored |
 | 45 | CAL_DONE rises, ABOVE loads its first decision, ratio outputs valid |
@@ -68,13 +72,13 @@ All four are low while CAL_DONE is low.
 
 `make logic` builds all of them, and `make clean` removes build/logic.
 
-Synthesis maps onto sky130_fd_sc_hd at the typical Liberty corner (tt, 25 C, 1.8 V). The low-power isolation cells are excluded, and constants come from conb_1 cells. The current netlist has 178 cells, 36 of them flip-flops.
+Synthesis maps onto sky130_fd_sc_hd at the typical Liberty corner (tt, 25 C, 1.8 V). The low-power isolation cells are excluded, and constants come from conb_1 cells. The current netlist has 140 cells, 36 of them flip-flops.
 
 | cells | count |
 |---|---|
 | dfrtp_1 (reset flops) | 32 |
 | dfstp_1 (set flops: bit 4 of each code, CAL) | 4 |
-| combinational cells (38 kinds, mostly nand, nor and and-or-invert gates) | 141 |
+| combinational cells (25 kinds, mostly and-or, or-and-invert and nand and nor gates) | 103 |
 | conb_1 (tie high for the reset synchroniser) | 1 |
 
 Yosys's own write_spice puts pins in Liberty order and drops the power pins, so the transistor view is written from the JSON netlist instead. The writer takes each cell's pin order from its .subckt line in the kit's sky130_fd_sc_hd.spice, ties VPWR and VPB to VDD and VGND and VNB to VSS, and stops with an error if an output pin has no driving cell, if two ports share a net, or if a port is tied to a constant. Every CAL and TRIM pin is a flip-flop Q. The generated file does not include the cell library, so a bench must include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice along with it. Note that CLK drives the 36 flip-flop clock pins directly, and the reset synchroniser flop drives 32 reset pins, since synthesis inserts no buffer tree.
@@ -94,12 +98,12 @@ Both views were run through a whole calibration in plain ngspice at tt, with beh
 
 `make test-logic` runs the self-checking Icarus testbenches in tests/logic/ on the RTL, and `make test-logic-gates` runs the same ones on the synthesised netlist with the kit's functional cell models. Each testbench prints one line per case and a closing `N passed, N failed`, and the target adds them up. A failing case stays in the list and shows in the count, and only a crash or a compile error stops the target.
 
-The comparator model (tests/logic/turc_comparator_model.sv) has an offset, a trim step, the half-step shift while CAL is high, optional seeded normal noise, and an optional pattern that inverts every third decision. A code must be stable for two edges before a decision uses it. For 17 edges after CAL falls its decision reads a tap disturbance instead of the tap.
+The comparator model (tests/logic/turc_comparator_model.sv) has an offset, a trim step, the half-step shift while CAL is high, optional seeded normal noise, and an optional pattern that inverts every third decision. A code must be stable for two edges before a decision uses it, and for four after a change of eight codes or more, so the search cases fail with the two-edge wait of bit 3 that the logic had before. For 17 edges after CAL falls its decision reads a tap disturbance instead of the tap.
 
 | testbench | cases |
 |---|---|
 | test_search | residual within half a step plus 0.05 mV for 10 sets of three unequal offsets, including zero, both end codes, offsets exactly between two codes and offsets either side of a calibration boundary; 3 sets with 0.1 mV rms noise (limit widened by 0.3 mV); 2 sets with every third decision inverted, which fails without the majority vote; 2 sets past the trim range, which must end on code 0 or 31 |
-| test_timing | CAL falls on edge 27 and CAL_DONE rises on edge 45; ABOVE first loads at least SETTLE edges after CAL fell; no ratio or decision output before CAL_DONE; codes change only on the edges that resolve a bit; the first registered decision is the tap's, not the disturbance's, with the taps above and below |
+| test_timing | CAL falls on edge 27 and CAL_DONE rises on edge 45; ABOVE first loads at least SETTLE edges after CAL fell; no ratio or decision output before CAL_DONE; codes change only on the edges that resolve a bit (5, 12, 17, 22, 27); the first registered decision is the tap's, not the disturbance's, with the taps above and below |
 | test_late_bias | BIAS_OK 200 cycles after RST_N holds the logic and gives the same codes and a CAL_DONE 45 edges after it rises; BIAS_OK lost after calibration and during the search returns the held state and recalibrates to the same codes |
 | test_reset | no output is unknown at any sample, four a cycle from the first edge on, through reset from time zero with a late bias, an asynchronous reset between edges, a 0.5 ns reset pulse and a loss of BIAS_OK |
 | test_decode | all eight thermometer codes, bubbles included, give the one-hot output above |
@@ -126,7 +130,7 @@ The logic bench (benches/logic_bench.sv, `make logic-bench`, the logic row) runs
 | outvoted_position1 to 3 | the offset shifted for one edge so that one of the three votes of a bit lands 20 mV on the wrong side, at each position and every bit | the codes of a calibration without the shift, in all 15 runs, and the shifted decision really flipped |
 | no_unknowns, quiet_before_cal_done | every case above | no unknown output at any sample, and no ABOVE or ratio output while CAL_DONE is low |
 
-`make logic-bench` on commit 7851bc2 passed all 16 cases in 2.8 s. The planted fault tests/faults/logic_majority_twice.patch makes the majority read the first vote twice. On a copy with it, outvoted_position1 fails (8 of 15 calibrations wrong).
+`make logic-bench` on commit @C@ passed all 16 cases in 3.6 s. The planted fault tests/faults/logic_majority_twice.patch makes the majority read the first vote twice. On a copy with it, outvoted_position1 fails (8 of 15 calibrations wrong).
 
 ## Place and route
 
@@ -134,13 +138,13 @@ flow/turc_logic.tcl runs the kit's stock OpenROAD flow (ORFS under $FLOW_HOME, p
 
 | figure | value |
 |---|---|
-| worst setup slack (above_raw3 to a trim flop, slow corner) | 0.461 ns |
-| worst hold slack (fast corner) | 0.117 ns |
+| worst setup slack (slow corner) | 0.568 ns |
+| worst hold slack (fast corner) | 0.090 ns |
 | violations | 0 |
-| cells, with fill and tap cells | 759 |
-| run time | 1.9 min of wall time on 2 cores |
+| cells, with fill and tap cells | 661 |
+| run time | 1.8 min of wall time on 2 cores |
 
-These are from `make flow` on commit 7851bc2. The platform's half-adder map put 0.5 ns at the slow corner into the sequence counter's decode and missed setup by 0.3 ns, so config.mk leaves it out and ABC maps the counter from gates.
+These are from `make flow` on commit @C@. The platform's half-adder map put 0.5 ns at the slow corner into the sequence counter's decode and missed setup by 0.3 ns, so config.mk leaves it out and ABC maps the counter from gates.
 
 ## Problems met
 
