@@ -84,9 +84,9 @@ First round
      - Majority of three decisions per trial.
      - tests/logic search cases; logic bench outvoted cases, which the
        planted fault logic_majority_twice fails; model-stats with the
-       decision noise, 10,000 dice a corner: 0.08 to 0.16 % of the
+       decision noise, 10,000 dice a corner: 0.07 to 0.16 % of the
        comparators beyond 1 mV and none beyond 2 mV (make model-stats on
-       commit @C@, doc/model.md)
+       commit 391058a, doc/model.md)
    * - DR10
      - The planned runs take about 275 CPU-minutes against a 30-minute aim.
      - moderate

@@ -19,8 +19,9 @@ Every figure below names its corner, its source and the run that made it. The co
 |---|---|
 | CI d4d4fab | `.ci/run` on a clean clone of commit d4d4fab, 2026-12-24: `signoff run` on signoff/turc_comp.toml and signoff/turc.toml |
 | model-params 7851bc2 | `make model-params` on commit 7851bc2, 2026-12-25 (doc/model.md, Fitted parameters) |
-| model-stats, model-trip, model-sweep @C@ | the model's long records on commit @C@, 2026-12-25 (doc/model.md) |
-| flow @C@ | `make flow` on commit 7851bc2, 2026-12-25 |
+| model-stats, model-trip, model-sweep 391058a | the model's long records on commit 391058a, 2026-12-25 (doc/model.md) |
+| flow 391058a | `make flow` on commit 391058a, 2026-12-25 |
+| logic-bench 391058a | `make logic-bench` on commit 391058a, 2026-12-25 |
 | crossings 04d9233 | `make crossings` on commit 04d9233, 2026-12-24, schematic comparator (doc/verification.md, Crossings) |
 
 ## Pins
@@ -45,7 +46,7 @@ The outputs are flip-flop outputs or gates after them, and were loaded with a ki
 |---|---|---|---|---|
 | VDD | 1.62 | 1.8 | 1.98 V | |
 | temperature | -40 | | 125 C | junction |
-| VBAT | 2.5 | | 5.5 V | the outputs are right down to 0 V in the model sweep (model-sweep @C@, tt); the transistor benches start at 2.5 V |
+| VBAT | 2.5 | | 5.5 V | the outputs are right down to 0 V in the model sweep (model-sweep 391058a, tt); the transistor benches start at 2.5 V |
 | VREF | | 0.9 | V | see accuracy below |
 | VREF source impedance | | 100 | Ohm | the only value simulated |
 | VREF load | | | 3.21 uA | worst of the vref_load row, ff_hot process at 125 C and 1.62 V, schematic, CI d4d4fab (2.57 uA at ss, 2.83 uA at tt) |
@@ -82,8 +83,8 @@ The comparator decides on the rising edge of CLK, and turc_logic loads the decis
 | clock edge to comparator output at mid-supply, 5 mV overdrive, worse polarity | 1.23 ns | 1.95 ns | 1.04 ns | extracted, CI d4d4fab |
 | the same in the model, against the transistor delay of the same run | 1.27 / 1.26 ns | 2.06 / 2.06 ns | 1.06 / 1.07 ns | model and extracted, model-params 7851bc2 |
 | margin of the decision to the logic's sampling edge (decision_slack row) | 2.78 ns | 1.91 ns | 3.27 ns | extracted, CI d4d4fab |
-| setup slack of the routed logic at 200 MHz, slow and fast corners with a 5 % derate | 0.568 ns | | | routed, flow @C@ |
-| hold slack, the same | 0.090 ns | | | routed, flow @C@ |
+| setup slack of the routed logic at 200 MHz, slow and fast corners with a 5 % derate | 0.568 ns | | | routed, flow 391058a |
+| hold slack, the same | 0.090 ns | | | routed, flow 391058a |
 
 The flow times the comparator outputs as arriving 2.5 ns after the edge (the delay limit) and requires every output 1 ns before the next edge into 10 fF, so ABOVE, CAL_DONE and the ratio outputs are valid within 4 ns of the edge at the slow corner. Because the ratio outputs are decoded after the flip-flops, two of them can overlap or both be low for a gate delay when the ratio changes. Sample them on the following rising edge.
 
@@ -97,11 +98,11 @@ The taps lag VBAT through the divider's resistance and filter capacitors. The mo
 
 A step of VBAT from V0 to V1 across threshold k brings its tap across VREF after about tau_k × ln((V1 - V0) / (V1 - V_k)). The comparator then decides on the next rising edge, and ABOVE and the ratio outputs follow one edge later, so up to two clock periods (10 ns) come on top. For example, a step from 3.2 V to 3.4 V shows as R32 within 23 ns + 10 ns at tt and 28 ns + 10 ns at ss_cold. A fall from 5.5 V to 3.1 V takes 2.5 tau_2 before R43, about 100 ns at ss_cold, and the function bench therefore skips 110 ns after each step of its staircase.
 
-Under a ramp the trip point moves by the ramp rate times the tap lag. The trip row, a ramp of 6 % of the threshold per microsecond, gave errors of 0.13 % to 0.28 % (extracted, CI d4d4fab). The model gives 0.11 % to 0.38 % for 6 %/us in either direction and 1.8 % to 2.7 % for 60 %/us (model-trip @C@).
+Under a ramp the trip point moves by the ramp rate times the tap lag. The trip row, a ramp of 6 % of the threshold per microsecond, gave errors of 0.13 % to 0.28 % (extracted, CI d4d4fab). The model gives 0.11 % to 0.38 % for 6 %/us in either direction and 1.8 % to 2.7 % for 60 %/us (model-trip 391058a).
 
 ## Behaviour near a threshold
 
-TURC has no hysteresis. Each edge is a fresh comparison, with an input-referred noise of 0.28 to 0.32 mV rms (a .noise estimate, schematic, CI d4d4fab), which is 0.03 % to 0.04 % of VREF. While VBAT stays within about 0.1 % of a trip point, the outputs can therefore change on any edge, between the two neighbouring ratios only. In the model's sweep of VBAT from 0 V to 5.5 V and back at 0.01 V/us (model-sweep @C@, tt), the outputs changed 144 times, always between neighbours and always one-hot, inside bands of 0.02 % to 0.15 % of each threshold. A converter that must not switch its ratio that often needs its own filter, for example a count of equal decisions.
+TURC has no hysteresis. Each edge is a fresh comparison, with an input-referred noise of 0.28 to 0.32 mV rms (a .noise estimate, schematic, CI d4d4fab), which is 0.03 % to 0.04 % of VREF. While VBAT stays within about 0.1 % of a trip point, the outputs can therefore change on any edge, between the two neighbouring ratios only. In the model's sweep of VBAT from 0 V to 5.5 V and back at 0.01 V/us (model-sweep 391058a, tt), the outputs changed 154 times, always between neighbours and always one-hot, and always with VBAT between 0.03 % below and 0.15 % above a threshold. A converter that must not switch its ratio that often needs its own filter, for example a count of equal decisions.
 
 ## Calibration accuracy
 
@@ -111,10 +112,10 @@ TURC has no hysteresis. Each edge is a fresh comparison, with an input-referred 
 | untrimmed offset sigma, 20 seeds | 1.97 mV | 1.96 mV | 2.00 mV | extracted, CI d4d4fab |
 | trim step | 1.025 mV | 1.022 mV | 1.021 mV | schematic, CI d4d4fab |
 | trim range, smaller end | 15.86 mV | 15.81 mV | 15.79 mV | schematic, CI d4d4fab |
-| residual sigma over 10,000 dice (30,000 comparators) | 0.354 mV | 0.354 mV | 0.364 mV | model, model-stats @C@ |
-| worst comparator of those | 1.20 mV | 1.28 mV | 1.22 mV | model, model-stats @C@ |
-| comparators beyond 1 mV / beyond 2 mV | 0.08 % / 0 | 0.10 % / 0 | 0.16 % / 0 | model, model-stats @C@ |
-| comparators whose offset lies outside the trim range | 0 | 0 | 0 | model, model-stats @C@ |
+| residual sigma over 10,000 dice (30,000 comparators) | 0.355 mV | 0.354 mV | 0.365 mV | model, model-stats 391058a |
+| worst comparator of those | 1.20 mV | 1.28 mV | 1.22 mV | model, model-stats 391058a |
+| comparators beyond 1 mV / beyond 2 mV | 0.07 % / 0 | 0.10 % / 0 | 0.16 % / 0 | model, model-stats 391058a |
+| comparators whose offset lies outside the trim range | 0 | 0 | 0 | model, model-stats 391058a |
 
 The trim range covers 7.1 to 7.3 sigma of the untrimmed offset (model_trim_cover row, model-params 7851bc2).
 
@@ -152,19 +153,19 @@ Each row of the specification, with its limit and the worst figure of the three 
 | wrong ratio outputs, staircase 2.5 to 5.5 V | 0 | 0 | all three | extracted, RTL | CI d4d4fab |
 | bias start-up, within 5 % | at most 2 us | 0.64 us | ss_cold | schematic | CI d4d4fab |
 | model delay against the transistors, 5 mV | within 15 % | 1.53 % | ff_hot | model and extracted | model-params 7851bc2 |
-| logic bench failures | 0 | 0 | | model, RTL | @LOGIC_RUN@ |
+| logic bench failures | 0 | 0 | | model, RTL | logic-bench 391058a |
 | unknown outputs after reset | 0 | 0 | | RTL in Icarus | CI d4d4fab |
-| setup slack at 200 MHz, slow and fast, 5 % derate | at least 0 | 0.568 ns | slow | routed | flow @C@ |
-| hold slack, the same | at least 0 | 0.090 ns | fast | routed | flow @C@ |
-| routing, DRC and antenna violations | 0 | 0 | | routed | flow @C@ |
+| setup slack at 200 MHz, slow and fast, 5 % derate | at least 0 | 0.568 ns | slow | routed | flow 391058a |
+| hold slack, the same | at least 0 | 0.090 ns | fast | routed | flow 391058a |
+| routing, DRC and antenna violations | 0 | 0 | | routed | flow 391058a |
 
 ## Plots
 
 | plot | |
 |---|---|
 | ![delay against overdrive](delay_overdrive.png) | Decision delay against overdrive in both directions, extracted comparator (points) and the model's fitted law (lines), model-params 7851bc2. At ss_cold the 1 mV decisions did not resolve within the clock's high phase. |
-| ![trip error against temperature](trip_temperature.png) | Trip error at 6 %/us against temperature, rising and falling ramps, model at tt and 1.8 V, model-trip @C@ |
-| ![residual offset](residual_histogram.png) | Residual offset after calibration over 10,000 dice a corner, model, model-stats @C@ |
+| ![trip error against temperature](trip_temperature.png) | Trip error at 6 %/us against temperature, rising and falling ramps, model at tt and 1.8 V, model-trip 391058a |
+| ![residual offset](residual_histogram.png) | Residual offset after calibration over 10,000 dice a corner, model, model-stats 391058a |
 | ![trim transfer](trim_transfer.png) | Preamplifier null against trim code, extracted comparator (points) and the model (lines), model-params 7851bc2 |
 | ![layout of turc_comp](turc_comp_layout.png) | The drawn comparator core, 22,891 um2 |
 

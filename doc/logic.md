@@ -130,7 +130,7 @@ The logic bench (benches/logic_bench.sv, `make logic-bench`, the logic row) runs
 | outvoted_position1 to 3 | the offset shifted for one edge so that one of the three votes of a bit lands 20 mV on the wrong side, at each position and every bit | the codes of a calibration without the shift, in all 15 runs, and the shifted decision really flipped |
 | no_unknowns, quiet_before_cal_done | every case above | no unknown output at any sample, and no ABOVE or ratio output while CAL_DONE is low |
 
-`make logic-bench` on commit @C@ passed all 16 cases in 3.6 s. The planted fault tests/faults/logic_majority_twice.patch makes the majority read the first vote twice. On a copy with it, outvoted_position1 fails (8 of 15 calibrations wrong).
+`make logic-bench` on commit 391058a passed all 16 cases in 3.6 s. The planted fault tests/faults/logic_majority_twice.patch makes the majority read the first vote twice. On a copy with it, outvoted_position1 fails (8 of 15 calibrations wrong).
 
 ## Place and route
 
@@ -144,7 +144,7 @@ flow/turc_logic.tcl runs the kit's stock OpenROAD flow (ORFS under $FLOW_HOME, p
 | cells, with fill and tap cells | 661 |
 | run time | 1.8 min of wall time on 2 cores |
 
-These are from `make flow` on commit @C@. The platform's half-adder map put 0.5 ns at the slow corner into the sequence counter's decode and missed setup by 0.3 ns, so config.mk leaves it out and ABC maps the counter from gates.
+These are from `make flow` on commit 391058a. The platform's half-adder map put 0.5 ns at the slow corner into the sequence counter's decode and missed setup by 0.3 ns, so config.mk leaves it out and ABC maps the counter from gates.
 
 ## Problems met
 

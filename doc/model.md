@@ -109,7 +109,7 @@ At ss_cold the transistor comparator missed 2 of the measured decisions in its d
 
 This section is written by `make model-trip` (scripts/model_record.tcl), which replaces it on every run.
 
-Run: `make model-trip`, which runs for each point of model-params `vvp -n build/model_trip/model_trip.vvp` with the point's model.plusargs and `+point=POINT +repeats=5 +table=build/model_trip/POINT.dat`, commit 133fa13, 2026-12-25.
+Run: `make model-trip`, which runs for each point of model-params `vvp -n build/model_trip/model_trip.vvp` with the point's model.plusargs and `+point=POINT +repeats=5 +table=build/model_trip/POINT.dat`, commit 391058a, 2026-12-25.
 
 The model is calibrated once per point with no die offset, so only the fitted systematic offset and the decision noise act. VBAT is then parked 3 % of the threshold away on the side where the ABOVE bit must be settled, held for 60 clock periods, and ramped through the threshold. The trip point is VBAT at the first change of that threshold's ABOVE bit during the ramp, which stops there. A ramp that gets 5 % past the threshold without a change, or an ABOVE bit on the wrong side before the ramp, is a miss. Each case runs 5 times and the table gives the mean error with the smallest and largest, in % of the nominal threshold (2.7, 3.3, 4.2 V).
 
@@ -117,7 +117,7 @@ Errors range from -2.670 % to +2.670 %, with 0 misses. By ramp rate over every p
 
 | ramp (%/us) | smallest error (%) | largest error (%) |
 |---|---|---|
-| 0.6 | -0.111 | +0.123 |
+| 0.6 | -0.081 | +0.117 |
 | 6.0 | -0.327 | +0.417 |
 | 60.0 | -2.670 | +2.670 |
 
@@ -125,9 +125,9 @@ Errors range from -2.670 % to +2.670 %, with 0 misses. By ramp rate over every p
 |---|---|---|---|---|---|---|---|
 | tt | 27 | 1.80 | 2.7 | rise | +0.032 (+0.015 to +0.051) | +0.273 (+0.237 to +0.297) | +2.070 (+2.070 to +2.070) |
 | tt | 27 | 1.80 | 2.7 | fall | +0.082 (+0.063 to +0.099) | -0.141 (-0.177 to -0.087) | -2.070 (-2.070 to -2.070) |
-| tt | 27 | 1.80 | 3.3 | rise | -0.070 (-0.090 to -0.054) | +0.177 (+0.147 to +0.207) | +2.310 (+2.070 to +2.370) |
-| tt | 27 | 1.80 | 3.3 | fall | -0.039 (-0.057 to -0.018) | -0.273 (-0.297 to -0.237) | -2.370 (-2.370 to -2.370) |
-| tt | 27 | 1.80 | 4.2 | rise | +0.045 (+0.027 to +0.057) | +0.297 (+0.267 to +0.327) | +2.370 (+2.370 to +2.370) |
+| tt | 27 | 1.80 | 3.3 | rise | +0.045 (+0.027 to +0.057) | +0.297 (+0.267 to +0.327) | +2.370 (+2.370 to +2.370) |
+| tt | 27 | 1.80 | 3.3 | fall | +0.072 (+0.042 to +0.090) | -0.183 (-0.207 to -0.177) | -2.190 (-2.370 to -2.070) |
+| tt | 27 | 1.80 | 4.2 | rise | +0.038 (+0.024 to +0.057) | +0.297 (+0.267 to +0.327) | +2.370 (+2.370 to +2.370) |
 | tt | 27 | 1.80 | 4.2 | fall | +0.076 (+0.054 to +0.096) | -0.207 (-0.237 to -0.177) | -2.250 (-2.370 to -2.070) |
 | ss_cold | -40 | 1.62 | 2.7 | rise | +0.091 (+0.054 to +0.117) | +0.369 (+0.327 to +0.417) | +2.370 (+2.370 to +2.370) |
 | ss_cold | -40 | 1.62 | 2.7 | fall | +0.036 (+0.021 to +0.060) | -0.207 (-0.237 to -0.177) | -2.370 (-2.370 to -2.370) |
@@ -137,22 +137,22 @@ Errors range from -2.670 % to +2.670 %, with 0 misses. By ramp rate over every p
 | ss_cold | -40 | 1.62 | 4.2 | fall | +0.023 (-0.003 to +0.042) | -0.273 (-0.327 to -0.237) | -2.670 (-2.670 to -2.670) |
 | ff_hot | 125 | 1.98 | 2.7 | rise | +0.032 (+0.015 to +0.051) | +0.231 (+0.177 to +0.267) | +1.890 (+1.770 to +2.070) |
 | ff_hot | 125 | 1.98 | 2.7 | fall | +0.091 (+0.084 to +0.108) | -0.111 (-0.117 to -0.087) | -1.770 (-1.770 to -1.770) |
-| ff_hot | 125 | 1.98 | 3.3 | rise | -0.068 (-0.093 to -0.048) | +0.159 (+0.117 to +0.177) | +2.010 (+1.770 to +2.070) |
-| ff_hot | 125 | 1.98 | 3.3 | fall | -0.031 (-0.051 to -0.006) | -0.249 (-0.267 to -0.237) | -2.070 (-2.070 to -2.070) |
-| ff_hot | 125 | 1.98 | 4.2 | rise | +0.033 (+0.012 to +0.054) | +0.285 (+0.267 to +0.297) | +2.130 (+2.070 to +2.370) |
-| ff_hot | 125 | 1.98 | 4.2 | fall | +0.086 (+0.057 to +0.123) | -0.147 (-0.177 to -0.117) | -2.070 (-2.070 to -2.070) |
+| ff_hot | 125 | 1.98 | 3.3 | rise | +0.024 (+0.021 to +0.027) | +0.267 (+0.207 to +0.327) | +2.070 (+2.070 to +2.070) |
+| ff_hot | 125 | 1.98 | 3.3 | fall | +0.081 (+0.066 to +0.102) | -0.129 (-0.147 to -0.087) | -2.010 (-2.070 to -1.770) |
+| ff_hot | 125 | 1.98 | 4.2 | rise | +0.036 (-0.027 to +0.057) | +0.309 (+0.267 to +0.357) | +2.130 (+2.070 to +2.370) |
+| ff_hot | 125 | 1.98 | 4.2 | fall | +0.070 (+0.054 to +0.078) | -0.147 (-0.177 to -0.117) | -2.070 (-2.070 to -2.070) |
 | tt_temp_-40.0 | -40 | 1.80 | 2.7 | rise | +0.057 (+0.036 to +0.069) | +0.255 (+0.237 to +0.297) | +2.070 (+2.070 to +2.070) |
 | tt_temp_-40.0 | -40 | 1.80 | 2.7 | fall | +0.073 (+0.033 to +0.090) | -0.165 (-0.177 to -0.147) | -2.070 (-2.070 to -2.070) |
-| tt_temp_-40.0 | -40 | 1.80 | 3.3 | rise | -0.079 (-0.093 to -0.063) | +0.183 (+0.177 to +0.207) | +2.070 (+2.070 to +2.070) |
-| tt_temp_-40.0 | -40 | 1.80 | 3.3 | fall | -0.042 (-0.057 to -0.033) | -0.285 (-0.297 to -0.267) | -2.370 (-2.370 to -2.370) |
-| tt_temp_-40.0 | -40 | 1.80 | 4.2 | rise | +0.054 (+0.048 to +0.072) | +0.297 (+0.267 to +0.327) | +2.370 (+2.370 to +2.370) |
-| tt_temp_-40.0 | -40 | 1.80 | 4.2 | fall | +0.068 (+0.054 to +0.084) | -0.159 (-0.207 to -0.087) | -2.190 (-2.370 to -2.070) |
+| tt_temp_-40.0 | -40 | 1.80 | 3.3 | rise | +0.050 (+0.027 to +0.072) | +0.285 (+0.267 to +0.297) | +2.370 (+2.370 to +2.370) |
+| tt_temp_-40.0 | -40 | 1.80 | 3.3 | fall | +0.064 (+0.048 to +0.093) | -0.177 (-0.207 to -0.147) | -2.070 (-2.070 to -2.070) |
+| tt_temp_-40.0 | -40 | 1.80 | 4.2 | rise | +0.036 (+0.012 to +0.066) | +0.297 (+0.267 to +0.327) | +2.370 (+2.370 to +2.370) |
+| tt_temp_-40.0 | -40 | 1.80 | 4.2 | fall | +0.071 (+0.054 to +0.099) | -0.159 (-0.207 to -0.087) | -2.190 (-2.370 to -2.070) |
 | tt_temp_125.0 | 125 | 1.80 | 2.7 | rise | +0.032 (+0.015 to +0.051) | +0.273 (+0.237 to +0.327) | +2.130 (+2.070 to +2.370) |
 | tt_temp_125.0 | 125 | 1.80 | 2.7 | fall | +0.082 (+0.063 to +0.087) | -0.141 (-0.177 to -0.087) | -2.070 (-2.070 to -2.070) |
-| tt_temp_125.0 | 125 | 1.80 | 3.3 | rise | -0.085 (-0.111 to -0.066) | +0.189 (+0.147 to +0.237) | +2.310 (+2.070 to +2.370) |
-| tt_temp_125.0 | 125 | 1.80 | 3.3 | fall | -0.026 (-0.039 to -0.006) | -0.285 (-0.327 to -0.267) | -2.370 (-2.370 to -2.370) |
-| tt_temp_125.0 | 125 | 1.80 | 4.2 | rise | +0.029 (+0.009 to +0.048) | +0.363 (+0.327 to +0.387) | +2.670 (+2.670 to +2.670) |
-| tt_temp_125.0 | 125 | 1.80 | 4.2 | fall | +0.073 (+0.048 to +0.093) | -0.219 (-0.237 to -0.177) | -2.370 (-2.370 to -2.370) |
+| tt_temp_125.0 | 125 | 1.80 | 3.3 | rise | +0.044 (+0.024 to +0.057) | +0.297 (+0.267 to +0.357) | +2.370 (+2.370 to +2.370) |
+| tt_temp_125.0 | 125 | 1.80 | 3.3 | fall | +0.072 (+0.042 to +0.090) | -0.189 (-0.237 to -0.117) | -2.370 (-2.370 to -2.370) |
+| tt_temp_125.0 | 125 | 1.80 | 4.2 | rise | +0.036 (+0.024 to +0.057) | +0.321 (+0.267 to +0.357) | +2.670 (+2.670 to +2.670) |
+| tt_temp_125.0 | 125 | 1.80 | 4.2 | fall | +0.080 (+0.054 to +0.096) | -0.225 (-0.267 to -0.207) | -2.490 (-2.670 to -2.370) |
 | tt_vdd_1.62 | 27 | 1.62 | 2.7 | rise | +0.057 (+0.036 to +0.069) | +0.285 (+0.237 to +0.327) | +2.070 (+2.070 to +2.070) |
 | tt_vdd_1.62 | 27 | 1.62 | 2.7 | fall | +0.068 (+0.033 to +0.084) | -0.171 (-0.207 to -0.147) | -2.070 (-2.070 to -2.070) |
 | tt_vdd_1.62 | 27 | 1.62 | 3.3 | rise | -0.061 (-0.081 to -0.039) | +0.189 (+0.177 to +0.207) | +2.310 (+2.070 to +2.370) |
@@ -161,22 +161,22 @@ Errors range from -2.670 % to +2.670 %, with 0 misses. By ramp rate over every p
 | tt_vdd_1.62 | 27 | 1.62 | 4.2 | fall | +0.053 (+0.033 to +0.075) | -0.195 (-0.237 to -0.117) | -2.370 (-2.370 to -2.370) |
 | tt_vdd_1.98 | 27 | 1.98 | 2.7 | rise | +0.032 (+0.015 to +0.051) | +0.273 (+0.237 to +0.297) | +2.070 (+2.070 to +2.070) |
 | tt_vdd_1.98 | 27 | 1.98 | 2.7 | fall | +0.082 (+0.063 to +0.099) | -0.141 (-0.177 to -0.087) | -2.070 (-2.070 to -2.070) |
-| tt_vdd_1.98 | 27 | 1.98 | 3.3 | rise | -0.070 (-0.090 to -0.054) | +0.177 (+0.147 to +0.207) | +2.310 (+2.070 to +2.370) |
-| tt_vdd_1.98 | 27 | 1.98 | 3.3 | fall | -0.039 (-0.057 to -0.018) | -0.273 (-0.297 to -0.237) | -2.370 (-2.370 to -2.370) |
-| tt_vdd_1.98 | 27 | 1.98 | 4.2 | rise | +0.045 (+0.027 to +0.057) | +0.285 (+0.267 to +0.327) | +2.370 (+2.370 to +2.370) |
+| tt_vdd_1.98 | 27 | 1.98 | 3.3 | rise | +0.045 (+0.027 to +0.057) | +0.297 (+0.267 to +0.327) | +2.370 (+2.370 to +2.370) |
+| tt_vdd_1.98 | 27 | 1.98 | 3.3 | fall | +0.072 (+0.042 to +0.090) | -0.183 (-0.207 to -0.177) | -2.190 (-2.370 to -2.070) |
+| tt_vdd_1.98 | 27 | 1.98 | 4.2 | rise | +0.038 (+0.024 to +0.057) | +0.285 (+0.267 to +0.327) | +2.370 (+2.370 to +2.370) |
 | tt_vdd_1.98 | 27 | 1.98 | 4.2 | fall | +0.076 (+0.054 to +0.096) | -0.189 (-0.207 to -0.147) | -2.310 (-2.370 to -2.070) |
 
 Static trip points after the calibration (VBAT at which the decision input is zero without noise):
 
 | point | 2.7 V | 3.3 V | 4.2 V |
 |---|---|---|---|
-| tt | 2.7016 V (+0.058 %) | 3.2982 V (-0.056 %) | 4.2024 V (+0.058 %) |
+| tt | 2.7016 V (+0.058 %) | 3.3019 V (+0.058 %) | 4.2024 V (+0.058 %) |
 | ss_cold | 2.7016 V (+0.059 %) | 3.3019 V (+0.058 %) | 4.2025 V (+0.059 %) |
-| ff_hot | 2.7016 V (+0.059 %) | 3.2982 V (-0.054 %) | 4.2025 V (+0.059 %) |
-| tt_temp_-40.0 | 2.7016 V (+0.059 %) | 3.2982 V (-0.055 %) | 4.2025 V (+0.059 %) |
-| tt_temp_125.0 | 2.7016 V (+0.059 %) | 3.2982 V (-0.054 %) | 4.2025 V (+0.059 %) |
+| ff_hot | 2.7016 V (+0.059 %) | 3.3020 V (+0.059 %) | 4.2025 V (+0.059 %) |
+| tt_temp_-40.0 | 2.7016 V (+0.059 %) | 3.3019 V (+0.058 %) | 4.2025 V (+0.059 %) |
+| tt_temp_125.0 | 2.7016 V (+0.059 %) | 3.3020 V (+0.059 %) | 4.2025 V (+0.059 %) |
 | tt_vdd_1.62 | 2.7016 V (+0.058 %) | 3.2982 V (-0.056 %) | 4.2024 V (+0.058 %) |
-| tt_vdd_1.98 | 2.7016 V (+0.058 %) | 3.2982 V (-0.056 %) | 4.2024 V (+0.058 %) |
+| tt_vdd_1.98 | 2.7016 V (+0.058 %) | 3.3019 V (+0.058 %) | 4.2024 V (+0.058 %) |
 
 <!-- generated by make model-trip through scripts/model_record.tcl: end -->
 
@@ -185,7 +185,7 @@ Static trip points after the calibration (VBAT at which the decision input is ze
 
 This section is written by `make model-sweep` (scripts/model_record.tcl), which replaces it on every run.
 
-Run: `make model-sweep`, which runs `vvp -n build/model_sweep/model_sweep.vvp` with the model.plusargs of tt and `+seed=1 +rate_v_us=0.01 +changes=build/model_sweep/changes.dat`, commit 133fa13, 2026-12-25.
+Run: `make model-sweep`, which runs `vvp -n build/model_sweep/model_sweep.vvp` with the model.plusargs of tt and `+seed=1 +rate_v_us=0.01 +changes=build/model_sweep/changes.dat`, commit 391058a, 2026-12-25.
 
 The model is calibrated with VBAT at 0 V. Under CAL the comparator inputs are shorted to VREF and the model ignores the taps, so this calibration is the same as at any other VBAT. VBAT then ramps to 5.5 V and back to 0 at 0.01 V/us (550 us each way), with no die offset.
 
@@ -194,7 +194,7 @@ The model is calibrated with VBAT at 0 V. Under CAL the comparator inputs are sh
 | ratio after CAL_DONE at 0 V | UV |
 | ratio at 5.5 V | R21 |
 | ratio back at 0 V | UV |
-| changes of the ratio outputs | 144 |
+| changes of the ratio outputs | 154 |
 | changes that skipped a ratio | 0 |
 | changes to a state that is not one-hot | 0 |
 | clock periods not one-hot | 0 of 220040 |
@@ -206,8 +206,8 @@ Changes across each threshold. Noise makes the outputs toggle while the tap is n
 |---|---|---|---|---|---|
 | 2.7 V | up | 25 | 2.7011 | 2.7033 | +0.040 to +0.124 |
 | 2.7 V | down | 25 | 2.7031 | 2.6992 | +0.115 to -0.030 |
-| 3.3 V | up | 17 | 3.2973 | 3.2994 | -0.081 to -0.017 |
-| 3.3 V | down | 17 | 3.2984 | 3.2967 | -0.047 to -0.102 |
+| 3.3 V | up | 19 | 3.3005 | 3.3033 | +0.015 to +0.101 |
+| 3.3 V | down | 25 | 3.3024 | 3.3005 | +0.074 to +0.017 |
 | 4.2 V | up | 35 | 4.2008 | 4.2062 | +0.020 to +0.147 |
 | 4.2 V | down | 25 | 4.2036 | 4.1994 | +0.087 to -0.013 |
 
@@ -240,23 +240,25 @@ Every change, with VBAT at the moment the outputs changed:
 | 270557.51 | 2.70309 | up | UV | R43 | yes |
 | 270577.51 | 2.70329 | up | R43 | UV | yes |
 | 270582.51 | 2.70334 | up | UV | R43 | yes |
-| 329982.51 | 3.29734 | up | R43 | R32 | yes |
-| 329987.51 | 3.29739 | up | R32 | R43 | yes |
-| 330022.51 | 3.29774 | up | R43 | R32 | yes |
-| 330027.51 | 3.29779 | up | R32 | R43 | yes |
-| 330037.51 | 3.29789 | up | R43 | R32 | yes |
-| 330042.51 | 3.29794 | up | R32 | R43 | yes |
-| 330052.51 | 3.29804 | up | R43 | R32 | yes |
-| 330062.51 | 3.29814 | up | R32 | R43 | yes |
-| 330067.51 | 3.29819 | up | R43 | R32 | yes |
-| 330072.51 | 3.29824 | up | R32 | R43 | yes |
-| 330077.51 | 3.29829 | up | R43 | R32 | yes |
-| 330097.51 | 3.29849 | up | R32 | R43 | yes |
-| 330102.51 | 3.29854 | up | R43 | R32 | yes |
-| 330152.51 | 3.29904 | up | R32 | R43 | yes |
-| 330157.51 | 3.29909 | up | R43 | R32 | yes |
-| 330187.51 | 3.29939 | up | R32 | R43 | yes |
-| 330192.51 | 3.29944 | up | R43 | R32 | yes |
+| 330297.51 | 3.30049 | up | R43 | R32 | yes |
+| 330302.51 | 3.30054 | up | R32 | R43 | yes |
+| 330382.51 | 3.30134 | up | R43 | R32 | yes |
+| 330387.51 | 3.30139 | up | R32 | R43 | yes |
+| 330412.51 | 3.30164 | up | R43 | R32 | yes |
+| 330417.51 | 3.30169 | up | R32 | R43 | yes |
+| 330452.51 | 3.30204 | up | R43 | R32 | yes |
+| 330457.51 | 3.30209 | up | R32 | R43 | yes |
+| 330462.51 | 3.30214 | up | R43 | R32 | yes |
+| 330467.51 | 3.30219 | up | R32 | R43 | yes |
+| 330472.51 | 3.30224 | up | R43 | R32 | yes |
+| 330477.51 | 3.30229 | up | R32 | R43 | yes |
+| 330492.51 | 3.30244 | up | R43 | R32 | yes |
+| 330497.51 | 3.30249 | up | R32 | R43 | yes |
+| 330507.51 | 3.30259 | up | R43 | R32 | yes |
+| 330522.51 | 3.30274 | up | R32 | R43 | yes |
+| 330527.51 | 3.30279 | up | R43 | R32 | yes |
+| 330572.51 | 3.30324 | up | R32 | R43 | yes |
+| 330582.51 | 3.30334 | up | R43 | R32 | yes |
 | 420332.51 | 4.20084 | up | R32 | R21 | yes |
 | 420342.51 | 4.20094 | up | R21 | R32 | yes |
 | 420377.51 | 4.20129 | up | R32 | R21 | yes |
@@ -317,23 +319,31 @@ Every change, with VBAT at the moment the outputs changed:
 | 680297.51 | 4.20050 | down | R21 | R32 | yes |
 | 680397.51 | 4.19950 | down | R32 | R21 | yes |
 | 680402.51 | 4.19945 | down | R21 | R32 | yes |
-| 770502.51 | 3.29845 | down | R32 | R43 | yes |
-| 770507.51 | 3.29840 | down | R43 | R32 | yes |
-| 770522.51 | 3.29825 | down | R32 | R43 | yes |
-| 770532.51 | 3.29815 | down | R43 | R32 | yes |
-| 770547.51 | 3.29800 | down | R32 | R43 | yes |
-| 770552.51 | 3.29795 | down | R43 | R32 | yes |
-| 770562.51 | 3.29785 | down | R32 | R43 | yes |
-| 770572.51 | 3.29775 | down | R43 | R32 | yes |
-| 770577.51 | 3.29770 | down | R32 | R43 | yes |
-| 770587.51 | 3.29760 | down | R43 | R32 | yes |
-| 770597.51 | 3.29750 | down | R32 | R43 | yes |
-| 770602.51 | 3.29745 | down | R43 | R32 | yes |
-| 770607.51 | 3.29740 | down | R32 | R43 | yes |
-| 770657.51 | 3.29690 | down | R43 | R32 | yes |
-| 770667.51 | 3.29680 | down | R32 | R43 | yes |
-| 770677.51 | 3.29670 | down | R43 | R32 | yes |
-| 770682.51 | 3.29665 | down | R32 | R43 | yes |
+| 770102.51 | 3.30245 | down | R32 | R43 | yes |
+| 770107.51 | 3.30240 | down | R43 | R32 | yes |
+| 770112.51 | 3.30235 | down | R32 | R43 | yes |
+| 770117.51 | 3.30230 | down | R43 | R32 | yes |
+| 770132.51 | 3.30215 | down | R32 | R43 | yes |
+| 770142.51 | 3.30205 | down | R43 | R32 | yes |
+| 770157.51 | 3.30190 | down | R32 | R43 | yes |
+| 770162.51 | 3.30185 | down | R43 | R32 | yes |
+| 770167.51 | 3.30180 | down | R32 | R43 | yes |
+| 770182.51 | 3.30165 | down | R43 | R32 | yes |
+| 770202.51 | 3.30145 | down | R32 | R43 | yes |
+| 770207.51 | 3.30140 | down | R43 | R32 | yes |
+| 770212.51 | 3.30135 | down | R32 | R43 | yes |
+| 770217.51 | 3.30130 | down | R43 | R32 | yes |
+| 770227.51 | 3.30120 | down | R32 | R43 | yes |
+| 770232.51 | 3.30115 | down | R43 | R32 | yes |
+| 770237.51 | 3.30110 | down | R32 | R43 | yes |
+| 770242.51 | 3.30105 | down | R43 | R32 | yes |
+| 770247.51 | 3.30100 | down | R32 | R43 | yes |
+| 770252.51 | 3.30095 | down | R43 | R32 | yes |
+| 770257.51 | 3.30090 | down | R32 | R43 | yes |
+| 770277.51 | 3.30070 | down | R43 | R32 | yes |
+| 770282.51 | 3.30065 | down | R32 | R43 | yes |
+| 770287.51 | 3.30060 | down | R43 | R32 | yes |
+| 770292.51 | 3.30055 | down | R32 | R43 | yes |
 | 830037.51 | 2.70310 | down | R43 | UV | yes |
 | 830042.51 | 2.70305 | down | UV | R43 | yes |
 | 830102.51 | 2.70245 | down | R43 | UV | yes |
@@ -367,17 +377,17 @@ Every change, with VBAT at the moment the outputs changed:
 
 This section is written by `make model-stats` (scripts/model_record.tcl), which replaces it on every run.
 
-Run: `make model-stats`, which runs for each corner `vvp -n build/model_stats/model_stats.vvp` with the corner's model.plusargs and `+dice=10000 +die_seed=1 +seed=1 +histogram=build/model_stats/CORNER/noisy/histogram.dat +codes=build/model_stats/CORNER/noisy/codes.dat`, and once more with `+noise_mv=0` ahead of the plusargs into build/model_stats/CORNER/quiet, commit 133fa13, 2026-12-25. Parameters from build/model_params (comparator from the extracted layout).
+Run: `make model-stats`, which runs for each corner `vvp -n build/model_stats/model_stats.vvp` with the corner's model.plusargs and `+dice=10000 +die_seed=1 +seed=1 +histogram=build/model_stats/CORNER/noisy/histogram.dat +codes=build/model_stats/CORNER/noisy/codes.dat`, and once more with `+noise_mv=0` ahead of the plusargs into build/model_stats/CORNER/quiet, commit 391058a, 2026-12-25. Parameters from build/model_params (comparator from the extracted layout).
 
 Every die draws three offsets from a normal distribution with the corner's untrimmed sigma and is calibrated through the model top, with the decision noise on and again with it off. The model's systematic offset acts in both. The residual is the decision input at the trip point with CAL low and no noise, from the die's offset and the code it ended at. A comparator is outside the trim range when the code that would centre its residual lies below 0 or above 31.
 
 | corner | noise | dice | drawn sigma (mV) | residual mean (mV) | residual sigma (mV) | worst (mV) | beyond 1 mV | beyond 2 mV | comparators outside range | dice outside range | wrong CAL_DONE |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | on | 10000 | 2.182 | -0.0060 | 0.3538 | 1.201 | 0.08 % (23) | 0.000 % (0) | 0 | 0 | 0 |
+| tt | on | 10000 | 2.182 | -0.0058 | 0.3549 | 1.201 | 0.07 % (22) | 0.000 % (0) | 0 | 0 | 0 |
 | tt | off | 10000 | 2.182 | -0.0067 | 0.2960 | 0.534 | 0.00 % (0) | 0.000 % (0) | 0 | 0 | 0 |
-| ss_cold | on | 10000 | 2.185 | -0.0132 | 0.3539 | 1.283 | 0.10 % (29) | 0.000 % (0) | 0 | 0 | 0 |
+| ss_cold | on | 10000 | 2.185 | -0.0126 | 0.3541 | 1.283 | 0.10 % (29) | 0.000 % (0) | 0 | 0 | 0 |
 | ss_cold | off | 10000 | 2.185 | +0.0059 | 0.4125 | 0.822 | 0.00 % (0) | 0.000 % (0) | 0 | 0 | 0 |
-| ff_hot | on | 10000 | 2.198 | -0.0073 | 0.3640 | 1.215 | 0.16 % (49) | 0.000 % (0) | 0 | 0 | 0 |
+| ff_hot | on | 10000 | 2.198 | -0.0073 | 0.3652 | 1.215 | 0.16 % (48) | 0.000 % (0) | 0 | 0 | 0 |
 | ff_hot | off | 10000 | 2.198 | -0.0073 | 0.2949 | 0.521 | 0.00 % (0) | 0.000 % (0) | 0 | 0 | 0 |
 
 Worst comparator of each corner, noise on:
@@ -392,44 +402,44 @@ Residual histogram with the noise on, comparators per 0.1 mV bin (all three comp
 |---|---|---|---|
 | -1.3 to -1.2 | 1 | 2 | 2 |
 | -1.2 to -1.1 | 2 | 3 | 8 |
-| -1.1 to -1.0 | 15 | 13 | 23 |
-| -1.0 to -0.9 | 50 | 52 | 76 |
-| -0.9 to -0.8 | 122 | 130 | 179 |
-| -0.8 to -0.7 | 365 | 388 | 418 |
-| -0.7 to -0.6 | 730 | 770 | 806 |
-| -0.6 to -0.5 | 1323 | 1372 | 1326 |
-| -0.5 to -0.4 | 1840 | 1885 | 1789 |
-| -0.4 to -0.3 | 2280 | 2317 | 2241 |
-| -0.3 to -0.2 | 2668 | 2645 | 2630 |
-| -0.2 to -0.1 | 2853 | 2851 | 2777 |
-| -0.1 to +0.0 | 2904 | 2926 | 2906 |
-| +0.0 to +0.1 | 2816 | 2847 | 2826 |
-| +0.1 to +0.2 | 2859 | 2845 | 2786 |
-| +0.2 to +0.3 | 2678 | 2656 | 2641 |
-| +0.3 to +0.4 | 2418 | 2405 | 2327 |
-| +0.4 to +0.5 | 1763 | 1692 | 1744 |
-| +0.5 to +0.6 | 1181 | 1129 | 1202 |
-| +0.6 to +0.7 | 664 | 619 | 709 |
-| +0.7 to +0.8 | 300 | 309 | 358 |
-| +0.8 to +0.9 | 122 | 99 | 148 |
-| +0.9 to +1.0 | 41 | 34 | 62 |
-| +1.0 to +1.1 | 5 | 9 | 13 |
-| +1.1 to +1.2 | 0 | 2 | 3 |
+| -1.1 to -1.0 | 11 | 13 | 19 |
+| -1.0 to -0.9 | 55 | 48 | 83 |
+| -0.9 to -0.8 | 131 | 135 | 187 |
+| -0.8 to -0.7 | 361 | 390 | 419 |
+| -0.7 to -0.6 | 746 | 771 | 819 |
+| -0.6 to -0.5 | 1338 | 1367 | 1339 |
+| -0.5 to -0.4 | 1822 | 1868 | 1767 |
+| -0.4 to -0.3 | 2270 | 2317 | 2233 |
+| -0.3 to -0.2 | 2655 | 2645 | 2624 |
+| -0.2 to -0.1 | 2857 | 2850 | 2777 |
+| -0.1 to +0.0 | 2903 | 2925 | 2907 |
+| +0.0 to +0.1 | 2817 | 2851 | 2827 |
+| +0.1 to +0.2 | 2843 | 2841 | 2769 |
+| +0.2 to +0.3 | 2677 | 2656 | 2635 |
+| +0.3 to +0.4 | 2399 | 2397 | 2310 |
+| +0.4 to +0.5 | 1763 | 1703 | 1750 |
+| +0.5 to +0.6 | 1189 | 1146 | 1209 |
+| +0.6 to +0.7 | 686 | 612 | 731 |
+| +0.7 to +0.8 | 304 | 314 | 354 |
+| +0.8 to +0.9 | 119 | 100 | 148 |
+| +0.9 to +1.0 | 43 | 35 | 64 |
+| +1.0 to +1.1 | 7 | 9 | 14 |
+| +1.1 to +1.2 | 1 | 2 | 5 |
 
 Final codes, comparators per code (the three comparators added), with the noise on and off:
 
 | code | tt | ss_cold | ff_hot | tt, quiet | ss_cold, quiet | ff_hot, quiet |
 |---|---|---|---|---|---|---|
-| 7 | 0 | 3 | 0 | 1 | 4 | 1 |
-| 8 | 12 | 14 | 15 | 13 | 18 | 15 |
+| 7 | 0 | 2 | 0 | 1 | 4 | 1 |
+| 8 | 12 | 15 | 15 | 13 | 18 | 15 |
 | 9 | 61 | 70 | 62 | 57 | 88 | 61 |
 | 10 | 200 | 166 | 214 | 189 | 86 | 213 |
 | 11 | 649 | 597 | 677 | 643 | 492 | 682 |
 | 12 | 1445 | 1754 | 1481 | 1463 | 2382 | 1439 |
 | 13 | 2977 | 2387 | 2968 | 2843 | 1216 | 2913 |
 | 14 | 4374 | 4248 | 4358 | 4418 | 4004 | 4417 |
-| 15 | 5259 | 5772 | 5210 | 5397 | 7245 | 5271 |
-| 16 | 5459 | 5880 | 5377 | 5548 | 6315 | 5444 |
+| 15 | 5264 | 5793 | 5211 | 5397 | 7245 | 5271 |
+| 16 | 5454 | 5859 | 5376 | 5548 | 6315 | 5444 |
 | 17 | 4469 | 4282 | 4455 | 4383 | 3994 | 4365 |
 | 18 | 2688 | 2223 | 2712 | 2637 | 1129 | 2727 |
 | 19 | 1478 | 1740 | 1491 | 1497 | 2333 | 1486 |
