@@ -15,9 +15,9 @@ TURC is a self-calibrating three-threshold ratio selector for a SKY130 power-man
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit d4d4fab on 2026-12-24 (8 cores), which ran `signoff run` on signoff/turc_comp.toml and signoff/turc.toml and ended SIGNOFF PASS and SIGNOFF OPEN. turc_comp is drawn: signoff/turc_comp.toml passed DRC (KLayout and Magic), LVS and extraction (22,891 um2, 1,322 fF of wiring), its delay row on the extraction and its planted layout fault. Every bench of signoff/turc.toml that instantiates turc_comp simulated its extraction (circuit column "extracted"); the other blocks are simulated from their schematics, since only turc_comp is drawn. In the logic column, RTL means turc_logic ran as SystemVerilog in Icarus through d_cosim, cells means the synthesised logic ran as kit cells at transistor level, and none means the bench has no logic.
+The figures below come from one run of `.ci/run` on a clean clone of commit 137e2f8 on 2026-12-25 (8 cores), which ran `signoff run` on signoff/turc_comp.toml and signoff/turc.toml and ended SIGNOFF PASS and SIGNOFF OPEN. turc_comp is drawn: signoff/turc_comp.toml passed DRC (KLayout and Magic), LVS and extraction, its delay row on the extraction and its planted layout fault. Every bench of signoff/turc.toml that instantiates turc_comp simulated its extraction (circuit column "extracted"); the other blocks are simulated from their schematics, since only turc_comp is drawn. In the logic column, RTL means turc_logic ran as SystemVerilog in Icarus through d_cosim, cells means the synthesised logic ran as kit cells at transistor level, model means the logic ran inside the behavioural model in Icarus, routed means the stock OpenROAD flow, and none means the bench has no logic.
 
-Everything that failed is on the list in signoff/pending. The run before it, on commit f5d2011, ended SIGNOFF FAIL on decision_glitches_hot_low (one glitch at ff, 125 C and 1.62 V on the extraction), which the buffer's wider high-detector PMOS of d4d4fab removed.
+Everything that failed is on the list in signoff/pending: tap_recovery and preamp_cm_hot_low, both rows of our own. The datasheet (doc/datasheet.md) gives the figures an integrator needs, each with its corner, source and run.
 
 | row | limit | tt | ss_cold | ff_hot | circuit | logic | status |
 |---|---|---|---|---|---|---|---|
@@ -33,13 +33,16 @@ Everything that failed is on the list in signoff/pending. The run before it, on 
 | noise, input-referred | at most 0.6 mV rms | 0.29 | 0.28 | 0.32 | schematic | none | met |
 | startup, bias within 5 % | at most 2 us | 0.52 | 0.64 | 0.23 | schematic | none | met |
 | logic_reset | 0 unknowns | 0 (Icarus) | | | | RTL | met |
-| model_delay, logic_bench, flow rows | | | | | | | open: not built yet |
+| model_delay, model against transistor delay at 5 mV | within 15 % | 0.78 | 0.15 | 1.53 | model and extracted | none | met |
+| model_trim_step / model_trim_cover (own), the model's step and range over sigma | 0.9 to 1.2 mV, at least 4 | 1.025 / 7.26 | 1.008 / 7.14 | 1.021 / 7.18 | model and extracted | none | met |
+| logic_bench, failing cases of 16 | 0 | 0 | | | | model | met |
+| flow_setup / flow_hold / flow_route, 200 MHz, slow and fast with 5 % derate | at least 0 ns, at least 0 ns, 0 | 0.568 / 0.090 / 0 | | | | routed | met |
 | handover (own), errors at 2.65 and 4.3 V | 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted | RTL | met |
 | tap_recovery (own), TAP3 shortfall 85 ns after CAL | at most 4.5 mV | 4.72 | 5.98 | 4.61 | extracted | RTL | open (signoff/pending); 3.4 to 3.8 mV on the schematic |
-| early_reset / own_offsets (own) | at most 1 code, at most 1.5 mV | 0 / 0.73 | 0 / 1.76 | 0 / 0.73 | extracted | RTL | own_offsets open at ss_cold (signoff/pending) |
+| early_reset / own_offsets (own) | at most 1 code, at most 1.5 mV | 0 / 0.73 | 0 / 0.73 | 0 / 0.73 | extracted | RTL | met; 1.76 mV at ss_cold before bit 3 of the search waited four edges (doc/logic.md) |
 | trim_step / range / drift (own) | 0.9 to 1.2, at least 14, at most 1 mV | 1.025 / 15.86 / 0.21 | 1.022 / 15.81 / 0.20 | 1.021 / 15.79 / 0.22 | schematic | none | met |
 | trim_monotonic, trim_half_step, trim_step_min (own) | 0 codes, 0.4 to 0.65 mV, at least 0.5 mV | 0 / 0.523 / 0.98 | 0 / 0.527 / 0.96 | 0 / 0.516 / 1.00 | schematic | none | met |
-| powerup_back, 100 ns and 100 us ramps (own) | at most 1 uA | 1e-11 | 4e-11 | 1e-12 | extracted | RTL | met |
+| powerup_back, 100 ns and 100 us ramps (own) | at most 1 uA | 1.5e-11 | 3.5e-11 | 1e-12 | extracted | RTL | met |
 | powerup_function (own) | 0 errors | 0 | 0 | 0 | extracted | RTL | met |
 | preamp_cm / gain / pole (own) | at least 1.1 V, 6 to 10, at least 300 MHz | 1.21 / 6.79 / 405 | 1.17 / 6.23 / 341 | 1.16 / 7.25 / 467 | schematic | none | met |
 | preamp_cm_hot_low, 125 C and 1.62 V (own) | at least 1.1 V | 0.85 | 0.88 | 0.82 | schematic | none | open (signoff/pending) |
@@ -108,22 +111,26 @@ The project needs the `signoff` command of this machine. It is the project's sig
 
 ## Run times
 
-The `.ci/run` on a clean clone of commit d4d4fab (8 cores, comparator simulated from its extraction) took 29.5 minutes of wall time and 216 minutes of user CPU, for the builds, the tests and both sign-off runs. The run of commit f5d2011 the same evening, with the same benches, took 26.6 minutes and 194 CPU-minutes, the run of commit 32f3247 (documents only after d4d4fab) 24.5 minutes and 179 CPU-minutes, and the run of commit f3fa250 (the trip_gates generator and documents after it) 31.1 minutes and 228 CPU-minutes. So the spread between runs on this machine is about 25%, and the 200 CPU-minute target is met in two of the four runs and missed in two. On a machine with 2 cores that would be 90 to 115 minutes of wall time, close to CI's 120-minute limit; this is an estimate from the CPU time that was not run. The sign-off runs each ngspice simulation on one thread. A run's time below is from its deck being written to its log being closed, so it is wall time with eight runs side by side, close to its CPU time.
+The `.ci/run` on a clean clone of commit 137e2f8 (8 cores, comparator simulated from its extraction) took 39.2 minutes of wall time and 232 minutes of user CPU, for the builds, the tests and both sign-off runs. This is the first run with the model, logic and flow benches and the two faults that use them (the trim_tail_fingers fault reruns the model bench at three corners, and the faults took 623 s in all). The run of commit d4d4fab, without them, took 29.5 minutes and 216 CPU-minutes, and earlier runs of the same benches took 24.5 to 31.1 minutes and 179 to 228 CPU-minutes, so the spread between runs on this machine is about 25%. The 30-minute aim is missed by about 9 minutes, and the 200 CPU-minute target by 32 CPU-minutes. On a machine with 2 cores that would be 105 to 130 minutes of wall time, at CI's 120-minute limit; this is an estimate from the CPU time that was not run. The sign-off runs each ngspice simulation on one thread, and the flow uses two cores. A run's time below is from the first file of its run folder being written to the last, so it is wall time with eight runs side by side, close to its CPU time.
 
-| bench (extracted turc_comp, commit d4d4fab) | runs | time of all runs | longest run |
+| bench (extracted turc_comp, commit 137e2f8) | runs | time of all runs | longest run |
 |---|---|---|---|
-| offset | 63 | 3361 s | 71 s |
-| trip | 9 | 2149 s | 261 s |
-| powerup | 6 | 1202 s | 285 s |
-| function | 3 | 1058 s | 361 s |
-| held_code | 10 | 1025 s | 107 s |
-| calibration | 3 | 906 s | 320 s |
-| early_reset | 3 | 859 s | 375 s |
-| handover | 6 | 831 s | 150 s |
-| decision | 4 | 680 s | 173 s |
-| power | 1 | 355 s | 355 s |
-| trim | 3 | 209 s | 73 s |
-| clock | 3 | 153 s | 52 s |
-| other benches | 19 | 149 s | 20 s |
+| offset | 63 | 3007 s | 61 s |
+| trip | 9 | 2057 s | 249 s |
+| function | 3 | 1049 s | 358 s |
+| model | 3 | 1021 s | 379 s |
+| held_code | 10 | 1018 s | 112 s |
+| powerup | 6 | 961 s | 230 s |
+| calibration | 3 | 777 s | 280 s |
+| early_reset | 3 | 751 s | 327 s |
+| decision | 4 | 728 s | 188 s |
+| handover | 6 | 677 s | 122 s |
+| power | 1 | 331 s | 331 s |
+| trim | 3 | 170 s | 59 s |
+| clock | 3 | 139 s | 49 s |
+| flow | 1 | 99 s | 99 s |
+| other benches | 20 | 139 s | 17 s |
+
+The long records run outside CI. `make model-params` took 12.2 minutes of wall time on three cores and 37 CPU-minutes (commit 7851bc2), and on commit 391058a `make model-stats model-trip model-sweep` took 4 minutes (11 CPU-minutes) and `make flow` 1.8 minutes.
 
 Against the CI preview of commit 5f1af2b (63.6 minutes, 440 CPU-minutes), the time went down because the cosim decks give the analog part ngspice's default trtol back (`set xtrtol=7`), the trip ramp starts at 0.98 of the threshold instead of 0.97, the offset search starts two cycles after CAL_DONE unless the tap was held away from VREF and its run stops when the search is done, and early_reset's late release follows the first CAL_DONE instead of a fixed 1.65 us. Before the dummies of the trim string were tied, the calibration and power runs on the extraction had no operating point and ran into their time-outs.
