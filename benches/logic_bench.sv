@@ -69,14 +69,6 @@ module logic_bench;
         endcase
     endfunction
 
-    function automatic int code_of(input int k);
-        case (k)
-            1: return int'(trim1);
-            2: return int'(trim2);
-            default: return int'(trim3);
-        endcase
-    endfunction
-
     // Input-referred offset left in normal operation at a code
     function automatic real residual_mv(input int k, input int code);
         return total_offset_mv(k) - step_mv() * (code - 16) - dut.comp1.half_step_mv;
@@ -103,12 +95,6 @@ module logic_bench;
         if (uv) return "UV";
         return "none";
     endfunction
-
-    task automatic set_offsets(input real mv1, input real mv2, input real mv3);
-        dut.comp1.offset_v = mv1 * 1e-3;
-        dut.comp2.offset_v = mv2 * 1e-3;
-        dut.comp3.offset_v = mv3 * 1e-3;
-    endtask
 
     task automatic set_noise(input real mv);
         dut.comp1.noise_mv = mv;
@@ -322,6 +308,16 @@ module logic_bench;
                && codes === {3{5'd16}};
     endfunction
 
+    // Edges out of the held state over the next count edges
+    task automatic count_not_held(input int count, output int wrong);
+        wrong = 0;
+        repeat (count) begin
+            @(posedge clk);
+            #0.1;
+            if (!held()) wrong++;
+        end
+    endtask
+
     // c. Reset pulse during operation
     task automatic case_reset_pulse(input string name);
         int done_edge;
@@ -353,7 +349,7 @@ module logic_bench;
     // d. Bias lost and regained
     task automatic case_bias_loss(input string name);
         int done_edge;
-        int wrong = 0;
+        int wrong;
         bit ok = 1'b1;
         string seen = "";
         set_offsets(4.4, -8.0, -0.6);
@@ -368,11 +364,7 @@ module logic_bench;
         #1.0;
         bias_ok = 1'b0;
         repeat (2) @(posedge clk);
-        repeat (40) begin
-            @(posedge clk);
-            #0.1;
-            if (!held()) wrong++;
-        end
+        count_not_held(40, wrong);
         seen = $sformatf("%0d of 40 edges wrong while BIAS_OK low; ", wrong);
         if (wrong != 0) ok = 1'b0;
 
@@ -385,7 +377,7 @@ module logic_bench;
     // e. Reset released before the bias is up
     task automatic case_late_bias(input string name);
         int done_edge;
-        int wrong = 0;
+        int wrong;
         bit ok = 1'b1;
         string seen = "";
         set_offsets(-9.7, 5.6, 11.1);
@@ -393,11 +385,7 @@ module logic_bench;
         bias_ok = 1'b0;
         hold_reset();
         release_reset();
-        repeat (100) begin
-            @(posedge clk);
-            #0.1;
-            if (!held()) wrong++;
-        end
+        count_not_held(100, wrong);
         seen = $sformatf("%0d of 100 edges wrong before BIAS_OK; ", wrong);
         if (wrong != 0) ok = 1'b0;
 

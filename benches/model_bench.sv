@@ -17,7 +17,7 @@ module model_bench;
 
     real inputs [$];
     int measured [$];
-    real high_ns = 2.5;
+    real high_ns;
     real change_ns = -1.0;
     bit running = 1'b1;
 
@@ -30,7 +30,7 @@ module model_bench;
         real value;
         int flag;
         if (!$value$plusargs("levels=%s", path)) $fatal(1, "no +levels file");
-        if (!$value$plusargs("clock_high_ns=%f", high_ns)) high_ns = 2.5;
+        if (!$value$plusargs("clock_high_ns=%f", high_ns)) $fatal(1, "no +clock_high_ns");
         file = $fopen(path, "r");
         if (file == 0) $fatal(1, "cannot open %s", path);
         while ($fscanf(file, "%f %d", value, flag) == 2) begin

@@ -85,6 +85,9 @@ while index < length(cycles)
     let clockfall = 999
     meas tran clockfall when v(ck1)=$&half fall=1 td=$&clockrise
     let highns = 1e9*(clockfall - clockrise)
+    if clockfall > 1
+      let failed = failed + 1
+    end
   end
   if clockrise > 1
     let failed = failed + 1

@@ -28,6 +28,17 @@
     wire [3:0] ratios = {uv, r43, r32, r21};
     wire [14:0] codes = {trim1, trim2, trim3};
 
+    // Die offsets of the three comparators, and their codes
+    task automatic set_offsets(input real mv1, input real mv2, input real mv3);
+        dut.comp1.offset_v = mv1 * 1e-3;
+        dut.comp2.offset_v = mv2 * 1e-3;
+        dut.comp3.offset_v = mv3 * 1e-3;
+    endtask
+
+    function automatic int code_of(input int k);
+        return k == 1 ? int'(trim1) : k == 2 ? int'(trim2) : int'(trim3);
+    endfunction
+
     // Reset for three edges, release 1 ns after a falling edge, and return
     // the edge after the release that raised CAL_DONE, or -1
     task automatic reset_and_calibrate(output int done_edge);

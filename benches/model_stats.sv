@@ -33,16 +33,6 @@ module model_stats;
         return dut.comp1.comp_offset_mv;
     endfunction
 
-    task automatic set_offsets(input real mv1, input real mv2, input real mv3);
-        dut.comp1.offset_v = mv1 * 1e-3;
-        dut.comp2.offset_v = mv2 * 1e-3;
-        dut.comp3.offset_v = mv3 * 1e-3;
-    endtask
-
-    function automatic int code_of(input int k);
-        return k == 1 ? int'(trim1) : k == 2 ? int'(trim2) : int'(trim3);
-    endfunction
-
     // Decision input at the trip point with CAL low and no noise
     function automatic real residual_mv(input real offset_mv, input int code);
         return systematic_mv() + offset_mv - step_mv() * (code - 16) - half_mv();

@@ -235,3 +235,15 @@ signoff/turc.toml (or a project test) that fails if the fault comes back.
      - make run prints the table and names the waveform file; the README has
        the pins; the clock buffer has its own bench and row.
      - clock_edge; README
+   * - F10
+     - With the drawn comparator at ss_cold, the comparator given +7 mV
+       calibrated to code 7 where 8 is right (own_offsets 1.76 mV, .ci/run
+       of commit f5d2011). Bit 3's trial moves the code by eight steps and
+       the trim DAC, about 50 kOhm from VREF at the low codes, had not
+       settled in the two cycles the search waited.
+     - moderate
+     - Bit 4, tried at the held code, votes at once, and bit 3 waits four
+       cycles; 45 cycles in all as before. own_offsets 0.725 mV at every
+       corner in the .ci/run of commit 137e2f8.
+     - own_offsets; tests/logic comparator model, which needs four edges
+       after a change of eight codes, so test_search fails the old wait

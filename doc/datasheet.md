@@ -50,7 +50,7 @@ The outputs are flip-flop outputs or gates after them, and were loaded with a ki
 | VREF load | | | 3.21 uA | worst of the vref_load row, ff_hot process at 125 C and 1.62 V, schematic, CI 137e2f8 (2.57 uA at ss, 2.83 uA at tt) |
 | CLK frequency | | 200 | MHz | every bench ran at 200 MHz |
 | CLK duty cycle | | 50 | % | the only value simulated; the latch has the high phase to decide in |
-| CLK edges | | 50 | ps | from a 50 Ohm source |
+| CLK edges | | 50 | ps | from a 50 Ohm source in the whole-circuit benches; the delay, decision and model benches use 80 ps |
 
 The trip points are the divider ratios times VREF, so an error in VREF moves every trip point by the same percentage. The trip row was met with an exact 0.9 V behind 100 Ohm and a worst error of 0.28 % (ss_cold, 4.2 V, extracted, CI 137e2f8). A VREF within plus or minus 0.7 % therefore keeps every trip point within 1 %, and a VREF that is exact to 0.1 % leaves 0.6 % for the rest.
 
