@@ -15,7 +15,7 @@ TURC is a self-calibrating three-threshold ratio selector for a SKY130 power-man
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 137e2f8 on 2026-12-25 (8 cores), which ran `signoff run` on signoff/turc_comp.toml and signoff/turc.toml and ended SIGNOFF PASS and SIGNOFF OPEN. turc_comp is drawn: signoff/turc_comp.toml passed DRC (KLayout and Magic), LVS and extraction, its delay row on the extraction and its planted layout fault. Every bench of signoff/turc.toml that instantiates turc_comp simulated its extraction (circuit column "extracted"); the other blocks are simulated from their schematics, since only turc_comp is drawn. In the logic column, RTL means turc_logic ran as SystemVerilog in Icarus through d_cosim, cells means the synthesised logic ran as kit cells at transistor level, model means the logic ran inside the behavioural model in Icarus, routed means the stock OpenROAD flow, and none means the bench has no logic.
+The figures below come from one run of `.ci/run` on a clean clone of commit ccd3ff0 on 2026-12-25 (8 cores), which ran `signoff run` on signoff/turc_comp.toml and signoff/turc.toml and ended SIGNOFF PASS and SIGNOFF OPEN. turc_comp is drawn: signoff/turc_comp.toml passed DRC (KLayout and Magic), LVS and extraction, its delay row on the extraction and its planted layout fault. Every bench of signoff/turc.toml that instantiates turc_comp simulated its extraction (circuit column "extracted"); the other blocks are simulated from their schematics, since only turc_comp is drawn. In the logic column, RTL means turc_logic ran as SystemVerilog in Icarus through d_cosim, cells means the synthesised logic ran as kit cells at transistor level, model means the logic ran inside the behavioural model in Icarus, routed means the stock OpenROAD flow, and none means the bench has no logic.
 
 Everything that failed is on the list in signoff/pending: tap_recovery and preamp_cm_hot_low, both rows of our own. The datasheet (doc/datasheet.md) gives the figures an integrator needs, each with its corner, source and run.
 
@@ -111,7 +111,7 @@ The project needs the `signoff` command of this machine. It is the project's sig
 
 ## Run times
 
-The `.ci/run` on a clean clone of commit 137e2f8 (8 cores, comparator simulated from its extraction) took 39.2 minutes of wall time and 232 minutes of user CPU, for the builds, the tests and both sign-off runs. This is the first run with the model, logic and flow benches and the two faults that use them (the trim_tail_fingers fault reruns the model bench at three corners, and the faults took 623 s in all). The run of commit d4d4fab, without them, took 29.5 minutes and 216 CPU-minutes, and earlier runs of the same benches took 24.5 to 31.1 minutes and 179 to 228 CPU-minutes, so the spread between runs on this machine is about 25%. The 30-minute aim is missed by about 9 minutes, and the 200 CPU-minute target by 32 CPU-minutes. On a machine with 2 cores that would be 105 to 130 minutes of wall time, at CI's 120-minute limit; this is an estimate from the CPU time that was not run. The sign-off runs each ngspice simulation on one thread, and the flow uses two cores. A run's time below is from the first file of its run folder being written to the last, so it is wall time with eight runs side by side, close to its CPU time.
+The `.ci/run` on a clean clone of commit 137e2f8 (8 cores, comparator simulated from its extraction) took 39.2 minutes of wall time and 232 minutes of user CPU, for the builds, the tests and both sign-off runs, and the run of commit ccd3ff0 (review fixes to the model benches) 38.2 minutes and 224 CPU-minutes with the same figures. This is the first run with the model, logic and flow benches and the two faults that use them (the trim_tail_fingers fault reruns the model bench at three corners, and the faults took 623 s in all). The run of commit d4d4fab, without them, took 29.5 minutes and 216 CPU-minutes, and earlier runs of the same benches took 24.5 to 31.1 minutes and 179 to 228 CPU-minutes, so the spread between runs on this machine is about 25%. The 30-minute aim is missed by about 9 minutes, and the 200 CPU-minute target by 32 CPU-minutes. On a machine with 2 cores that would be 105 to 130 minutes of wall time, at CI's 120-minute limit; this is an estimate from the CPU time that was not run. The sign-off runs each ngspice simulation on one thread, and the flow uses two cores. A run's time below is from the first file of its run folder being written to the last, so it is wall time with eight runs side by side, close to its CPU time.
 
 | bench (extracted turc_comp, commit 137e2f8) | runs | time of all runs | longest run |
 |---|---|---|---|
