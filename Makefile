@@ -27,6 +27,11 @@ setup:
 	@echo 'package require json' | $(TCLSH) >/dev/null 2>&1 || \
 		{ echo "setup: tcllib is missing (apt-get install tcllib)"; exit 1; }
 	@test -f "$$FLOW_HOME/Makefile" || { echo "setup: FLOW_HOME does not hold the OpenROAD flow"; exit 1; }
+	@test -d "$(PDK_ROOT)/sky130A" || \
+		{ echo "setup: PDK_ROOT is $(PDK_ROOT), which holds no sky130A; set PDK_ROOT to the folder that contains sky130A"; exit 1; }
+	@for file in libs.tech/magic/sky130A.magicrc libs.tech/combined/sky130.lib.spice \
+		libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice libs.ref/sky130_fd_sc_hd/verilog/sky130_fd_sc_hd.v; do \
+		test -f "$(PDK_ROOT)/sky130A/$$file" || { echo "setup: $(PDK_ROOT)/sky130A has no $$file"; exit 1; }; done
 
 # Logic views
 logic: $(LOGIC_BUILD)/turc_logic.spice $(LOGIC_BUILD)/turc_logic.vvp
@@ -83,15 +88,20 @@ $(BENCH_BUILD)/offset_bench.vvp: $(LOGIC_RTL) benches/offset_bench.sv
 	$(IVERILOG) -g2012 -o $@ $(LOGIC_RTL) benches/offset_bench.sv
 
 # Layout of turc_comp, drawn by the kit's generators into build/layout
-# Magic exits 0 after an error in the script, so the target checks that the
-# top cell was written. Its log is build/layout/magic.log.
+# One Magic script a block, then the top that places them. Magic exits 0
+# after an error in a script, so each script's log is searched and its cell
+# must have been written. Logs are build/layout/CELL.log.
+LAYOUT_BLOCKS := turc_inswitch turc_preamp turc_trimdac turc_latch turc_buffer
+
 layout:
 	@mkdir -p build/layout
-	@rm -f build/layout/turc_comp.mag
-	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-		layout/turc_comp.tcl < /dev/null > build/layout/magic.log 2>&1
-	@grep -q '^Error' build/layout/magic.log && { grep '^Error' build/layout/magic.log; exit 1; } || true
-	@test -f build/layout/turc_comp.mag || { echo "layout: Magic wrote no turc_comp.mag"; exit 1; }
+	@for cell in $(LAYOUT_BLOCKS) turc_comp; do \
+		rm -f build/layout/$$cell.mag; \
+		$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+			layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1; \
+		if grep '^Error' build/layout/$$cell.log; then echo "layout: $$cell.tcl failed"; exit 1; fi; \
+		test -f build/layout/$$cell.mag || { echo "layout: Magic wrote no $$cell.mag"; exit 1; }; \
+	done
 
 # Picture of the drawn core for doc/, from the GDS that the extraction writes
 PYTHON_EXE ?= python3

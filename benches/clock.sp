@@ -12,6 +12,7 @@ vsupply vdd 0 {vdd}
 vclock clocksrc 0 pulse(0 {vdd} 2n 50p 50p 2.45n 5n)
 rclock clocksrc clk 50
 xclock clk ck1 ck2 ck3 ckl vdd 0 turc_clkbuf
+cwire_clkb xclock.clkb 0 5f
 
 * latch loads, inputs at a preamp output level 50 mV apart
 vlatchp latchp 0 1.3
@@ -25,7 +26,7 @@ xlogic ckl 0 0 0 0 0 cal
 + t14 t13 t12 t11 t10 t24 t23 t22 t21 t20 t34 t33 t32 t31 t30
 + above3 above2 above1 uv r43 r32 r21 done vdd 0 turc_logic
 
-* wire estimates of turc.spice
+* wire estimates of the harness
 cck1 ck1 0 10f
 cck2 ck2 0 10f
 cck3 ck3 0 10f

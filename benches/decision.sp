@@ -18,6 +18,7 @@ vsupply vdd 0 {vdd}
 vclock clksrc 0 pulse(0 {vdd} 2n 80p 80p 2.42n 5n)
 rclock clksrc clk 50
 xclkbuf clk ck1 ck2 ck3 ckl vdd 0 turc_clkbuf
+cwire_clkb xclkbuf.clkb 0 5f
 
 * reference and tap
 * VREF falls 8 mV in 1 us (40 uV a decision) across the trip at 0.9 V. The
@@ -33,6 +34,13 @@ xcf tap 0 sky130_fd_pr__cap_mim_m3_1 w=12.8 l=12.8
 xbias vdd 0 ib1 ib2 ib3 biasok turc_bias
 xdiode2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xdiode3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* wire loads of the bias, as in the harness
+cwire_ib1 ib1 0 10f
+cwire_ib2 ib2 0 10f
+cwire_ib3 ib3 0 10f
+cwire_pgate xbias.pgate 0 5f
+cwire_ngate xbias.ngate 0 5f
 
 * trim code 16 and CAL low from tie cells
 xtiehigh 0 0 vdd vdd high unusedlow sky130_fd_sc_hd__conb_1

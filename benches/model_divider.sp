@@ -19,6 +19,11 @@ vbattery vbat 0 pwl(0 2.4 20n 2.4 3.22u 5.6)
 * latches in reset, so each tap sees its input switch and preamp
 xdivider vbat tap1 tap2 tap3 0 turc_divider
 xbias vdd 0 ib1 ib2 ib3 biasok turc_bias
+cwire_ib1 ib1 0 10f
+cwire_ib2 ib2 0 10f
+cwire_ib3 ib3 0 10f
+cwire_pgate xbias.pgate 0 5f
+cwire_ngate xbias.ngate 0 5f
 xtiehigh 0 0 vdd vdd high unusedlow sky130_fd_sc_hd__conb_1
 xtielow 0 0 vdd vdd unusedhigh low sky130_fd_sc_hd__conb_1
 xcomp1 tap1 vref low low high low low low low ib1 out1 vdd 0 turc_comp

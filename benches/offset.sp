@@ -11,7 +11,8 @@
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param vdd=1.8
-* input step of the search, 10 bits for plus and minus 8.2 mV
+* input step of the search, 9 bits for plus and minus 4.1 mV, twice the
+* offset row's limit
 .param lsb=16u
 .param offset_vvp="$ROOT/build/bench/offset_bench.vvp"
 * designed trim step, used only for the untrimmed estimate
@@ -35,6 +36,12 @@ xbias vdd 0 ib1 ib2 ib3 bias_ok turc_bias
 xdiode1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xdiode3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xclock clk ck1 ck2 ck3 ckl vdd 0 turc_clkbuf
+cwire_ib1 ib1 0 10f
+cwire_ib2 ib2 0 10f
+cwire_ib3 ib3 0 10f
+cwire_pgate xbias.pgate 0 5f
+cwire_ngate xbias.ngate 0 5f
+cwire_clkb xclock.clkb 0 5f
 cck1 ck1 0 20f
 cck3 ck3 0 20f
 
@@ -49,12 +56,20 @@ ctrim2 trim2_4 0 12f
 ccal cal 0 30f
 craw2 raw2 0 12f
 
+* initial state, a low decision
+* Without it the set-reset buffer has no preferred state at the operating
+* point, and at ss_cold ngspice reached one only by source stepping or its
+* transient fallback, with OUT metastable at 0.36 V. The latch outputs are
+* held apart for the operating point only, and the clock, low at t = 0,
+* resets them at once while the buffer keeps OUT low.
+.ic v(xcomp.latp)=0 v(xcomp.latn)={vdd}
+
 * Search input, a bench instrument
-* The tenth bit set alone gives VREF, so codes below 512 are negative inputs.
+* The ninth bit set alone gives VREF, so codes below 256 are negative inputs.
 * While CAL is high the source sits at vcal instead.
-bsearch search 0 v = v(cal) > {vdd / 2} ? {vcal} : v(vref) + lsb * ((v(s9) * 512
-+ + v(s8) * 256 + v(s7) * 128 + v(s6) * 64 + v(s5) * 32 + v(s4) * 16
-+ + v(s3) * 8 + v(s2) * 4 + v(s1) * 2 + v(s0)) / vdd - 512)
+bsearch search 0 v = v(cal) > {vdd / 2} ? {vcal} : v(vref) + lsb * ((v(s8) * 256
++ + v(s7) * 128 + v(s6) * 64 + v(s5) * 32 + v(s4) * 16
++ + v(s3) * 8 + v(s2) * 4 + v(s1) * 2 + v(s0)) / vdd - 256)
 
 * logic interface cells
 xin_clk ckl 0 0 vdd vdd clk_a sky130_fd_sc_hd__buf_1
@@ -82,7 +97,8 @@ blong long_pause 0 v = {abs(vcal - 0.9) > 0.01 ? vdd : 0}
 alogic [clk_d rst_n_d bias_ok_d raw3_d raw2_d raw1_d long_pause_d]
 + [cal_d t1_4 t1_3 t1_2 t1_1 t1_0 trim2_4_d trim2_3_d trim2_2_d trim2_1_d trim2_0_d
 + t3_4 t3_3 t3_2 t3_1 t3_0 a3 a2 a1 uv_d r43_d r32_d r21_d cal_done_d
-+ s9_d s8_d s7_d s6_d s5_d s4_d s3_d s2_d s1_d s0_d search_done_d] logic_rtl
++ s8_d s7_d s6_d s5_d s4_d s3_d s2_d s1_d s0_d search_done_d search_read_d
++ calibration_read_d] logic_rtl
 * Output delay as in benches/turc_logic_cosim.spice: near a kit flip-flop
 * with its output buffer, and longer than any analog step
 .model logic_rtl d_cosim simulation="ivlng" sim_args=[{offset_vvp}] delay=200p
@@ -91,8 +107,9 @@ abridge_out [cal_d trim2_4_d trim2_3_d trim2_2_d trim2_1_d trim2_0_d cal_done_d]
 + [cal_a trim2_4_a trim2_3_a trim2_2_a trim2_1_a trim2_0_a cal_done] logic_output
 .model logic_output dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + t_rise=30p t_fall=30p
-abridge_search [s9_d s8_d s7_d s6_d s5_d s4_d s3_d s2_d s1_d s0_d search_done_d]
-+ [s9 s8 s7 s6 s5 s4 s3 s2 s1 s0 search_done] logic_output
+abridge_search [s8_d s7_d s6_d s5_d s4_d s3_d s2_d s1_d s0_d search_done_d search_read_d
++ calibration_read_d] [s8 s7 s6 s5 s4 s3 s2 s1 s0 search_done search_read calibration_read]
++ logic_output
 xout_cal cal_a 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2
 xout_trim4 trim2_4_b 0 0 vdd vdd trim2_4 sky130_fd_sc_hd__buf_2
 xout_trim3 trim2_3_b 0 0 vdd vdd trim2_3 sky130_fd_sc_hd__buf_2
@@ -118,12 +135,16 @@ set num_threads=1
 * whole run. The analog part keeps the default, as in the benches without one.
 set xtrtol=7
 save v(search) v(vref) v(search_done) v(cal_done) v(trim2_4) v(trim2_3) v(trim2_2) v(trim2_1) v(trim2_0)
+save v(rst_n) v(ck2) v(search_read) v(calibration_read) v(xcomp.latp) v(xcomp.latn)
 * The run stops once the search is done. The code settles a cycle before
 * search_done rises, so it is read 1 ns before that edge.
 stop when v(search_done) > 1.4
 tran 100p 780n
 
 * result at the end of the search
+let finished = -1
+let input = -1
+let reference = -1
 meas tran finished when v(search_done)=0.9 rise=1
 let sample = finished - 1e-9
 meas tran input find v(search) at=$&sample
@@ -137,6 +158,11 @@ let residual_signed_mv = (input - reference + lsb_v / 2) * 1e3
 let residual_mv = abs(residual_signed_mv)
 
 * calibrated code, and the untrimmed offset it implies
+let bit4 = 999
+let bit3 = 999
+let bit2 = 999
+let bit1 = 999
+let bit0 = 999
 meas tran bit4 find v(trim2_4) at=$&sample
 meas tran bit3 find v(trim2_3) at=$&sample
 meas tran bit2 find v(trim2_2) at=$&sample
@@ -145,9 +171,95 @@ meas tran bit0 find v(trim2_0) at=$&sample
 let code = 16 * (bit4 gt half) + 8 * (bit3 gt half) + 4 * (bit2 gt half) + 2 * (bit1 gt half) + (bit0 gt half)
 let untrimmed_mv = residual_signed_mv - (code - 15.5) * step_v * 1e3
 
+* Unresolved decisions
+* Every clock cycle of comparator 2 from the release of reset to the end of
+* the search is read at its clock fall. Latch outputs less than VDD/2 apart
+* there mean that the buffer kept the last decision. The cycles that
+* calibration_read and search_read mark are the ones that the calibration
+* takes as votes and the search as trials; any other cycle is read by
+* neither, and is only counted.
+let failed = 0
+if (input lt 0) | (reference lt 0) | (abs(bit4 + bit3 + bit2 + bit1 + bit0) gt 10)
+  let failed = failed + 1
+end
+let released = -1
+let firstfall = -1
+meas tran released when v(rst_n)=$&half rise=1 > /dev/null
+if released gt 0
+  meas tran firstfall when v(ck2)=$&half fall=1 td=$&released > /dev/null
+end
+if (released lt 0) | (firstfall lt released) | (finished lt firstfall)
+  let failed = failed + 1
+end
+let latchdiff = v(xcomp.latp) - v(xcomp.latn)
+let unresolved_edges = 0
+let unresolved_votes = 0
+let unresolved_trials = 0
+let vote_edges = 0
+let trial_edges = 0
+let edges = 0
+let fall_ns = 0
+let predicted = firstfall
+while (failed eq 0) & (predicted lt finished)
+  let from = predicted - 1e-9
+  let fall = -1
+  let separation = 999
+  let trial = 999
+  let vote = 999
+  meas tran fall when v(ck2)=$&half fall=1 td=$&from > /dev/null
+  if abs(fall - predicted) gt 0.5e-9
+    let failed = failed + 1
+  else
+    meas tran separation find latchdiff at=$&fall > /dev/null
+    meas tran trial find v(search_read) at=$&fall > /dev/null
+    meas tran vote find v(calibration_read) at=$&fall > /dev/null
+  end
+  if (abs(separation) gt 10) | (abs(trial) gt 10) | (abs(vote) gt 10)
+    let failed = failed + 1
+  end
+  let edges = edges + 1
+  let unresolved = abs(separation) lt half
+  if unresolved
+    let unresolved_edges = unresolved_edges + 1
+    let fall_ns = fall * 1e9
+    echo "offset bench: latch unresolved at the clock fall at $&fall_ns ns"
+  end
+  if trial gt half
+    let trial_edges = trial_edges + 1
+    let unresolved_trials = unresolved_trials + unresolved
+  end
+  if vote gt half
+    let vote_edges = vote_edges + 1
+    let unresolved_votes = unresolved_votes + unresolved
+  end
+  let predicted = fall + 5e-9
+  if edges gt 400
+    let failed = failed + 1
+  end
+end
+let unresolved_reads = unresolved_votes + unresolved_trials
+
+* five trim bits of three votes and a nine-bit search, or the marks are wrong
+if (vote_edges ne 15) | (trial_edges ne 9)
+  let failed = failed + 1
+end
+
 echo "code = $&code"
-echo "residual_signed_mv = $&residual_signed_mv"
-echo "untrimmed_estimate_mv = $&untrimmed_mv"
-echo "residual_mv = $&residual_mv"
+if failed eq 0
+  echo "edges = $&edges"
+  echo "unresolved_edges = $&unresolved_edges"
+  echo "unresolved_votes = $&unresolved_votes"
+  echo "unresolved_trials = $&unresolved_trials"
+  echo "unresolved_reads = $&unresolved_reads"
+  if unresolved_reads eq 0
+    echo "residual_signed_mv = $&residual_signed_mv"
+    echo "untrimmed_estimate_mv = $&untrimmed_mv"
+    echo "residual_mv = $&residual_mv"
+  else
+    echo "offset bench: $&unresolved_reads decisions read by the calibration or the search did not resolve within the clock phase, no residual"
+  end
+else
+  echo "offset bench: clock edges, latch outputs or marks missing or wrong ($&vote_edges votes, $&trial_edges trials marked), no residual"
+end
 .endc
 .end

@@ -11,7 +11,7 @@
 // after it otherwise. search_done rises one cycle after the last trial, with
 // the code already settled.
 module offset_bench #(
-    parameter int BITS = 10,
+    parameter int BITS = 9,
     parameter int HOLD = 3,
     parameter int PAUSE = 16,
     parameter int SHORT_PAUSE = 2
@@ -32,10 +32,26 @@ module offset_bench #(
     output logic            r21,
     output logic            cal_done,
     output logic [BITS-1:0] search_code,
-    output logic            search_done
+    output logic            search_done,
+    output logic            search_read,
+    output logic            calibration_read
 );
 
     turc_logic logic_under_test (.*);
+
+    // High through the clock cycle whose decision the calibration takes as a
+    // vote, the three edges that end with the one resolving each trim bit.
+    // The counts come from turc_logic's own schedule.
+    always_comb begin
+        calibration_read = 1'b0;
+        if (logic_under_test.run_n && logic_under_test.ready && logic_under_test.searching) begin
+            for (int b = 0; b < 5; b++) begin
+                for (int v = 0; v < 3; v++) begin
+                    if (logic_under_test.count == logic_under_test.resolve_count(b) - v) calibration_read = 1'b1;
+                end
+            end
+        end
+    end
 
     // Input search
     // A high decision means the input is above the trip point, so the bit
@@ -45,6 +61,11 @@ module offset_bench #(
     logic [$clog2(PAUSE+1)-1:0] pause_count;
     logic last_trial;
 
+    // High through the clock cycle whose decision the next edge takes as a
+    // trial, so the bench can find the comparator cycles the search read
+    wire paused = pause_count != (long_pause ? PAUSE : SHORT_PAUSE);
+    assign search_read = cal_done && !paused && !last_trial && wait_count == HOLD - 1 + bit_index;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             search_code <= BITS'(1) << (BITS - 1);
@@ -53,7 +74,7 @@ module offset_bench #(
             bit_index   <= ($clog2(BITS))'(BITS - 1);
             wait_count  <= '0;
             pause_count <= '0;
-        end else if (cal_done && pause_count != (long_pause ? PAUSE : SHORT_PAUSE)) begin
+        end else if (cal_done && paused) begin
             pause_count <= pause_count + 1'b1;
         end else if (last_trial) begin
             search_done <= 1'b1;

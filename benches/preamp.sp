@@ -23,6 +23,13 @@ xbias vdd 0 ib1 ib2 ib3 biasok turc_bias
 xdiode2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xdiode3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
+* wire loads of the bias, as in the harness
+cwire_ib1 ib1 0 10f
+cwire_ib2 ib2 0 10f
+cwire_ib3 ib3 0 10f
+cwire_pgate xbias.pgate 0 5f
+cwire_ngate xbias.ngate 0 5f
+
 * code 16 with CAL low, latch in reset
 xtiehigh 0 0 vdd vdd high unusedlow sky130_fd_sc_hd__conb_1
 xtielow 0 0 vdd vdd unusedhigh low sky130_fd_sc_hd__conb_1

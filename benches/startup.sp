@@ -26,6 +26,11 @@ rrefslow refslow vrefs 100
 
 * fast ramp
 xfast vddfast 0 ibf1 ibf2 ibf3 okfast turc_bias
+cwire_ibf1 ibf1 0 10f
+cwire_ibf2 ibf2 0 10f
+cwire_ibf3 ibf3 0 10f
+cwire_pgatef xfast.pgate 0 5f
+cwire_ngatef xfast.ngate 0 5f
 vprobefast ibf1 loadf1 0
 xpref1 vreff vreff vreff vreff loadf1 pf1p pf1n vddpf 0 turc_preamp
 xpref2 vreff vreff vreff vreff ibf2 pf2p pf2n vddpf 0 turc_preamp
@@ -35,6 +40,11 @@ cokfast okfast 0 5f
 
 * slow ramp
 xslow vddslow 0 ibs1 ibs2 ibs3 okslow turc_bias
+cwire_ibs1 ibs1 0 10f
+cwire_ibs2 ibs2 0 10f
+cwire_ibs3 ibs3 0 10f
+cwire_pgates xslow.pgate 0 5f
+cwire_ngates xslow.ngate 0 5f
 vprobeslow ibs1 loads1 0
 xpres1 vrefs vrefs vrefs vrefs loads1 ps1p ps1n vddps 0 turc_preamp
 xpres2 vrefs vrefs vrefs vrefs ibs2 ps2p ps2n vddps 0 turc_preamp

@@ -23,6 +23,13 @@ xbias vdd 0 ib1 ib2 ib3 biasok turc_bias
 xdiode2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xdiode3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
+* wire loads of the bias, as in the harness
+cwire_ib1 ib1 0 10f
+cwire_ib2 ib2 0 10f
+cwire_ib3 ib3 0 10f
+cwire_pgate xbias.pgate 0 5f
+cwire_ngate xbias.ngate 0 5f
+
 * control levels through kit buffers
 * The DAC gets its own CAL, so the inputs stay on the tap while the trim pair
 * reference moves to tap 16 and the null can still be searched.

@@ -1,4 +1,4 @@
-* TURC trip point: calibrated at 0.98 vth, then a ramp of 6% of vth per microsecond
+* TURC trip point: calibrated at 0.985 vth, then a ramp of 6% of vth per microsecond
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include turc_harness.spice
 .include turc_logic_cosim.spice
@@ -11,11 +11,11 @@ vsupply supply 0 {vdd}
 vreference reference 0 0.9
 vrst reset 0 pwl(0 0 52.45n 0 52.55n {vdd})
 
-* The run ends 0.53 us into the ramp, at 1.012 vth, or as soon as the
+* The run ends 0.45 us into the ramp, at 1.012 vth, or as soon as the
 * threshold's own ABOVE rises after CAL_DONE, since the rest of the ramp
-* cannot change the figure. A trip below the 0.98 vth start reads as -2%,
+* cannot change the figure. A trip below the 0.985 vth start reads as -1.5%,
 * which fails the 1% row all the same.
-vbat battery 0 pwl(0 {0.98*vth} 300n {0.98*vth} 1300n {1.04*vth})
+vbat battery 0 pwl(0 {0.985*vth} 300n {0.985*vth} 1300n {1.045*vth})
 
 * stop probe, a bench measurement only, as a fraction of the supply
 btripped tripped 0 v = v(cal_done) > {vdd/2} ?
@@ -28,7 +28,7 @@ set num_threads=1
 set xtrtol=7
 save v(clk) v(vbat) v(cal_done) v(uv) v(r43) v(r32) v(r21) v(above1) v(above2) v(above3) v(tripped)
 stop when v(tripped) > 0.95
-tran 250p 835n
+tran 250p 750n
 set wr_singlescale
 set wr_vecnames
 wrdata trip.dat v(clk) v(vbat) v(cal_done) v(uv) v(r43) v(r32) v(r21) v(above1) v(above2) v(above3)

@@ -28,6 +28,12 @@ rclock clock clk 50
 xdivider vbat tap1 tap2 tap3 0 turc_divider
 xbias vdd 0 ib1 ib2 ib3 bias_ok turc_bias
 xclock clk ck1 ck2 ck3 ckl vdd 0 turc_clkbuf
+cwire_ib1 ib1 0 10f
+cwire_ib2 ib2 0 10f
+cwire_ib3 ib3 0 10f
+cwire_pgate xbias.pgate 0 5f
+cwire_ngate xbias.ngate 0 5f
+cwire_clkb xclock.clkb 0 5f
 
 * CAL low and code 16, from kit buffers
 xtiehigh 0 0 vdd vdd high unusedlow sky130_fd_sc_hd__conb_1

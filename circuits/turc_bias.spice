@@ -76,11 +76,4 @@ xninv1 sense_b sense VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 
 xpinv2 BIAS_OK sense_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xninv2 BIAS_OK sense_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* estimated wire loads
-cw1 IB1 VSS 10f
-cw2 IB2 VSS 10f
-cw3 IB3 VSS 10f
-cwp pgate VSS 5f
-cwn ngate VSS 5f
-
 .ends turc_bias

@@ -70,15 +70,36 @@ xtrimn4 OUTN TRN TAILT VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.
 xtrimn5 OUTN TRN TAILT VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
 xtrimn6 OUTN TRN TAILT VSS sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
 
-* loads, about 8.2 kOhm
+* output bleed, mirrored from IB
+* The bleed carries part of the tail current past the loads, so the output
+* common mode stays above 1.1 V at 125 C and 1.62 V, where the constant-gm
+* tail drops 0.82 to 0.88 V across loads alone. A copy of the IB diode pulls
+* 10 uA through a PMOS diode of two units, and seven units a side take 35 uA
+* off each load. The units are 2/1 LVT so that they stay saturated with
+* 0.28 V across them at ss_cold; wider or longer ones cost the pole.
+xbleedref BLEEDG IB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xbleedd1 BLEEDG BLEEDG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbleedd2 BLEEDG BLEEDG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbleedp1 OUTP BLEEDG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbleedp2 OUTP BLEEDG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbleedp3 OUTP BLEEDG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbleedp4 OUTP BLEEDG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbleedp5 OUTP BLEEDG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbleedp6 OUTP BLEEDG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbleedp7 OUTP BLEEDG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbleedn1 OUTN BLEEDG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbleedn2 OUTN BLEEDG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbleedn3 OUTN BLEEDG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbleedn4 OUTN BLEEDG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbleedn5 OUTN BLEEDG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbleedn6 OUTN BLEEDG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbleedn7 OUTN BLEEDG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* loads, about 9.2 kOhm
 * Drawn 0.69 um wide, because the wider drawable poly adds enough capacitance
-* to pull the pole below 300 MHz at ss_cold. The drop is the tail current
-* times the load. With the constant-gm tail and a fixed gain it follows I/gm,
-* which grows with temperature, so the output common mode is 1.16 to 1.21 V
-* at the sign-off corners but 0.82 to 0.88 V at 125 C and 1.62 V (preamp
-* bench). PMOS sources beside the loads lifted it, but their mismatch
-* added more offset than the pair removes, so they are left out.
-xloadp VDD OUTP VSS sky130_fd_pr__res_high_po w=0.69 l=16.3
-xloadn VDD OUTN VSS sky130_fd_pr__res_high_po w=0.69 l=16.3
+* to pull the pole below 300 MHz at ss_cold. l = 18.6 gives the gain back that
+* the bleed's output resistance takes at ss_cold (6.11 there, against 6).
+xloadp VDD OUTP VSS sky130_fd_pr__res_high_po w=0.69 l=18.6
+xloadn VDD OUTN VSS sky130_fd_pr__res_high_po w=0.69 l=18.6
 
 .ends turc_preamp

@@ -1,10 +1,10 @@
 * turc_trimdac: VREF resistor string and 5-level transmission-gate tree
 
-* one string unit, about 2.1 kOhm
+* one string unit, about 2.36 kOhm
 * Every code tap is made of this unit, so the steps between codes are equal
 * with the head resistance included, at any corner and temperature.
 .subckt turc_trimdac_unit A B VSS
-xres A B VSS sky130_fd_pr__res_high_po w=0.35 l=1.15
+xres A B VSS sky130_fd_pr__res_high_po w=0.35 l=1.4
 .ends turc_trimdac_unit
 
 * 2:1 selector, B passes while S is high
@@ -75,21 +75,23 @@ xseg1 T1 T0 VSS turc_trimdac_unit
 * The bottom only sets the string current and with it the step size. It has
 * 12 heads where 397 units would have 397, and the heads have no temperature
 * coefficient in the models, so the step falls by a few percent from -40 C to
-* 125 C (the trim bench's drift and step rows hold it). l = 69.11 matches
+* 125 C (the trim bench's drift and step rows hold it). l = 77.37 matches
 * 397/12 units at 27 C on the typical models, from an operating point of one
 * unit against one long resistor.
-xbottom0 T0 B1 VSS sky130_fd_pr__res_high_po w=0.35 l=69.11
-xbottom1 B1 B2 VSS sky130_fd_pr__res_high_po w=0.35 l=69.11
-xbottom2 B2 B3 VSS sky130_fd_pr__res_high_po w=0.35 l=69.11
-xbottom3 B3 B4 VSS sky130_fd_pr__res_high_po w=0.35 l=69.11
-xbottom4 B4 B5 VSS sky130_fd_pr__res_high_po w=0.35 l=69.11
-xbottom5 B5 B6 VSS sky130_fd_pr__res_high_po w=0.35 l=69.11
-xbottom6 B6 B7 VSS sky130_fd_pr__res_high_po w=0.35 l=69.11
-xbottom7 B7 B8 VSS sky130_fd_pr__res_high_po w=0.35 l=69.11
-xbottom8 B8 B9 VSS sky130_fd_pr__res_high_po w=0.35 l=69.11
-xbottom9 B9 B10 VSS sky130_fd_pr__res_high_po w=0.35 l=69.11
-xbottom10 B10 B11 VSS sky130_fd_pr__res_high_po w=0.35 l=69.11
-xbottom11 B11 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=69.11
+* The unit is 1.4 um long, 12% more resistance than the first cut's 1.15 um,
+* so that four strings draw under 4 uA from VREF at 125 C and 1.62 V.
+xbottom0 T0 B1 VSS sky130_fd_pr__res_high_po w=0.35 l=77.37
+xbottom1 B1 B2 VSS sky130_fd_pr__res_high_po w=0.35 l=77.37
+xbottom2 B2 B3 VSS sky130_fd_pr__res_high_po w=0.35 l=77.37
+xbottom3 B3 B4 VSS sky130_fd_pr__res_high_po w=0.35 l=77.37
+xbottom4 B4 B5 VSS sky130_fd_pr__res_high_po w=0.35 l=77.37
+xbottom5 B5 B6 VSS sky130_fd_pr__res_high_po w=0.35 l=77.37
+xbottom6 B6 B7 VSS sky130_fd_pr__res_high_po w=0.35 l=77.37
+xbottom7 B7 B8 VSS sky130_fd_pr__res_high_po w=0.35 l=77.37
+xbottom8 B8 B9 VSS sky130_fd_pr__res_high_po w=0.35 l=77.37
+xbottom9 B9 B10 VSS sky130_fd_pr__res_high_po w=0.35 l=77.37
+xbottom10 B10 B11 VSS sky130_fd_pr__res_high_po w=0.35 l=77.37
+xbottom11 B11 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=77.37
 
 * tree, TRIM0 at the taps
 xl1_0 T0 T1 TRIM0 TRIM0B L1_0 VREF VSS turc_trimdac_mux

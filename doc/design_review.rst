@@ -247,3 +247,123 @@ signoff/turc.toml (or a project test) that fails if the fault comes back.
        corner in the .ci/run of commit 137e2f8.
      - own_offsets; tests/logic comparator model, which needs four edges
        after a change of eight codes, so test_search fails the old wait
+
+Review of the drawn core
+------------------------
+
+The drawn comparator, the model and the logic bench were reviewed on landed
+commit 5c0a5db by reading the netlists, the layout script and the benches, by
+short runs around the extracted comparator, and by cases outside CI. R3 and
+R4 (the model's delay fit and the logic bench's parameters) are left for the
+work on hysteresis control, which is judged on both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Offset row on a held-out set of 20 seeds at ss_cold: 2.04 mV, one die
+       two codes off, and every ss_cold residual of the form 8 uV times
+       (2^n - 1). The extracted comparator did not resolve about 1 mV within
+       the high phase, the buffer kept its last value, and both the trim
+       search and the offset search counted it as a fresh decision. At ss,
+       125 C, 1.62 V the calibration landed 1.5 codes low with no mismatch.
+     - serious
+     - The latch stalled with both outputs near 0.74 V at ss_cold, where the
+       standard PMOS cross pair sat in weak inversion (0.76 ns an e-fold).
+       Its PMOS are now LVT, about 90 ps an e-fold. The offset bench counts
+       every vote and trial whose latch outputs were less than VDD/2 apart at
+       the clock's fall and prints no residual after one, and it starts from
+       an initial state instead of ngspice's transient fallback.
+     - unresolved_band and unresolved_band_hot_low (delay bench, at most
+       0.1 mV); offset_unresolved and offset_unresolved_hot_low (no unresolved
+       vote or trial in 20 seeds); offset_hot_low; a third seed draw outside
+       CI (doc/comparator.md)
+   * - R2
+     - Extracted delay 1.95 ns at ss_cold and 2.17 ns at ss, 125 C, 1.62 V
+       against 0.83 ns on the schematic, most of it in the wiring of the
+       buffer (0.81 ns) and of the latch outputs (0.39 ns).
+     - serious
+     - Buffer gates and output inverter doubled with a 3 um QB pull-up, the
+       buffer drawn in metal1 standing on the latch outputs, the latch's PMOS
+       cross pair LVT (R1), one Magic cell a block placed close together,
+       and a PMOS bleed that keeps the preamp output common mode above 1.1 V
+       at 125 C and 1.62 V.
+     - delay and delay_stretch (turc_comp.toml and turc.toml);
+       delay_hot_low and delay_hot_low_stretch at ss, 125 C, 1.62 V;
+       preamp_cm_hot_low
+   * - R5
+     - The delay bench stepped VREF at the clock's fall, so the polarities
+       saw 5 mV plus and minus 0.6 mV, and took 5 mV from zero difference
+       instead of the trip point (2.06 ns at a true 5 mV at ss_cold).
+     - moderate
+     - The bench first finds the comparator's own trip point at code 16 by
+       bisection, then holds 5 mV either side of it, static, from its own
+       operating point. A reference step in the middle of the reset phase did
+       not settle at the preamp inputs (about 1 ns) before the next edge, so
+       each polarity starts with the buffer holding the other decision.
+     - delay (prints trip_mv and the band beside the delays)
+   * - R6
+     - tap_recovery was sampled 1.3 ns after a clock edge, inside that edge's
+       kickback dip. The preamp common mode at 125 C and 1.62 V had three
+       attempts that all kept the constant-gm tail.
+     - moderate
+     - tap_recovery is read as CK3 starts the rise whose decision the
+       register loads first (17th edge after CAL falls), with the limit
+       unchanged. The preamp has a PMOS bleed, seven 2/1 LVT units a side
+       mirrored from IB, and 0.69/18.6 loads.
+     - tap_recovery; preamp_cm_hot_low, preamp_gain, preamp_pole
+   * - R7
+     - 34 estimated wire capacitors sat inside turc, turc_bias and
+       turc_clkbuf, where an integrator's LVS meets them and an extraction
+       counts them twice.
+     - moderate
+     - Moved into benches/turc_harness.spice and the benches that place the
+       bias or the clock buffer alone, on the flattened node names.
+     - no capacitor line in circuits/ (the before-stop check of the
+       repository); every bench's figures unchanged at tt on the schematic
+   * - R8
+     - A missing kit ended in "No import routine for sky130 library cell";
+       make run redrew a layout whose use was not stated; README and
+       datasheet disagreed on RST_N; no section on placing TURC in a chip;
+       layout/turc_comp.tcl was 945 lines drawn flat.
+     - ease of use
+     - make setup checks PDK_ROOT for sky130A; the README says that make run
+       simulates the extraction of the drawn comparator; one RST_N rule in
+       both; a README section on placing TURC; one Magic script and cell a
+       block with shared drawing procedures.
+     - make setup; LVS of turc_comp (signoff/turc_comp.toml)
+
+Review of the plan for the fourth ratio and hysteresis control
+--------------------------------------------------------------
+
+The plan for the fourth threshold and hysteresis control was reviewed by
+reading and arithmetic against the landed design. Only H2 is built so far,
+because it changes the drawn comparator that the later work reuses. H1 and H3
+to H5 come with hysteresis control and the fourth comparator, which stand in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - H2
+     - Four trim strings as drawn would draw 4.28 uA from VREF at ff, 125 C
+       and 1.62 V against the vref_load row's 4 uA.
+     - serious
+     - Every string unit is 1.4 um long instead of 1.15 um (12% more
+       resistance) and the bottom resistors 77.37 um instead of 69.11 um, so
+       the step is unchanged and each string draws about 12% less. The trim
+       DAC is redrawn with them.
+     - vref_load (three strings today); trim_step and trim_range; early_reset
+       and own_offsets for the slower settling of the string

@@ -61,10 +61,30 @@ The crossings of the specification's ranges were run once outside CI, and so wer
 | VBAT | analog in | 2.5 to 5.5 V | battery; may be present while VDD is off |
 | VREF | analog in | 0.9 V | reference from the bench; may be driven while VDD is off |
 | CLK | in | 200 MHz, VDD levels | the converter's phase clock; the comparators decide on its rising edge |
-| RST_N | in | VDD levels | asynchronous active-low reset, held low at least 2 us after VDD reaches 1.62 V; calibration starts at its release |
+| RST_N | in | VDD levels | asynchronous active-low reset. RST_N must be low until VDD reaches 1.62 V. On a supply ramp of 100 ns it may be released as VDD crosses 1.62 V, and on a slower ramp once VDD has settled. Calibration starts at its release, or when BIAS_OK rises if that is later |
 | ABOVE3, ABOVE2, ABOVE1 | out | VDD levels | registered decisions, ABOVEk high when VBAT is above threshold k (2.7, 3.3, 4.2 V) |
 | UV, R43, R32, R21 | out | VDD levels | one-hot ratio select; UV below 2.7 V, then 4:3, 3:2 and 2:1 |
 | CAL_DONE | out | VDD levels | high once every trim code is found and ABOVE holds a decision made on the taps |
+
+## Placing TURC in a chip
+
+The IP is the subcircuit turc in circuits/turc.spice, with the ports of the pin table in the order VDD VSS VBAT VREF CLK RST_N ABOVE3 ABOVE2 ABOVE1 UV R43 R32 R21 CAL_DONE. It needs these files:
+
+| view | files |
+|---|---|
+| netlist | every circuits/*.spice: turc and the blocks below it (turc_divider, turc_bias, turc_clkbuf and turc_comp with turc_inswitch, turc_preamp, turc_trimdac, turc_latch and turc_buffer) |
+| logic | build/logic/turc_logic.spice, written by `make logic` from sky130_fd_sc_hd cells, for LVS and transistor-level simulation, or rtl/turc_logic.sv to synthesise turc_logic in the chip's own flow |
+| layout | layout/, the Magic scripts that draw the comparator turc_comp into build/layout when `make layout` runs. The divider, bias, clock buffer and the top level are not drawn yet |
+
+The netlists hold kit devices only. The wire loads that we estimated for the top level are bench loads in benches/turc_harness.spice, so an LVS of the placed IP meets no capacitor of ours and its extraction replaces them. The benches assume the following around turc, and a placement that departs from it should be simulated again:
+
+| net | what the benches assume |
+|---|---|
+| VREF | 0.9 V behind 100 Ohm, the only source impedance simulated; the datasheet (Operating conditions) gives the current it must supply |
+| CLK | 200 MHz, 50 % duty cycle, 50 ps edges from a 50 Ohm source in the whole-circuit benches (80 ps in the delay, decision and model benches) |
+| VDD, VBAT, RST_N | 0.5 Ohm, 0.2 Ohm and 1 kOhm sources |
+| outputs | the input of one sky130_fd_sc_hd__buf_1 each in the transistor benches, 10 fF in the logic flow |
+| wiring inside turc | 15 fF on each tap, 30 fF on VREF and CAL, 10 fF on CK1 to CK3, CKL, BIAS_OK and each bias output, 12 fF on each decision and trim bit, 5 fF on the bias mirror gates and the clock buffer's inner node. This is about 80 um of minimum-width metal at 0.15 fF/um between comparators placed 60 um apart beside the logic |
 
 ## Using it
 
@@ -72,7 +92,7 @@ Two commands do everything on a fresh machine of this kind (the EDA tools of the
 
 | command | what it does |
 |---|---|
-| `make run` | builds the logic views and the layout and runs the whole circuit at tt, printing the ratio that TURC selects at each VBAT level of a staircase from 2.5 V to 5.5 V, and where its waveform table lies |
+| `make run` | builds the logic views, draws the layout and runs the function bench of signoff/turc.toml at tt, printing the ratio that TURC selects at each VBAT level of a staircase from 2.5 V to 5.5 V, and where its waveform table lies. The run simulates turc_comp from the Magic extraction of the drawn layout (its [[cell]] entry in signoff/turc.toml), the other blocks from their schematics in circuits/ and the logic as RTL through d_cosim. The netlist it used is build/run/spec/function/tt/cells.spice |
 | `make test` | builds everything from source, runs the project's own tests, then `signoff run` on signoff/turc_comp.toml (the drawn comparator: DRC, LVS, extraction and its delay row) and on signoff/turc.toml (every row, with the comparator simulated from its extraction) |
 
 Other targets:
@@ -98,7 +118,7 @@ The project needs the `signoff` command of this machine. It is the project's sig
 | folder | content |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, turc.spice at the top; turc_divider.spice is typed out by scripts/divider.tcl |
-| layout/ | turc_comp.tcl, the Magic script that draws the comparator core from the kit's device generators |
+| layout/ | one Magic script a block of the comparator core (turc_inswitch, turc_preamp, turc_trimdac, turc_latch, turc_buffer), the drawing procedures they share (draw.tcl), and turc_comp.tcl, which places the block cells and wires them |
 | rtl/ | turc_logic.sv, the calibration sequencer, decision register and ratio decoder |
 | model/ | the real-number SystemVerilog model: divider, comparator and the top around rtl/turc_logic.sv |
 | flow/ | the script, configuration and constraints of the stock OpenROAD flow for turc_logic |

@@ -33,7 +33,7 @@ We use LVT PMOS in the mirror because a standard pfet_01v8 needs about 1.2 V of 
 
 ### Outputs
 
-IB1, IB2 and IB3 are each two repeated units of the mirror PMOS, so each sources 10 uA at tt into the comparator's IB diode. Each output net carries a 10 fF wire estimate. The outputs have about 0.8 V of headroom at ss_cold with the diode at 0.8 V.
+IB1, IB2 and IB3 are each two repeated units of the mirror PMOS, so each sources 10 uA at tt into the comparator's IB diode. The benches load each output net with a 10 fF wire estimate (benches/turc_harness.spice), which is not part of the block. The outputs have about 0.8 V of headroom at ss_cold with the diode at 0.8 V.
 
 The constant-gm current follows mobility and resistance, so it moves a lot over the corners:
 
@@ -90,7 +90,7 @@ A run takes about 3 s of CPU. The bench was also run at the crossings of the ran
 
 ## Clock buffer (turc_clkbuf)
 
-The buffer is two inverter stages, so every output has the polarity of CLK. A shared first stage (8/0.15 PMOS, 3/0.15 NMOS in two fingers) drives four second-stage drivers, one per output. CK1, CK2 and CK3 use identical drivers (7/0.15 and 2.5/0.15 in two fingers) so that the three latch clocks see the same delay. CKL drives the clock pins of the synthesised logic (32 dfrtp_1 and 4 dfstp_1) and its wire with four fingers of 4/0.15 and 1.5/0.15. turc.spice adds a 10 fF wire estimate on each output, and the net between the stages carries 5 fF.
+The buffer is two inverter stages, so every output has the polarity of CLK. A shared first stage (8/0.15 PMOS, 3/0.15 NMOS in two fingers) drives four second-stage drivers, one per output. CK1, CK2 and CK3 use identical drivers (7/0.15 and 2.5/0.15 in two fingers) so that the three latch clocks see the same delay. CKL drives the clock pins of the synthesised logic (32 dfrtp_1 and 4 dfstp_1) and its wire with four fingers of 4/0.15 and 1.5/0.15. The benches add a 10 fF wire estimate on each output and 5 fF on the net between the stages, outside the block.
 
 The clock bench (benches/clock.sp) drives CLK as the harness does (50 ps edges through 50 Ohm) and loads CK1 to CK3 with a turc_latch each and CKL with the synthesised logic, held in reset so that only its clock tree moves. The figures below come from `signoff sim signoff/turc.toml clock` on 2026-12-24, schematic; the clock_edge row holds the slowest edge to 100 ps.
 

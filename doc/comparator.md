@@ -35,22 +35,23 @@ Two PMOS dummies of the gate size with source and drain on MID, driven by CALB, 
 | trim tail | five copies of the diode | 50 uA, so the trim pair runs at the main pair's current density |
 | main pair | nfet_01v8_lvt, twelve 3.5/0.5 instances a side (21 um2) | the area sets most of the untrimmed offset; moderate inversion keeps VGS near 0.65 V at ss_cold |
 | trim pair | nfet_01v8_lvt, six 3.5/0.5 instances a side | same finger as the main pair, half its gm |
-| loads | res_high_po 0.69/16.3 (about 8.2 kOhm) | gain near 7; the narrow drawable width keeps the pole above 300 MHz |
+| output bleed | a copy of the IB diode into a PMOS diode of two pfet_01v8_lvt 2/1 units, and seven such units a side on the outputs | takes 35 uA a side off the loads, so the output common mode stays above 1.1 V at 125 C and 1.62 V |
+| loads | res_high_po 0.69/18.6 (about 9.2 kOhm) | gain above 6 at ss_cold with the bleed; the narrow drawable width keeps the pole above 300 MHz |
 
-The loads set the output common mode, and no common-mode feedback is used. The tails follow the bias current, so the preamp draws about 150 uA at tt.
+The loads and the bleed set the output common mode, and no common-mode feedback is used. The tails follow the bias current, so the preamp draws about 160 uA at tt, 10 uA of it in the bleed's reference.
 
 | preamp bench (schematic, latch and buffer as load) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| differential gain | 6.79 | 6.23 | 7.25 |
-| pole | 368 MHz | 305 MHz | 427 MHz |
-| output common mode | 1.21 V | 1.17 V | 1.16 V |
-| output common mode at 125 C and 1.62 V | 0.85 V | 0.88 V | 0.82 V |
+| differential gain | 6.57 | 6.11 | 6.90 |
+| pole | 372 MHz | 305 MHz | 442 MHz |
+| output common mode | 1.44 V | 1.34 V | 1.50 V |
+| output common mode at 125 C and 1.62 V | 1.16 V | 1.17 V | 1.14 V |
 
-The common mode at 125 C and 1.62 V is the one figure of the preamp that misses its own target of 1.1 V (preamp_cm_hot_low row, in signoff/pending). The drop across a load is the tail current times the load. With a constant-gm tail and a fixed gain it follows I/gm, which grows with temperature, and the low supply takes the rest. The latch still decides there, with a schematic delay of 0.90 ns at ff, 125 C and 1.62 V, but the margin for the extracted layout under the 1.5 ns stretch row is smaller than at the sign-off corners. The attempts are listed under the failures below.
+These figures come from `signoff sim signoff/turc.toml preamp --corner tt,ss_cold,ff_hot --samples 0`, and the same with `--at temp=125 --at vdd=1.62`, on the working tree of 2026-12-25. Without the bleed the drop across a load is the whole tail current times the load. With a constant-gm tail and a fixed gain it follows I/gm, which grows with temperature, so the common mode fell to 0.82 to 0.88 V at 125 C and 1.62 V. The bleed takes 35 uA of the 75 uA on each side past the load. Its units have only 0.28 to 0.31 V across them at ss_cold, close to the edge of saturation, and their output resistance takes 7 to 11% off the gain there, which the longer loads give back. The margins left at ss_cold are small, 1.8% on the gain row and 1.7% on the pole row. The attempts that led to it are listed under the open items.
 
 ### turc_trimdac
 
-The string runs from VREF to VSS. Its 35 code-tap segments are one unit each, a res_high_po of 0.35 by 1.15 um (about 2.1 kOhm), so the steps between codes are equal with the head resistance included, at every corner. Tap 31 is VREF itself and the taps below it are one unit apart. The segment between taps 15 and 16 is two parallel pairs of units, which keeps its resistance at one unit and gives the half-step tap at its middle. The bottom of the string, 397 units of resistance, is twelve long resistors of 0.35 by 69.11 um. It only sets the string current, so its missing heads change the step size a little with temperature, which the trim_drift row holds. The string draws about 1 uA from VREF.
+The string runs from VREF to VSS. Its 35 code-tap segments are one unit each, a res_high_po of 0.35 by 1.4 um (about 2.36 kOhm), so the steps between codes are equal with the head resistance included, at every corner. Tap 31 is VREF itself and the taps below it are one unit apart. The segment between taps 15 and 16 is two parallel pairs of units, which keeps its resistance at one unit and gives the half-step tap at its middle. The bottom of the string, 397 units of resistance, is twelve long resistors of 0.35 by 77.37 um. It only sets the string current, so its missing heads change the step size a little with temperature, which the trim_drift row holds. The string draws about 0.9 uA from VREF. The units were 1.15 um long at first, and were made 12% more resistive with the bottom to match, so that four strings stay under the vref_load row's 4 uA at 125 C and 1.62 V with the step unchanged.
 
 The tree has five levels of 2:1 selectors, TRIM0 at the taps and TRIM4 at TRP. Each selector is a pair of transmission gates with an LVT PMOS of 4/0.35 and an LVT NMOS of 1/0.15. The PMOS sit in a VREF well, because in a VDD well their p+ on the string would feed a VREF driven while VDD is held at zero into VDD (235 uA in the first cut). A tree can only pass a tap that lies between its neighbours, so the code is monotonic by construction. TRN comes from one more selector, the half-step tap while CAL is low and tap 16 while it is high. Inverters inside the block make the complements of TRIM and CAL.
 
@@ -60,36 +61,38 @@ Each trial of the search waits before its three decisions, so TRP settles throug
 
 ### turc_latch
 
-A StrongARM latch with a clocked tail of 4/0.15, an input pair of 4/0.5 (2 um2 each), a cross-coupled NMOS pair of 2/0.3 and PMOS pair of 3/0.3, and four reset PMOS of 1/0.15 on the outputs and the inner nodes. The inner nodes are precharged so that no charge from the last decision skews the next one. The cross-coupled devices are longer than minimum because their mismatch dominated the latch offset at 0.15 um. The layout is meant to be mirror-symmetric about the line between the two halves.
+A StrongARM latch with a clocked tail of 4/0.15, an input pair of 4/0.5 (2 um2 each), a cross-coupled NMOS pair of 2/0.3 and an LVT PMOS pair of 3/0.35, and four reset PMOS of 1/0.15 on the outputs and the inner nodes. The inner nodes are precharged so that no charge from the last decision skews the next one. The cross-coupled NMOS are longer than minimum because their mismatch dominated the latch offset at 0.15 um. The layout is mirror-symmetric about the line between the two halves.
+
+The PMOS pair is LVT because of the regeneration at ss_cold. With standard PMOS at ss, -40 C and 1.62 V, both outputs fell to about 0.74 V and stayed there, with both cross pairs in weak inversion, and the latch needed 0.76 ns for each e-fold of its imbalance. A 1 mV difference at its inputs was resolved 2.0 ns after the clock edge and 0.3 mV not at all within the 2.45 ns high phase (latch alone with the buffer as load and 4 fF on each output, a scratch deck run with `signoff sim`, working tree of 2026-12-25). With LVT PMOS the e-fold takes about 90 ps, 0.3 mV resolves in 0.68 ns at ss_cold and 0.89 ns at ss, 125 C, 1.62 V, and 30 uV in about 1.0 ns at every corner of that deck. The delay bench's unresolved band holds the whole comparator to this.
 
 ### turc_buffer
 
-The buffer is a NOR set-reset latch that is set only while LATN is low and LATP still high, and reset only in the opposite case. A latch side counts as high above the switching point of a high-detector inverter (3/0.15 PMOS over 0.42/0.15 NMOS), well above mid-supply, and as low below the point of a NOR with two series PMOS, well below it. Both StrongARM outputs fall together at the start of every decision and, near a zero input, stay close for a long time. In that window neither set nor reset is asserted, so OUT changes once per decision and only after the outputs have separated. Both latch outputs see the same gates. The output inverter (2/0.15 PMOS, 1/0.15 NMOS) drives OUT, and a dummy inverter on Q keeps the two latch nodes equally loaded.
+The buffer is a NOR set-reset latch that is set only while LATN is low and LATP still high, and reset only in the opposite case. A latch side counts as high above the switching point of a high-detector inverter (3/0.15 PMOS over 0.42/0.15 NMOS), well above mid-supply, and as low below the point of a NOR with two series 2/0.15 PMOS and 0.84/0.15 NMOS, well below it. Both StrongARM outputs fall together at the start of every decision and, near a zero input, stay close for a long time. In that window neither set nor reset is asserted, so OUT changes once per decision and only after the outputs have separated. Both latch outputs see the same gates. The NOR latch has the same 2/0.84 sizes, with a 3 um series pull-up on QB, whose rise sits on the path of every falling decision. The output inverter (4/0.15 PMOS, 2/0.15 NMOS) drives OUT, and a dummy inverter of the same size on Q keeps the two latch nodes equally loaded. These gates were twice smaller in the first drawn comparator, where the buffer's wiring cost 0.81 ns of its 1.95 ns delay at ss_cold.
 
 On a slow ramp across the trip (decision bench, VREF falling 2 mV in 1 us, 200 decisions), OUT never glitched. The latest OUT edge after its clock edge was 1.37 ns at tt, 2.77 ns at ss_cold and 1.71 ns at ff, 125 C and 1.62 V. The vote gate that reads OUT then still had 3.54, 2.07 and 3.20 ns before the next logic clock edge (decision_slack row, at least 0.5 ns), so none of the 200 decisions, 10 uV apart across the trip, reached the sampling flip-flop inside its setup window. A narrower input window than these 10 uV steps has not been simulated. The tt figures come from a run before the final preamp sizing.
 
 ### turc_comp
 
-turc_comp holds one of each block and an inverter that makes CALB for the input switch, with a 3 fF wire estimate on CALB.
+turc_comp holds one of each block and an inverter that makes CALB for the input switch.
 
 ## Testbenches
 
 | bench | circuit | figures |
 |---|---|---|
-| delay | turc_comp clocked by turc_clkbuf from a 200 MHz source (80 ps edges, 50 Ohm), IB from turc_bias, code 16 and CAL low from tie cells, tap held at 0.9 V through 20 kOhm and 0.33 pF, OUT into the three gates of the synthesised logic that read it (maj3_1, nand2_1, a22o_1, each into a clkinv_1) and 12 fF of wire | delay_ns, delay_rise_ns, delay_fall_ns |
+| delay | turc_comp clocked by turc_clkbuf from a 200 MHz source (80 ps edges, 50 Ohm), IB from turc_bias, code 16 and CAL low from tie cells, tap held at 0.9 V through 20 kOhm and 0.33 pF, OUT into the three gates of the synthesised logic that read it (maj3_1, nand2_1, a22o_1, each into a clkinv_1) and 12 fF of wire | trip_mv, unresolved_band_mv, resolution_50uv_ns, delay_ns, delay_rise_ns, delay_fall_ns |
 | preamp | preamp with trim DAC at code 16, latch and buffer as the load | cm_v, drop_v, gain, pole_mhz |
 | decision | the delay bench's comparator with VREF falling 2 mV across the trip in 1 us | glitches, latest_edge_ns, vote_slack_ns |
 | inswitch | input switch between the tap's source impedance and the preamp | on-resistance, calibration error, tap leak |
 | noise | tap resistor and C_f, input switch, preamp with trim DAC at code 16, bias, latch in reset as the load | input_mv_rms and its terms |
 | trim | input switch, trim DAC, preamp with the latch as load, bias, TRIM bits through buf_2 cells | step, range, monotonicity, half step, drift, untrimmed null |
-| offset | one comparator with bias, clock buffer, kit cells and the RTL, the tap driven through 20 kOhm and 0.33 pF | residual_mv, untrimmed_estimate_mv, code |
+| offset | one comparator with bias, clock buffer, kit cells and the RTL, the tap driven through 20 kOhm and 0.33 pF | residual_mv, untrimmed_estimate_mv, code, unresolved_votes, unresolved_trials, unresolved_reads |
 | held_code | the offset bench twice with one seed, calibrated at one temperature limit and searched at the other with the code held | held_residual_mv |
 
-In the delay bench the tap stays at 0.9 V and the bench reference steps between 0.905 V and 0.895 V in the middle of each reset phase. Every decision is then made on a settled 5 mV overdrive whose sign is opposite to the one before it, so every OUT edge is a real transition. Cycles 6 to 9 are measured, and the deck prints nothing if a measure is missing, an edge comes more than 4.5 ns after its clock, or OUT settles to the wrong level.
+In the delay bench the tap stays at 0.9 V and the bench reference is static in every transient. The deck first finds the comparator's own trip point at code 16 by bisection over plus and minus 4 mV, each trial a short transient from the operating point that reads the latch outputs at the first clock fall. Outputs apart by more than VDD/2 are a decision, and anything less is an unresolved trial, which only bounds the band of unresolved inputs. Both edges of that band are then bisected to 2 uV, and unresolved_band_mv is its width (zero when no trial was unresolved). The delay is then measured 5 mV above and 5 mV below the trip point, each from its own operating point, with the latch outputs started so that the buffer holds the other decision and OUT must turn over on the first edge. A reference step in the middle of the reset phase was tried first, but the preamp inputs follow VREF with about 1 ns, and part of the step also lands on the tap and takes about 15 ns to leave it, so the next decision never saw a settled 5 mV. The deck prints nothing if a measure fails, the decisions are out of order, the trip lies outside the range or the search takes more than 40 trials.
 
 The trim bench finds the null of every code by interpolation on a five-point DC sweep of 0.5 mV around a prediction from the previous code, with a coarse 8 mV sweep whenever that misses. The trim DAC gets its own CAL there, so the inputs stay on the tap while TRN moves to tap 16. The drift figure repeats all 32 codes at -40 C and 125 C at the corner's process and supply.
 
-The offset bench drives the tap through TAP1's Thevenin resistance (20 kOhm, the highest of the three) and C_f, so latch kickback moves the tap as it does in the circuit. A parameter holds the tap at another level while CAL is high, which the offset_hot_tap row sets to 1.833 V, TAP1 at VBAT 5.5 V. The search starts 16 cycles after CAL_DONE, so that a tap held high in calibration has returned. Another parameter holds the trim code, which scripts/held_code.tcl uses to calibrate at one temperature limit and search at the other with the same mismatch seed.
+The offset bench drives the tap through TAP1's Thevenin resistance (20 kOhm, the highest of the three) and C_f, so latch kickback moves the tap as it does in the circuit. A parameter holds the tap at another level while CAL is high, which the offset_hot_tap row sets to 1.833 V, TAP1 at VBAT 5.5 V. The search starts 16 cycles after CAL_DONE, so that a tap held high in calibration has returned. Another parameter holds the trim code, which scripts/held_code.tcl uses to calibrate at one temperature limit and search at the other with the same mismatch seed. The search has nine bits of 16 uV (plus and minus 4.1 mV, twice the offset row's limit). The bench reads the latch outputs at every clock fall of its comparator from the release of reset to the end of the search. The cycles that the calibration takes as votes and the search as trials are marked by the bench logic (15 and 9 of them), and a read whose latch outputs are less than VDD/2 apart counts as unresolved. After any unresolved read the bench prints no residual, because the buffer then holds the previous decision and the search would count it as a fresh one. An initial state on the latch outputs lets ngspice find the operating point without its transient fallback, which at ss_cold had left OUT at 0.36 V.
 
 The noise bench integrates the differential output noise from 1 kHz to 1 GHz and divides it by the gain at 1 kHz. The terms come from ngspice's per-device totals. The preamp term is what remains after the tap and switch terms, so it also holds the DAC, the bias and the latch input devices. The latch's own noise during regeneration is not visible to .noise, so we add it as a stated estimate: 1.1 mV rms at the latch input (the differential kT/C of 10 fF integration nodes at 125 C) divided by the gain. The 1/f part is small, since starting the integral at 100 kHz instead of 1 kHz changes the output total by 0.05%. The tap term also shows that the poly resistors make noise in .noise, because it comes out near the kT/C of the tap node and would be zero for a silent resistor.
 
@@ -109,7 +112,7 @@ Attempt 2 was run before the T-switch input network was merged in.
 
 A second draw of seeds was run outside CI with `signoff sim signoff/turc.toml offset --corner tt,ss_cold,ff_hot --seed 2` on the drawn comparator (seeds 20001 to 20020). On the layout of commit f5d2011 it was run at ss_cold only. The worst residual there is 1.016 mV and the untrimmed sigma 2.07 mV. A first run of the same draw at all three corners, on the layout before the latch's inner-node runs moved to metal4 (drawn offset +1.1 mV), gave untrimmed sigmas of 2.15, 2.01 and 2.16 mV at tt, ss_cold and ff_hot. Its worst residuals were 0.78 and 0.62 mV at tt and ff_hot and 2.04 mV at ss_cold (seed 20001, code 9), which misses the 2 mV row. The same seed gives 0.008 mV on the final layout. The sigma stays near 2.1 mV in both draws, well inside the 3.5 mV target, and the 15.8 mV trim range covers 4 sigma plus the drawn offset.
 
-Note that the searched residuals fall on a few values (-1.016, -0.504, -0.248, -0.008, +0.504 mV). These are codes of the form 512 - 2^k or 512 + 2^k - 1, where every trial after one change of decision went the same way. The search is tested against a lagged input in tests/bench, so the cause is probably in the comparator and its source impedance. Each decision may leave a decision-dependent part of its kickback on the tap or the trim nodes into the next cycles, which would look like hysteresis to the search. We have not analysed this yet. It bounds the resolution of the offset figure to a few tenths of a millivolt.
+The searched residuals of the first drawn comparator fell on a few values (-1.016, -0.504, -0.248, -0.008, +0.504 mV), codes of the form 512 - 2^k or 512 + 2^k - 1 of the ten-bit search then in use, where every trial after one change of decision went the same way. The cause was the latch: at ss_cold it did not resolve inputs of about 1 mV within the high phase, the buffer kept the previous decision, and both the trim search and the offset search took it as a fresh one (see turc_latch). The offset bench now counts those reads.
 
 ## Design failures met
 
@@ -133,7 +136,27 @@ Note that the searched residuals fall on a few values (-1.016, -0.504, -0.248, -
 
 ## Open items
 
-- The preamp output common mode at 125 C and 1.62 V misses its 1.1 V target (preamp_cm_hot_low).
+- The preamp output common mode at 125 C and 1.62 V misses its 1.1 V target (preamp_cm_hot_low). The first three attempts are in the design failures above: the first cut, PMOS current sources beside the loads, and the doubled pair of the design. The fourth was a PMOS bleed mirrored from IB. A copy of the IB diode pulls 10 uA through a diode of two pfet_01v8_lvt units, and N units a side take 5 uA each off the loads, so less of the tail current drops across them. It was run on scratch copies of turc_preamp with the other blocks of commit 5c0a5db, in the preamp bench on the schematic (`signoff sim` of a scratch configuration with `--corner tt,ss_cold,ff_hot --samples 0`, and again with `--at temp=125 --at vdd=1.62`, working tree of 2026-12-25).
+
+| preamp | gain, ss_cold (6 to 10) | pole, ss_cold (at least 300 MHz) | common mode, lowest corner (at least 1.1 V) | common mode at 125 C, 1.62 V (at least 1.1 V) |
+|---|---|---|---|---|
+| the design, no bleed | 6.23 | 341 MHz | 1.16 V | 0.82 to 0.88 V |
+| five 2/1 units a side (25 uA) | 5.80 | 340 MHz | 1.31 V | 1.09 to 1.13 V |
+| six 2/1 units | 5.61 | 348 MHz | 1.34 V | 1.14 to 1.17 V |
+| six 2/1 units, loads 0.69/17.5 | 6.00 | 319 MHz | 1.32 V | 1.11 to 1.15 V |
+| six 2/1 units, loads 0.69/17.8 | 6.10 | 313 MHz | 1.32 V | 1.11 to 1.14 V |
+| seven 2/1 units, loads 0.69/18.2 | 5.98 | 314 MHz | 1.34 V | 1.15 to 1.18 V |
+| seven 2/1 units, loads 0.69/18.6 | 6.11 | 306 MHz | 1.34 V | 1.14 to 1.17 V |
+| seven 2/1 units, loads 0.69/19.0 | 6.24 | 298 MHz | 1.33 V | 1.13 to 1.16 V |
+| six 2/0.5 units, loads 0.69/17.5 | 5.91 | 327 MHz | 1.31 V | 1.14 to 1.15 V |
+| six 3/1 units, loads 0.69/17.5 | 6.07 | 298 MHz | 1.33 V | 1.12 to 1.15 V |
+| six 4/2 units, loads 0.69/17.5 | 6.15 | 275 MHz | 1.33 V | 1.12 to 1.15 V |
+
+Gain and pole are lowest at ss_cold in every case. There the bleed devices have only 0.28 to 0.31 V across them, close to the edge of saturation, and their output resistance takes 7 to 11 % off the gain. Longer loads give the gain back and lower the pole, and wider or longer bleed devices add drain capacitance, which also lowers the pole. Seven 2/1 units with 0.69/18.6 loads meet all four preamp rows at the three corners and at 125 C and 1.62 V, with 1.8 % margin on the gain and 1.9 % on the pole at ss_cold. Its trim step (1.021 to 1.025 mV), trim range (15.79 to 15.86 mV) and noise estimate (0.28 to 0.32 mV rms) match the design's at the three corners (trim and noise benches, same configuration).
+
+The bleed adds the mismatch of its own current but takes current out of the loads, whose mismatch then counts for less. We estimated the preamp's own offset on a DC null bench, the preamp bench's circuit with the input-referred offset at code 16 taken from two operating points, with 100 mismatch samples at tt (seeds 1 to 100, `--samples 100`). The sigma was 2.14 mV for the design and 2.18 mV with seven units and 18.6 um loads. The difference between the two, sample by sample, is 0.95 mV rms, and a bootstrap of the ratio gives 1.02 with a 90 % interval of 0.95 to 1.10. The first 20 samples alone gave 1.22 and 1.56 mV, so 20 samples are too few to compare these two.
+
+The bleed is not in circuits/turc_preamp.spice. It must be drawn first, and its margins on gain and pole at ss_cold are under 2 %, so the rows of the whole comparator (delay, offset, decision, tap_recovery) have to be rerun on its extraction before it is kept.
 - With the drawn comparator, TAP3 is 6.0 mV short of its static level 85 ns after CAL falls at ss_cold (tap_recovery, 4.5 mV). The handover row still has no wrong output there. The attempts so far are below. The charge comes mostly from the main and trim pair gates, which set the untrimmed offset, and from the input wiring. The remaining levers are a longer wait after CAL (three more cycles fit in 48) and a different tap filter, which the review and the architecture's C_f rule out.
 
 | attempt | TAP3 shortfall at ss_cold | run |

@@ -11,7 +11,7 @@ Every figure below names its corner, its source and the run that made it. The co
 | source | meaning |
 |---|---|
 | extracted | turc_comp simulated from its Magic extraction (capacitance only), the other blocks from their schematics |
-| schematic | the hand-written subcircuits, with junction areas and estimated wire loads |
+| schematic | the hand-written subcircuits with junction areas, and the estimated wire loads that the benches add |
 | model | the real-number SystemVerilog model of doc/model.md, with parameters fitted at the named corner |
 | routed | the logic after the stock OpenROAD flow, timed on its extracted parasitics |
 
@@ -58,7 +58,9 @@ The clock's high phase is the window in which the latch must resolve. At 5 mV of
 
 ## Power-up and reset
 
-RST_N must be low while VDD comes up. The logic holds every output low and the comparators in calibration until both RST_N and BIAS_OK have passed two-flop synchronisers, so RST_N may be released as early as the moment VDD reaches 1.62 V. The early_reset row releases it there, pulls it low again after the first calibration and compares the two sets of codes, which agreed exactly at every corner (extracted, CI ccd3ff0). We recommend holding RST_N low for 2 us after VDD reaches 1.62 V, which covers the bias start-up with margin.
+RST_N must be low until VDD reaches 1.62 V. On a supply ramp of 100 ns it may be released as VDD crosses 1.62 V, and on a slower ramp once VDD has settled.
+
+The logic holds every output low and the comparators in calibration until both RST_N and BIAS_OK have passed two-flop synchronisers, so the bias start-up needs no wait of its own. The early_reset row releases RST_N as VDD crosses 1.62 V on a 100 ns ramp, with VREF ramping alongside and VBAT at 3.7 V, pulls it low again after the first calibration and compares the two sets of codes, which agreed exactly at every corner (extracted, CI ccd3ff0). The powerup_function row releases it 2 us after the end of a 100 ns and of a 100 us ramp (extracted, CI ccd3ff0). A release while VDD is still rising on a ramp slower than 100 ns has not been simulated.
 
 | figure | tt | ss_cold | ff_hot | source, run |
 |---|---|---|---|---|

@@ -17,7 +17,7 @@ The blocks keep their own failures in doc/bias.md, doc/comparator.md and doc/log
 | the decision bench found no crossing at ss_cold with the drawn comparator | the 2 mV ramp was centred on 0.9 V, and the uncalibrated drawn comparator's own offset at code 16 lies outside it | an 8 mV ramp over the same microsecond |
 | tap recovery 6.0 mV at ss_cold against 4.5 mV with the drawn comparator (schematic 3.4 to 3.8 mV) | the extracted wiring on INP and the T-switch middle node (about 58 fF) takes more charge from the taps when CAL falls | not fixed yet, listed in signoff/pending |
 | offset residuals clustered at 8, 24, 56, 120, 248 and 504 uV, (2^k - 1/2) steps of the search | once the search drove the tap through 20 kOhm and C_f, a trial of three cycles left up to a sixth of each step unsettled, so decisions near the trip were taken on the previous input | bit k of the search holds its input k + 3 cycles; tests/bench has a case with a 9 ns lag that the three-cycle search fails |
-| calibration and power runs with the drawn comparator found no operating point and timed out (CI preview at commit 5f1af2b) | three shorted dummy resistors in the trim DAC's layout had a node of their own that reached nothing else, so the matrix was singular | the dummies are tied to VSS in layout/turc_comp.tcl |
+| calibration and power runs with the drawn comparator found no operating point and timed out (CI preview at commit 5f1af2b) | three shorted dummy resistors in the trim DAC's layout had a node of their own that reached nothing else, so the matrix was singular | the dummies are tied to VSS in the trim DAC's layout script (now layout/turc_trimdac.tcl) |
 | the whole-circuit benches with d_cosim ran with trtol at 1 | ngspice lowers trtol from 7 to 1 for the whole circuit as soon as it holds an XSPICE code model | `set xtrtol=7` in those decks; 42% less CPU on the trip bench with the same trip points |
 | early_reset spent most of its run at tt and ff_hot waiting for a late release timed for ss_cold | the late release came at a fixed 1.65 us | a digital bench instrument pulls RST_N low 2 to 12 falling clock edges after the first CAL_DONE and stops the run after the second; 201 s at tt instead of about 700 s |
 | delays.dat of `make model-params` on commit 2c24434 listed every model delay as missed, although the model's own delay run resolved them all | the two sources of the table were keyed differently | one key, overdrive and direction, for both sources in scripts/model.tcl; the run on commit 7851bc2 fills both columns |
