@@ -17,9 +17,15 @@ xpassbn Y S B VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xpassbp Y SB B VREF sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends turc_trimdac_mux
 
+* complement driver
+* Four times the minimum inverter. Each complement line carries 40 to 90 fF
+* of gates and wire, and with a minimum inverter its edge lagged the true
+* line so long that both gates of a selector conducted, shorting string taps
+* whose recovery outlasted the trial. The calibration then ended about a
+* code low at ss, 125 C and 1.62 V on the extracted comparator.
 .subckt turc_trimdac_inv A Y VDD VSS
-xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 .ends turc_trimdac_inv
 
 .subckt turc_trimdac VREF CAL TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TRP TRN VDD VSS

@@ -279,7 +279,11 @@ work on hysteresis control, which is judged on both.
        Its PMOS are now LVT, about 90 ps an e-fold. The offset bench counts
        every vote and trial whose latch outputs were less than VDD/2 apart at
        the clock's fall and prints no residual after one, and it starts from
-       an initial state instead of ngspice's transient fallback.
+       an initial state instead of ngspice's transient fallback. With the
+       latch resolving, a held-out draw still ended a code low at ss, 125 C,
+       1.62 V (worst 2.09 mV), from the slow edges of the trim DAC's
+       complement lines; their inverters are now four times wider (worst
+       1.02 mV on the same seeds).
      - unresolved_band and unresolved_band_hot_low (delay bench, at most
        0.1 mV); offset_unresolved and offset_unresolved_hot_low (no unresolved
        vote or trial in 20 seeds); offset_hot_low; a third seed draw outside

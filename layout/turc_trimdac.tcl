@@ -87,10 +87,10 @@ foreach m $muxes {
 # code inverters, one column each left of the tree
 for {set i 0} {$i < 6} {incr i} {
     set xi [expr {-6.0 - 2.6 * $i}]
-    mos inv${i}n nfet_01v8 0.42 0.15 $xi 0
-    mos inv${i}p pfet_01v8 0.84 0.15 $xi $yp
-    set ynm 0.995
-    set ypm [expr {$yp + 1.25}]
+    mos inv${i}n nfet_01v8 1.68 0.15 $xi 0
+    mos inv${i}p pfet_01v8 3.36 0.15 $xi $yp
+    set ynm [expr {0.785 + 1.68 / 2.0}]
+    set ypm [expr {$yp + 0.83 + 3.36 / 2.0}]
     gatevia inv${i}n top
     gatevia inv${i}p bottom
     set xo [expr {$xi + 0.9}]
@@ -193,7 +193,7 @@ set xl -20.5
 set xr [expr {$tap(31) + 0.5}]
 wire m1 $xl 0 [expr {$tap(31) + 3.0}] 0 0.23
 wire m1 -19.8 $yp -5.2 $yp 0.23
-rect nwell -20.06 [expr {$yp - 0.27}] -4.94 [expr {$yp + 2.77}]
+rect nwell -20.06 [expr {$yp - 0.27}] -4.94 [expr {$yp + 3.36 + 1.66 + 0.27}]
 wire m1 -1.78 $yp $xr $yp 0.23
 rect nwell -2.05 [expr {$yp - 0.27}] [expr {$xr + 0.27}] [expr {$yp + 5.93}]
 stack $tap(31) $yp

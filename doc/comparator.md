@@ -53,7 +53,7 @@ These figures come from `signoff sim signoff/turc.toml preamp --corner tt,ss_col
 
 The string runs from VREF to VSS. Its 35 code-tap segments are one unit each, a res_high_po of 0.35 by 1.4 um (about 2.36 kOhm), so the steps between codes are equal with the head resistance included, at every corner. Tap 31 is VREF itself and the taps below it are one unit apart. The segment between taps 15 and 16 is two parallel pairs of units, which keeps its resistance at one unit and gives the half-step tap at its middle. The bottom of the string, 397 units of resistance, is twelve long resistors of 0.35 by 77.37 um. It only sets the string current, so its missing heads change the step size a little with temperature, which the trim_drift row holds. The string draws about 0.9 uA from VREF. The units were 1.15 um long at first, and were made 12% more resistive with the bottom to match, so that four strings stay under the vref_load row's 4 uA at 125 C and 1.62 V with the step unchanged.
 
-The tree has five levels of 2:1 selectors, TRIM0 at the taps and TRIM4 at TRP. Each selector is a pair of transmission gates with an LVT PMOS of 4/0.35 and an LVT NMOS of 1/0.15. The PMOS sit in a VREF well, because in a VDD well their p+ on the string would feed a VREF driven while VDD is held at zero into VDD (235 uA in the first cut). A tree can only pass a tap that lies between its neighbours, so the code is monotonic by construction. TRN comes from one more selector, the half-step tap while CAL is low and tap 16 while it is high. Inverters inside the block make the complements of TRIM and CAL.
+The tree has five levels of 2:1 selectors, TRIM0 at the taps and TRIM4 at TRP. Each selector is a pair of transmission gates with an LVT PMOS of 4/0.35 and an LVT NMOS of 1/0.15. The PMOS sit in a VREF well, because in a VDD well their p+ on the string would feed a VREF driven while VDD is held at zero into VDD (235 uA in the first cut). A tree can only pass a tap that lies between its neighbours, so the code is monotonic by construction. TRN comes from one more selector, the half-step tap while CAL is low and tap 16 while it is high. Inverters inside the block (3.36/0.15 PMOS, 1.68/0.15 NMOS) make the complements of TRIM and CAL. They are four times the minimum size because each complement line carries 40 to 90 fF of gates and wire on the drawn comparator, and with minimum inverters the calibration at ss, 125 C and 1.62 V ended about a code low (see the design failures).
 
 At the input, one tap step is worth half its size, because the trim pair has half the gm of the main pair. At the end codes the trim pair sees plus and minus 33 mV and loses a little of its gm, which the trim_range row (at least 14 mV) bounds.
 
@@ -112,6 +112,19 @@ Attempt 2 was run before the T-switch input network was merged in.
 
 A second draw of seeds was run outside CI with `signoff sim signoff/turc.toml offset --corner tt,ss_cold,ff_hot --seed 2` on the drawn comparator (seeds 20001 to 20020). On the layout of commit f5d2011 it was run at ss_cold only. The worst residual there is 1.016 mV and the untrimmed sigma 2.07 mV. A first run of the same draw at all three corners, on the layout before the latch's inner-node runs moved to metal4 (drawn offset +1.1 mV), gave untrimmed sigmas of 2.15, 2.01 and 2.16 mV at tt, ss_cold and ff_hot. Its worst residuals were 0.78 and 0.62 mV at tt and ff_hot and 2.04 mV at ss_cold (seed 20001, code 9), which misses the 2 mV row. The same seed gives 0.008 mV on the final layout. The sigma stays near 2.1 mV in both draws, well inside the 3.5 mV target, and the 15.8 mV trim range covers 4 sigma plus the drawn offset.
 
+A third draw of seeds (seed 3, dice 30001 to 30020) was run outside CI on the comparator as drawn now, with `signoff sim signoff/turc.toml offset --corner tt,ss_cold,ff_hot --samples 20 --seed 3` on the working tree of 2026-12-25, which also ran the offset rows of ss, 125 C and 1.62 V at each process. No vote or trial was unresolved in any of the 120 runs.
+
+| corner | worst residual | mean signed residual | untrimmed sigma |
+|---|---|---|---|
+| tt | 1.00 mV | -0.45 mV | 2.09 mV |
+| ss_cold | 1.16 mV | -0.14 mV | 2.02 mV |
+| ff_hot | 0.82 mV | -0.34 mV | 2.11 mV |
+| tt, 125 C, 1.62 V | 0.97 mV | -0.48 mV | |
+| ss, 125 C, 1.62 V | 1.02 mV | -0.51 mV | |
+| ff, 125 C, 1.62 V | 0.82 mV | -0.26 mV | |
+
+The residuals still lean negative by a few tenths of a millivolt at every corner, on the schematic too (-0.20 mV at ss, 125 C, 1.62 V), so some of the calibration's view of the offset differs from the offset in operation. Before the wider code inverters the same draw gave a worst of 2.09 mV at ss, 125 C and 1.62 V (design failures below).
+
 The searched residuals of the first drawn comparator fell on a few values (-1.016, -0.504, -0.248, -0.008, +0.504 mV), codes of the form 512 - 2^k or 512 + 2^k - 1 of the ten-bit search then in use, where every trial after one change of decision went the same way. The cause was the latch: at ss_cold it did not resolve inputs of about 1 mV within the high phase, the buffer kept the previous decision, and both the trim search and the offset search took it as a fresh one (see turc_latch). The offset bench now counts those reads.
 
 ## Design failures met
@@ -133,10 +146,26 @@ The searched residuals of the first drawn comparator fell on a few values (-1.01
 | output common mode 0.78 to 0.83 V at 125 C and 1.62 V | the load drop follows I/gm of a constant-gm tail | not fixed; PMOS current sources beside the loads gave 1.02 to 1.15 V but raised the preamp's offset sigma from 2.4 to 3.7 mV (scratch deck, tt, 20 seeds), and the doubled pair with 100 uA tails gives 0.82 to 0.88 V |
 | pole 273 MHz at ss_cold with 1.41 um loads | the wider drawable poly adds capacitance to the outputs | loads at 0.69 um |
 | one OUT glitch in 200 decisions at ff, 125 C and 1.62 V with the drawn comparator (decision_glitches_hot_low, .ci/run of commit f5d2011); none on the schematic | the extracted load on the latch outputs slows their separation at that corner; the exact sequence in the failing cycle was not traced | high detector PMOS at 3 um, which raises the point above which a side counts as high; a copy of the extracted netlist with that change gave no glitch, and so did the drawn layout (signoff sim of the decision bench at its four runs, 2026-12-24), with the extracted delay at ss_cold 1.95 ns against 1.94 ns before (turc_comp.toml in the .ci/runs of commits d4d4fab and f5d2011) |
+| at ss_cold the drawn comparator did not resolve about 1 mV within the 2.45 ns high phase, so the buffer replayed the last decision and both searches counted it (review of commit 5c0a5db; 37 of 132 edges in one offset run) | with standard PMOS in the latch's cross pair, both outputs stalled near 0.74 V at ss, -40 C, 1.62 V with both cross pairs in weak inversion, 0.76 ns an e-fold | LVT PMOS cross pair (90 ps an e-fold); the delay bench prints the unresolved band and the offset bench counts unresolved votes and trials (unresolved_band, offset_unresolved rows) |
+| residuals after calibration all negative at ss, 125 C, 1.62 V on the drawn comparator, mean -1.29 mV and worst 2.09 mV over 20 held-out seeds (seed 3), against a mean of -0.20 mV on the schematic | the trim complement lines, driven by minimum inverters, carried 40 to 90 fF on the extraction, and their slow edges disturbed the tree after each code change for longer than the trial waits, so the search ended about a code low. Most likely both gates of a selector conducted for a while and shorted two string taps, whose recovery through the 1 MOhm string is slow; we did not probe the tree nodes to confirm it | complement inverters four times wider; mean -0.51 mV and worst 1.02 mV on the same seeds. The cause was found on copies of the extraction with groups of capacitors removed (table below) |
+
+The offset bench at ss, 125 C and 1.62 V with seed 3 (20 dice, `signoff sim` of scratch configurations whose turc_comp schematic is a copy of the extraction, working tree of 2026-12-25) gave these signed residuals:
+
+| netlist | mean | worst |
+|---|---|---|
+| schematic | -0.20 mV | 0.84 mV |
+| extraction as drawn (the same as the signoff run on the layout) | -1.29 mV | 2.09 mV |
+| extraction, couplings of INP and INN made symmetric | -1.17 mV | 2.06 mV |
+| extraction, no capacitance on the input switch, INP, INN and TAP | -0.96 mV | 1.93 mV |
+| extraction, no capacitance on TRP and TRN | -0.94 mV | 2.06 mV |
+| extraction, no capacitance on the tree and string nodes | -1.03 mV | 2.06 mV |
+| extraction, no capacitance on any trim DAC net, the code lines included | -0.39 mV | 0.90 mV |
+| extraction with the complement inverters four times wider | -0.51 mV | 1.02 mV |
+| layout with the wider inverters (`signoff sim signoff/turc.toml offset`) | -0.51 mV | 1.02 mV |
 
 ## Open items
 
-- The preamp output common mode at 125 C and 1.62 V misses its 1.1 V target (preamp_cm_hot_low). The first three attempts are in the design failures above: the first cut, PMOS current sources beside the loads, and the doubled pair of the design. The fourth was a PMOS bleed mirrored from IB. A copy of the IB diode pulls 10 uA through a diode of two pfet_01v8_lvt units, and N units a side take 5 uA each off the loads, so less of the tail current drops across them. It was run on scratch copies of turc_preamp with the other blocks of commit 5c0a5db, in the preamp bench on the schematic (`signoff sim` of a scratch configuration with `--corner tt,ss_cold,ff_hot --samples 0`, and again with `--at temp=125 --at vdd=1.62`, working tree of 2026-12-25).
+- Closed since: the preamp output common mode at 125 C and 1.62 V missed its 1.1 V target (preamp_cm_hot_low). The first three attempts are in the design failures above: the first cut, PMOS current sources beside the loads, and the doubled pair. The fourth, which is now the design, was a PMOS bleed mirrored from IB. A copy of the IB diode pulls 10 uA through a diode of two pfet_01v8_lvt units, and N units a side take 5 uA each off the loads, so less of the tail current drops across them. It was run on scratch copies of turc_preamp with the other blocks of commit 5c0a5db, in the preamp bench on the schematic (`signoff sim` of a scratch configuration with `--corner tt,ss_cold,ff_hot --samples 0`, and again with `--at temp=125 --at vdd=1.62`, working tree of 2026-12-25).
 
 | preamp | gain, ss_cold (6 to 10) | pole, ss_cold (at least 300 MHz) | common mode, lowest corner (at least 1.1 V) | common mode at 125 C, 1.62 V (at least 1.1 V) |
 |---|---|---|---|---|
@@ -156,7 +185,7 @@ Gain and pole are lowest at ss_cold in every case. There the bleed devices have 
 
 The bleed adds the mismatch of its own current but takes current out of the loads, whose mismatch then counts for less. We estimated the preamp's own offset on a DC null bench, the preamp bench's circuit with the input-referred offset at code 16 taken from two operating points, with 100 mismatch samples at tt (seeds 1 to 100, `--samples 100`). The sigma was 2.14 mV for the design and 2.18 mV with seven units and 18.6 um loads. The difference between the two, sample by sample, is 0.95 mV rms, and a bootstrap of the ratio gives 1.02 with a 90 % interval of 0.95 to 1.10. The first 20 samples alone gave 1.22 and 1.56 mV, so 20 samples are too few to compare these two.
 
-The bleed is not in circuits/turc_preamp.spice. It must be drawn first, and its margins on gain and pole at ss_cold are under 2 %, so the rows of the whole comparator (delay, offset, decision, tap_recovery) have to be rerun on its extraction before it is kept.
+The bleed with seven units and 0.69/18.6 loads is now in circuits/turc_preamp.spice and drawn. With it the extracted delay at ss, 125 C and 1.62 V fell from 1.47 to 1.05 ns, because the latch's input pair sees a higher common mode there (layout notes, doc/layout.md).
 - With the drawn comparator, TAP3 is 6.0 mV short of its static level 85 ns after CAL falls at ss_cold (tap_recovery, 4.5 mV). The handover row still has no wrong output there. The attempts so far are below. The charge comes mostly from the main and trim pair gates, which set the untrimmed offset, and from the input wiring. The remaining levers are a longer wait after CAL (three more cycles fit in 48) and a different tap filter, which the review and the architecture's C_f rule out.
 
 | attempt | TAP3 shortfall at ss_cold | run |
@@ -165,7 +194,6 @@ The bleed is not in circuits/turc_preamp.spice. It must be drawn first, and its 
 | 8 um gates, no input capacitors, CALB dummies (the design) | 3.4 to 3.8 mV schematic, 6.0 mV extracted | .ci/run of commit f5d2011 for the extracted figure |
 | main and trim pairs cut from 12 and 6 to 8 and 4 fingers a side, not kept | 5.0 mV | the handover deck of that run at ss_cold by hand, on a copy of its extracted netlist with the fingers removed (wiring unchanged); it would raise the untrimmed sigma by about a fifth |
 - Closed since: in the early_reset bench at ss_cold, the comparator given +7 mV calibrated to code 7 where 8 or 9 is right, and own_offsets read 1.76 mV against 1.5 (.ci/run of commit f5d2011). The same happened with the offsets of comparators 1 and 2 swapped, so it followed the code and not the position. We probed that calibration by hand, with the early_reset deck of the .ci/run of commit f5d2011 at ss_cold and TRP, TRN, INP and INN saved. After the code changes to 8, TRP - TRN reads -13.4, -15.2 and -15.9 mV on the next three edges and settles near -16.5 mV, so the decisions of the trial see up to 0.7 mV less correction at the input. INP - INN, with both inputs on their shunts, is kicked to -1.0 mV by the code change and is still -0.6 to -0.2 mV on those edges. The three decisions read 0 and the fourth reads 1, so the majority takes the wrong side of a code that was within 1 mV of the trip. The trim DAC's output resistance is largest at the low codes, where the tap is about 50 kOhm from VREF down the string, and at ss_cold the extracted tree nodes and trim wires (7 to 20 fF each) add to the load. With the tree's NMOS made three times and its PMOS twice as wide in a copy of the extracted netlist, TRP - TRN read -12.3 to -15.7 mV on the same edges, within 0.3 mV of the drawn sizes, and the code was still 7, so the string's resistance and not the switches sets the settling. A lower string resistance costs VREF current (vref_load) and a longer trial for every bit costs calibration cycles. Bit 4, however, is tried at the held code and needs no wait, so its two edges went to bit 3 (doc/logic.md). With that logic the comparator given +7 mV ends at code 8 at every corner and own_offsets reads 0.725 mV at tt, ss_cold and ff_hot, with the same codes after the early and the late release (`signoff sim signoff/turc.toml early_reset --corner tt,ss_cold,ff_hot --samples 0` on the extracted comparator, on the working tree that became commit 391058a, and the .ci/run of commit 137e2f8).
-- The searched residuals fall on a few values (see Results), which may point to decisions that depend on the one before.
 - The latch noise term is an estimate and not a simulation.
 - The settling of TRP within a trial has no bench of its own. The probe above is the only measurement of it, and bits 2 to 0 still wait two cycles for changes of four codes and less.
 - The on-resistance of the T-switch is 3.5 kOhm at ss_cold near 0.9 V, above the plan's 2 kOhm, and small against the divider.
