@@ -63,6 +63,10 @@ craw2 raw2 0 12f
 * held apart for the operating point only, and the clock, low at t = 0,
 * resets them at once while the buffer keeps OUT low.
 .ic v(xcomp.latp)=0 v(xcomp.latn)={vdd}
+* More gmin and source steps than ngspice's default. With the default, two of
+* the 20 seeds at ss_cold under KLU failed both and fell back to a transient
+* operating point; with 200 steps gmin stepping completed in both.
+.options gminsteps=200 srcsteps=200
 
 * Search input, a bench instrument
 * The ninth bit set alone gives VREF, so codes below 256 are negative inputs.

@@ -15,43 +15,49 @@ TURC is a self-calibrating three-threshold ratio selector for a SKY130 power-man
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit ccd3ff0 on 2026-12-25 (8 cores), which ran `signoff run` on signoff/turc_comp.toml and signoff/turc.toml and ended SIGNOFF PASS and SIGNOFF OPEN. turc_comp is drawn: signoff/turc_comp.toml passed DRC (KLayout and Magic), LVS and extraction, its delay row on the extraction and its planted layout fault. Every bench of signoff/turc.toml that instantiates turc_comp simulated its extraction (circuit column "extracted"); the other blocks are simulated from their schematics, since only turc_comp is drawn. In the logic column, RTL means turc_logic ran as SystemVerilog in Icarus through d_cosim, cells means the synthesised logic ran as kit cells at transistor level, model means the logic ran inside the behavioural model in Icarus, routed means the stock OpenROAD flow, and none means the bench has no logic.
+The figures below come from one run of `.ci/run` on a clean clone of commit RUNCOMMIT on 2026-12-25 (8 cores), which ran `signoff run` on signoff/turc_comp.toml and signoff/turc.toml and ended SIGNOFF PASS and SIGNOFF OPEN. turc_comp is drawn: signoff/turc_comp.toml passed DRC (KLayout and Magic), LVS and extraction, its delay row on the extraction and its planted layout fault. Every bench of signoff/turc.toml that instantiates turc_comp simulated its extraction (circuit column "extracted"); the other blocks are simulated from their schematics, since only turc_comp is drawn, and signoff's own lines therefore say "on the schematic". In the logic column, RTL means turc_logic ran as SystemVerilog in Icarus through d_cosim, cells means the synthesised logic ran as kit cells at transistor level, model means the logic ran inside the behavioural model in Icarus, routed means the stock OpenROAD flow, and none means the bench has no logic.
 
-Everything that failed is on the list in signoff/pending: tap_recovery and preamp_cm_hot_low, both rows of our own. The datasheet (doc/datasheet.md) gives the figures an integrator needs, each with its corner, source and run.
+Everything that failed is on the list in signoff/pending: tap_recovery, a row of our own, and the fourth ratio and hysteresis control, which are not built yet. The datasheet (doc/datasheet.md) gives the figures an integrator needs, each with its corner, source and run.
 
 | row | limit | tt | ss_cold | ff_hot | circuit | logic | status |
 |---|---|---|---|---|---|---|---|
-| delay, 5 mV overdrive, worse polarity | at most 2.5 ns (stretch 1.5) | 1.23 | 1.95 | 1.04 | extracted | none | met; stretch missed at ss_cold |
-| offset, residual after calibration, worst of 20 seeds | at most 2 mV (stretch 1) | 0.78 | 1.02 | 0.74 | extracted | RTL | met; stretch missed in 12 of 60 runs |
-| untrimmed_sigma, 20 seeds (own) | at most 3.5 mV | 1.97 | 1.96 | 2.00 | extracted | RTL | met |
-| offset_hot_tap, calibration with the tap at 1.833 V, 125 C, 1.62 V (own) | at most 2 mV | 0.49 | 1.54 | 0.25 | extracted | RTL | met |
-| held_code_offset, 5 seeds, -40 C / 125 C (own) | at most 2 mV | 1.26 / 1.78 | | | extracted | RTL | met |
+| delay, 5 mV about the comparator's own trip point, worse polarity | at most 2.5 ns (stretch 1.5) | 0.70 | 0.94 | 0.63 | extracted | none | met, stretch met |
+| delay_hot_low (own), the same at ss, 125 C, 1.62 V | at most 2.5 ns (stretch 1.5) | | 1.04 | | extracted | none | met, stretch met |
+| unresolved_band (own), inputs about the trip whose latch outputs are under VDD/2 apart at the clock's fall, also at ss, 125 C, 1.62 V | at most 0.1 mV | 0 | 0 / 0 | 0 | extracted | none | met (zero means under 2 uV) |
+| offset, residual after calibration, worst of 20 seeds | at most 2 mV (stretch 1) | 1.05 | 1.14 | 0.92 | extracted | RTL | met; stretch missed |
+| offset_hot_low (own), the same at ss, 125 C, 1.62 V | at most 2 mV | | 1.26 | | extracted | RTL | met |
+| offset_unresolved, offset_unresolved_hot_low (own), unresolved votes and trials in those runs | 0 | 0 | 0 / 0 | 0 | extracted | RTL | met |
+| untrimmed_sigma (own), 20 seeds | at most 3.5 mV | 2.79 | 2.73 | 2.76 | extracted | RTL | met |
+| offset_hot_tap (own), calibration with the tap at 1.833 V, 125 C, 1.62 V | at most 2 mV | 0.90 | 0.90 | 0.87 | extracted | RTL | met |
+| held_code_offset (own), 5 seeds, -40 C / 125 C | at most 2 mV | 1.26 / 1.02 | | | extracted | RTL | met |
 | function_tt and function, wrong ratio outputs | 0 errors | 0 | 0 | 0 | extracted | RTL | met |
-| trip, error at 2.7 / 3.3 / 4.2 V | at most 1 % | 0.13 / 0.16 / 0.19 | 0.22 / 0.25 / 0.28 | 0.13 / 0.13 / 0.16 | extracted | RTL | met |
+| trip, error at 2.7 / 3.3 / 4.2 V | at most 1 % | 0.18 / 0.21 / 0.21 | 0.27 / 0.30 / 0.30 | 0.15 / 0.18 / 0.18 | extracted | RTL | met |
 | calibration, release to CAL_DONE | at most 48 cycles | 45 | 45 | 45 | extracted | cells | met |
-| power at VBAT 3.7 V | at most 2 mW | 1.48 | | | extracted | cells | met |
+| power at VBAT 3.7 V | at most 2 mW | 1.54 | | | extracted | cells | met |
 | noise, input-referred | at most 0.6 mV rms | 0.29 | 0.28 | 0.32 | schematic | none | met |
-| startup, bias within 5 % | at most 2 us | 0.52 | 0.64 | 0.23 | schematic | none | met |
+| startup, bias within 5 % | at most 2 us | 0.51 | 0.65 | 0.22 | schematic | none | met |
 | logic_reset | 0 unknowns | 0 (Icarus) | | | | RTL | met |
-| model_delay, model against transistor delay at 5 mV | within 15 % | 0.78 | 0.15 | 1.53 | model and extracted | none | met |
-| model_trim_step / model_trim_cover (own), the model's step and range over sigma | 0.9 to 1.2 mV, at least 4 | 1.025 / 7.26 | 1.008 / 7.14 | 1.021 / 7.18 | model and extracted | none | met |
+| model_delay, model against transistor delay at 5 mV | within 15 % | 0.17 | 0.22 | 2.39 | model and extracted | none | met |
+| model_trim_step / model_trim_cover (own), the model's step and range over sigma | 0.9 to 1.2 mV, at least 4 | 1.025 / 6.43 | 1.022 / 6.37 | 1.022 / 6.41 | model and extracted | none | met |
 | logic_bench, failing cases of 16 | 0 | 0 | | | | model | met |
 | flow_setup / flow_hold / flow_route, 200 MHz, slow and fast with 5 % derate | at least 0 ns, at least 0 ns, 0 | 0.568 / 0.090 / 0 | | | | routed | met |
 | handover (own), errors at 2.65 and 4.3 V | 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted | RTL | met |
-| tap_recovery (own), TAP3 shortfall 85 ns after CAL | at most 4.5 mV | 4.72 | 5.98 | 4.61 | extracted | RTL | open (signoff/pending); 3.4 to 3.8 mV on the schematic |
-| early_reset / own_offsets (own) | at most 1 code, at most 1.5 mV | 0 / 0.73 | 0 / 0.73 | 0 / 0.73 | extracted | RTL | met; 1.76 mV at ss_cold before bit 3 of the search waited four edges (doc/logic.md) |
-| trim_step / range / drift (own) | 0.9 to 1.2, at least 14, at most 1 mV | 1.025 / 15.86 / 0.21 | 1.022 / 15.81 / 0.20 | 1.021 / 15.79 / 0.22 | schematic | none | met |
-| trim_monotonic, trim_half_step, trim_step_min (own) | 0 codes, 0.4 to 0.65 mV, at least 0.5 mV | 0 / 0.523 / 0.98 | 0 / 0.527 / 0.96 | 0 / 0.516 / 1.00 | schematic | none | met |
-| powerup_back, 100 ns and 100 us ramps (own) | at most 1 uA | 1.5e-11 | 3.5e-11 | 1e-12 | extracted | RTL | met |
+| tap_recovery (own), TAP3 shortfall at the edge of the first registered decision | at most 4.5 mV | 4.15 | 5.53 | 2.51 | extracted | RTL | open (signoff/pending) |
+| early_reset / own_offsets (own) | at most 1 code, at most 1.5 mV | 0 / 0.73 | 0 / 0.43 | 0 / 0.73 | extracted | RTL | met |
+| trim_step / range / drift (own) | 0.9 to 1.2, at least 14, at most 1 mV | 1.025 / 15.86 / 0.18 | 1.022 / 15.81 / 0.17 | 1.022 / 15.81 / 0.19 | schematic | none | met |
+| trim_monotonic, trim_half_step, trim_step_min (own) | 0 codes, 0.4 to 0.65 mV, at least 0.5 mV | 0 / 0.523 / 0.98 | 0 / 0.526 / 0.96 | 0 / 0.517 / 1.00 | schematic | none | met |
+| powerup_back, 100 ns and 100 us ramps (own) | at most 1 uA | 4.8e-12 | 5.6e-12 | 9.3e-12 | extracted | RTL | met |
 | powerup_function (own) | 0 errors | 0 | 0 | 0 | extracted | RTL | met |
-| preamp_cm / gain / pole (own) | at least 1.1 V, 6 to 10, at least 300 MHz | 1.21 / 6.79 / 405 | 1.17 / 6.23 / 341 | 1.16 / 7.25 / 467 | schematic | none | met |
-| preamp_cm_hot_low, 125 C and 1.62 V (own) | at least 1.1 V | 0.85 | 0.88 | 0.82 | schematic | none | open (signoff/pending) |
-| decision_glitches / decision_slack (own) | 0, at least 0.5 ns | 0 / 2.78 | 0 / 1.91 | 0 / 3.27 | extracted | none | met |
+| preamp_cm / gain / pole (own) | at least 1.1 V, 6 to 10, at least 300 MHz | 1.44 / 6.57 / 372 | 1.34 / 6.11 / 305 | 1.50 / 6.90 / 442 | schematic | none | met |
+| preamp_cm_hot_low, 125 C and 1.62 V (own) | at least 1.1 V | 1.16 | 1.17 | 1.14 | schematic | none | met |
+| decision_glitches / decision_slack (own) | 0, at least 0.5 ns | 0 / 3.92 | 0 / 3.46 | 0 / 3.84 | extracted | none | met |
 | decision_glitches_hot_low, ff, 125 C, 1.62 V (own) | 0 | | | 0 | extracted | none | met |
-| vref_load / tap_leak, 125 C and 1.62 V (own) | at most 4 uA, at most 100 nA | 2.83 / 1.3 | 2.57 / 1.1 | 3.21 / 1.2 | schematic | none | met |
+| vref_load / tap_leak, 125 C and 1.62 V (own) | at most 4 uA, at most 100 nA | 2.53 / 2.2 | 2.30 / 1.9 | 2.87 / 0.6 | schematic | none | met |
 | clock_edge (own) | at most 100 ps | 68 | 83 | 66 | schematic | none | met |
 
-The crossings of the specification's ranges were run once outside CI, and so were a second draw of offset seeds and the trip bench with the logic at transistor level (doc/verification.md, doc/comparator.md). The planted faults are [[fault]] entries, each a patch applied to a copy: bias_no_kick (must fail the startup row), layout_main_finger (LVS of turc_comp), trim_tail_fingers (model_trim_step, through the trim step that the model takes from the extracted comparator) and logic_majority_twice (the logic bench).
+vref_load counts three trim strings. Each string is 12% more resistive than in the first drawn comparator, so that a fourth will still fit the 4 uA (2.87 uA times four thirds is 3.83 uA).
+
+A third draw of offset seeds was run outside CI (doc/comparator.md, Results): worst residual 1.16 mV at ss_cold and 1.02 mV at ss, 125 C, 1.62 V, with no unresolved vote or trial. The crossings of the specification's ranges were last run on the schematic comparator (doc/verification.md), and not again on this drawing. The planted faults are [[fault]] entries, each a patch applied to a copy: bias_no_kick (must fail the startup row), layout_main_finger (LVS of turc_comp), trim_tail_fingers (model_trim_step, through the trim step that the model takes from the extracted comparator) and logic_majority_twice (the logic bench).
 
 ## Pins
 
