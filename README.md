@@ -15,7 +15,7 @@ TURC is a self-calibrating three-threshold ratio selector for a SKY130 power-man
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit RUNCOMMIT on 2026-12-25 (8 cores), which ran `signoff run` on signoff/turc_comp.toml and signoff/turc.toml and ended SIGNOFF PASS and SIGNOFF OPEN. turc_comp is drawn: signoff/turc_comp.toml passed DRC (KLayout and Magic), LVS and extraction, its delay row on the extraction and its planted layout fault. Every bench of signoff/turc.toml that instantiates turc_comp simulated its extraction (circuit column "extracted"); the other blocks are simulated from their schematics, since only turc_comp is drawn, and signoff's own lines therefore say "on the schematic". In the logic column, RTL means turc_logic ran as SystemVerilog in Icarus through d_cosim, cells means the synthesised logic ran as kit cells at transistor level, model means the logic ran inside the behavioural model in Icarus, routed means the stock OpenROAD flow, and none means the bench has no logic.
+The figures below come from one run of `.ci/run` on a clean clone of commit 37699e9 on 2026-12-25 (8 cores), which ran `signoff run` on signoff/turc_comp.toml and signoff/turc.toml and ended SIGNOFF PASS and SIGNOFF OPEN. turc_comp is drawn: signoff/turc_comp.toml passed DRC (KLayout and Magic), LVS and extraction, its delay row on the extraction and its planted layout fault. Every bench of signoff/turc.toml that instantiates turc_comp simulated its extraction (circuit column "extracted"); the other blocks are simulated from their schematics, since only turc_comp is drawn, and signoff's own lines therefore say "on the schematic". In the logic column, RTL means turc_logic ran as SystemVerilog in Icarus through d_cosim, cells means the synthesised logic ran as kit cells at transistor level, model means the logic ran inside the behavioural model in Icarus, routed means the stock OpenROAD flow, and none means the bench has no logic.
 
 Everything that failed is on the list in signoff/pending: tap_recovery, a row of our own, and the fourth ratio and hysteresis control, which are not built yet. The datasheet (doc/datasheet.md) gives the figures an integrator needs, each with its corner, source and run.
 
@@ -57,7 +57,7 @@ Everything that failed is on the list in signoff/pending: tap_recovery, a row of
 
 vref_load counts three trim strings. Each string is 12% more resistive than in the first drawn comparator, so that a fourth will still fit the 4 uA (2.87 uA times four thirds is 3.83 uA).
 
-A third draw of offset seeds was run outside CI (doc/comparator.md, Results): worst residual 1.16 mV at ss_cold and 1.02 mV at ss, 125 C, 1.62 V, with no unresolved vote or trial. The crossings of the specification's ranges were last run on the schematic comparator (doc/verification.md), and not again on this drawing. The planted faults are [[fault]] entries, each a patch applied to a copy: bias_no_kick (must fail the startup row), layout_main_finger (LVS of turc_comp), trim_tail_fingers (model_trim_step, through the trim step that the model takes from the extracted comparator) and logic_majority_twice (the logic bench).
+A third draw of offset seeds was run outside CI (doc/comparator.md, Results): worst residual 1.16 mV at ss_cold and 1.02 mV at ss, 125 C, 1.62 V, with no unresolved vote or trial. The crossings of the specification's ranges were run once outside CI on this drawing (doc/verification.md, Crossings), and every row held there. The planted faults are [[fault]] entries, each a patch applied to a copy: bias_no_kick (must fail the startup row), layout_main_finger (LVS of turc_comp), trim_tail_fingers (model_trim_step, through the trim step that the model takes from the extracted comparator) and logic_majority_twice (the logic bench).
 
 ## Pins
 
@@ -137,25 +137,29 @@ The project needs the `signoff` command of this machine. It is the project's sig
 
 ## Run times
 
-The `.ci/run` on a clean clone of commit 137e2f8 (8 cores, comparator simulated from its extraction) took 39.2 minutes of wall time and 232 minutes of user CPU, for the builds, the tests and both sign-off runs, and the run of commit ccd3ff0 (review fixes to the model benches) 38.2 minutes and 224 CPU-minutes with the same figures. This is the first run with the model, logic and flow benches and the two faults that use them (the trim_tail_fingers fault reruns the model bench at three corners, and the faults took 623 s in all). The run of commit d4d4fab, without them, took 29.5 minutes and 216 CPU-minutes, and earlier runs of the same benches took 24.5 to 31.1 minutes and 179 to 228 CPU-minutes, so the spread between runs on this machine is about 25%. The 30-minute aim is missed by about 9 minutes, and the 200 CPU-minute target by 32 CPU-minutes. On a machine with 2 cores that would be 105 to 130 minutes of wall time, at CI's 120-minute limit; this is an estimate from the CPU time that was not run. The sign-off runs each ngspice simulation on one thread, and the flow uses two cores. A run's time below is from the first file of its run folder being written to the last, so it is wall time with eight runs side by side, close to its CPU time.
+The `.ci/run` on a clean clone of commit 37699e9 (8 cores, comparator simulated from its extraction) took 35.2 minutes of wall time and 237 minutes of user CPU (239 with system time), for the builds, the tests and both sign-off runs. The run of commit c4afbba just before it gave the same figures in 27.9 minutes and 209 CPU-minutes, but its trim_tail_fingers fault stopped at its patch, which saves about 5 CPU-minutes, so the two runs differ by about 12% on the same work. The target of 231 CPU-minutes (the review's measurement) was met in the first run and missed by 8 CPU-minutes in the second, and the 40-minute limit on 8 cores was met in both. A single offset run took 34 to 41 s in the first and 42 to 59 s in the second, with the same deck and results, and a run of two offset seeds side by side with and without the deck's gmin and source step options took 108 and 109 s, so the options cost nothing. On a machine with 2 cores the CPU time would take 120 minutes or more of wall time, at CI's limit; this is an estimate that was not run.
 
-| bench (extracted turc_comp, commit 137e2f8) | runs | time of all runs | longest run |
+New in these runs are the 20 offset seeds at ss, 125 C and 1.62 V (about 15 CPU-minutes) and the delay bench's trip search (5 s a run). The offset search has nine bits instead of ten and the trip ramp starts at 0.985 of the threshold instead of 0.98, which by an estimate from the shorter runs (not measured apart) saves about 10 CPU-minutes. The sign-off runs each ngspice simulation on one thread, and the flow uses two cores. A run's time below is from the first file of its run folder being written to the last, so it is wall time with eight runs side by side, close to its CPU time.
+
+| bench (extracted turc_comp, commit 37699e9) | runs | time of all runs | longest run |
 |---|---|---|---|
-| offset | 63 | 3007 s | 61 s |
-| trip | 9 | 2057 s | 249 s |
-| function | 3 | 1049 s | 358 s |
-| model | 3 | 1021 s | 379 s |
-| held_code | 10 | 1018 s | 112 s |
-| powerup | 6 | 961 s | 230 s |
-| calibration | 3 | 777 s | 280 s |
-| early_reset | 3 | 751 s | 327 s |
-| decision | 4 | 728 s | 188 s |
-| handover | 6 | 677 s | 122 s |
-| power | 1 | 331 s | 331 s |
-| trim | 3 | 170 s | 59 s |
-| clock | 3 | 139 s | 49 s |
-| flow | 1 | 99 s | 99 s |
-| other benches | 20 | 139 s | 17 s |
+| offset | 83 | 3954 s | 59 s |
+| trip | 9 | 1921 s | 226 s |
+| powerup | 6 | 1210 s | 281 s |
+| function | 3 | 1086 s | 383 s |
+| early_reset | 3 | 934 s | 415 s |
+| held_code | 10 | 884 s | 95 s |
+| handover | 6 | 832 s | 147 s |
+| decision | 4 | 798 s | 212 s |
+| calibration | 3 | 762 s | 269 s |
+| model | 3 | 522 s | 223 s |
+| power | 1 | 313 s | 313 s |
+| clock | 3 | 129 s | 44 s |
+| trim | 3 | 116 s | 47 s |
+| flow | 1 | 92 s | 92 s |
+| other benches (vrefload, startup, delay, preamp, noise, logic, reset) | 21 | 155 s | 22 s |
+
+The planted faults took 323 s more, most of it in the model bench that trim_tail_fingers reruns at three corners.
 
 The long records run outside CI. `make model-params` took 12.2 minutes of wall time on three cores and 37 CPU-minutes (commit 7851bc2), and on commit 391058a `make model-stats model-trip model-sweep` took 4 minutes (11 CPU-minutes) and `make flow` 1.8 minutes.
 

@@ -193,7 +193,7 @@ The bleed with seven units and 0.69/18.6 loads is now in circuits/turc_preamp.sp
 | first cut, 16 um tap gate PMOS and 100 fF input capacitors | 9.8 mV | schematic, signoff sim of the handover bench, 2026-12-24 |
 | 8 um gates, no input capacitors, CALB dummies (the design) | 3.4 to 3.8 mV schematic, 6.0 mV extracted | .ci/run of commit f5d2011 for the extracted figure |
 | main and trim pairs cut from 12 and 6 to 8 and 4 fingers a side, not kept | 5.0 mV | the handover deck of that run at ss_cold by hand, on a copy of its extracted netlist with the fingers removed (wiring unchanged); it would raise the untrimmed sigma by about a fifth |
-| the comparator redrawn one cell a block, main pair in two rows (INP 30 fF and the T-switch middle nodes 28 fF of wiring), read at the first registered decision | 5.53 mV (4.15 at tt, 2.51 at ff_hot) | .ci/run of commit c4afbba |
+| the comparator redrawn one cell a block, main pair in two rows (INP 30 fF and the T-switch middle nodes 28 fF of wiring), read at the first registered decision | 5.53 mV (4.15 at tt, 2.51 at ff_hot) | .ci/runs of commits c4afbba and 37699e9 |
 - Closed since: in the early_reset bench at ss_cold, the comparator given +7 mV calibrated to code 7 where 8 or 9 is right, and own_offsets read 1.76 mV against 1.5 (.ci/run of commit f5d2011). The same happened with the offsets of comparators 1 and 2 swapped, so it followed the code and not the position. We probed that calibration by hand, with the early_reset deck of the .ci/run of commit f5d2011 at ss_cold and TRP, TRN, INP and INN saved. After the code changes to 8, TRP - TRN reads -13.4, -15.2 and -15.9 mV on the next three edges and settles near -16.5 mV, so the decisions of the trial see up to 0.7 mV less correction at the input. INP - INN, with both inputs on their shunts, is kicked to -1.0 mV by the code change and is still -0.6 to -0.2 mV on those edges. The three decisions read 0 and the fourth reads 1, so the majority takes the wrong side of a code that was within 1 mV of the trip. The trim DAC's output resistance is largest at the low codes, where the tap is about 50 kOhm from VREF down the string, and at ss_cold the extracted tree nodes and trim wires (7 to 20 fF each) add to the load. With the tree's NMOS made three times and its PMOS twice as wide in a copy of the extracted netlist, TRP - TRN read -12.3 to -15.7 mV on the same edges, within 0.3 mV of the drawn sizes, and the code was still 7, so the string's resistance and not the switches sets the settling. A lower string resistance costs VREF current (vref_load) and a longer trial for every bit costs calibration cycles. Bit 4, however, is tried at the held code and needs no wait, so its two edges went to bit 3 (doc/logic.md). With that logic the comparator given +7 mV ends at code 8 at every corner and own_offsets reads 0.725 mV at tt, ss_cold and ff_hot, with the same codes after the early and the late release (`signoff sim signoff/turc.toml early_reset --corner tt,ss_cold,ff_hot --samples 0` on the extracted comparator, on the working tree that became commit 391058a, and the .ci/run of commit 137e2f8).
 - The latch noise term is an estimate and not a simulation.
 - The settling of TRP within a trial has no bench of its own. The probe above is the only measurement of it, and bits 2 to 0 still wait two cycles for changes of four codes and less.

@@ -17,10 +17,11 @@ Every figure below names its corner, its source and the run that made it. The co
 
 | run | what it is |
 |---|---|
-| CI ccd3ff0 | `.ci/run` on a clean clone of commit ccd3ff0, 2026-12-25: `signoff run` on signoff/turc_comp.toml and signoff/turc.toml, which also ran the model, logic and flow benches |
-| model-params 7851bc2 | `make model-params` on commit 7851bc2, 2026-12-25 (doc/model.md, Fitted parameters) |
-| model-stats, model-trip, model-sweep 391058a | the model's long records on commit 391058a, 2026-12-25 (doc/model.md) |
-| crossings 04d9233 | `make crossings` on commit 04d9233, 2026-12-24, schematic comparator (doc/verification.md, Crossings) |
+| CI 37699e9 | `.ci/run` on a clean clone of commit 37699e9, 2026-12-25: `signoff run` on signoff/turc_comp.toml and signoff/turc.toml, which also ran the model, logic and flow benches |
+| model-params 7851bc2 | `make model-params` on commit 7851bc2, 2026-12-25 (doc/model.md, Fitted parameters), on the first drawn comparator, before the latch, buffer, preamp and layout of commit 37699e9 |
+| model-stats, model-trip, model-sweep 391058a | the model's long records on commit 391058a, 2026-12-25 (doc/model.md), with the parameters of model-params 7851bc2 |
+| seed 3 | the offset bench with a third draw of 20 seeds at every corner and at ss, 125 C, 1.62 V, outside CI, on the working tree that became commit c4afbba (doc/comparator.md, Results) |
+| crossings 37699e9 | `make crossings` on the working tree that holds commit 37699e9, 2026-12-25, extracted comparator (doc/verification.md, Crossings) |
 
 ## Pins
 
@@ -47,32 +48,32 @@ The outputs are flip-flop outputs or gates after them, and were loaded with a ki
 | VBAT | 2.5 | | 5.5 V | the outputs are right down to 0 V in the model sweep (model-sweep 391058a, tt); the transistor benches start at 2.5 V |
 | VREF | | 0.9 | V | see accuracy below |
 | VREF source impedance | | 100 | Ohm | the only value simulated |
-| VREF load | | | 3.21 uA | worst of the vref_load row, ff_hot process at 125 C and 1.62 V, schematic, CI ccd3ff0 (2.57 uA at ss, 2.83 uA at tt) |
+| VREF load | | | 2.87 uA | worst of the vref_load row, ff_hot process at 125 C and 1.62 V, schematic, CI 37699e9 (2.30 uA at ss, 2.53 uA at tt) |
 | CLK frequency | | 200 | MHz | every bench ran at 200 MHz |
 | CLK duty cycle | | 50 | % | the only value simulated; the latch has the high phase to decide in |
 | CLK edges | | 50 | ps | from a 50 Ohm source in the whole-circuit benches; the delay, decision and model benches use 80 ps |
 
-The trip points are the divider ratios times VREF, so an error in VREF moves every trip point by the same percentage. The trip row was met with an exact 0.9 V behind 100 Ohm and a worst error of 0.28 % (ss_cold, 4.2 V, extracted, CI ccd3ff0). A VREF within plus or minus 0.7 % therefore keeps every trip point within 1 %, and a VREF that is exact to 0.1 % leaves 0.6 % for the rest.
+The trip points are the divider ratios times VREF, so an error in VREF moves every trip point by the same percentage. The trip row was met with an exact 0.9 V behind 100 Ohm and a worst error of 0.30 % (ss_cold, 3.3 V, extracted, CI 37699e9). A VREF within plus or minus 0.7 % therefore keeps every trip point within 1 %, and a VREF that is exact to 0.1 % leaves 0.6 % for the rest.
 
-The clock's high phase is the window in which the latch must resolve. At 5 mV of overdrive the decision takes up to 1.95 ns (ss_cold, extracted, CI ccd3ff0) of the 2.5 ns high phase. A clock with a shorter high phase has not been simulated. A decision that has not resolved when the clock falls is dropped by the buffer, which keeps its last value, so a short high phase costs resolution near the threshold and not a wrong output level.
+The clock's high phase is the window in which the latch must resolve. At 5 mV of overdrive about the comparator's own trip point the decision takes up to 0.94 ns at ss_cold and 1.04 ns at ss, 125 C, 1.62 V (extracted, CI 37699e9) of the 2.5 ns high phase, and no static input more than 2 uV from the trip point left the latch unresolved when the clock fell (unresolved_band rows, the same run). A clock with a shorter high phase has not been simulated. A decision that has not resolved when the clock falls is dropped by the buffer, which keeps its last value, so a short high phase costs resolution near the threshold and not a wrong output level.
 
 ## Power-up and reset
 
 RST_N must be low until VDD reaches 1.62 V. On a supply ramp of 100 ns it may be released as VDD crosses 1.62 V, and on a slower ramp once VDD has settled.
 
-The logic holds every output low and the comparators in calibration until both RST_N and BIAS_OK have passed two-flop synchronisers, so the bias start-up needs no wait of its own. The early_reset row releases RST_N as VDD crosses 1.62 V on a 100 ns ramp, with VREF ramping alongside and VBAT at 3.7 V, pulls it low again after the first calibration and compares the two sets of codes, which agreed exactly at every corner (extracted, CI ccd3ff0). The powerup_function row releases it 2 us after the end of a 100 ns and of a 100 us ramp (extracted, CI ccd3ff0). A release while VDD is still rising on a ramp slower than 100 ns has not been simulated.
+The logic holds every output low and the comparators in calibration until both RST_N and BIAS_OK have passed two-flop synchronisers, so the bias start-up needs no wait of its own. The early_reset row releases RST_N as VDD crosses 1.62 V on a 100 ns ramp, with VREF ramping alongside and VBAT at 3.7 V, pulls it low again after the first calibration and compares the two sets of codes, which agreed exactly at every corner (extracted, CI 37699e9). The powerup_function row releases it 2 us after the end of a 100 ns and of a 100 us ramp (extracted, CI 37699e9). A release while VDD is still rising on a ramp slower than 100 ns has not been simulated.
 
 | figure | tt | ss_cold | ff_hot | source, run |
 |---|---|---|---|---|
-| bias current within 5 % after VDD reaches 1.62 V, worse of a 100 ns and a 100 us ramp | 0.52 us | 0.64 us | 0.23 us | schematic, CI ccd3ff0 |
-| rising edges from the release of RST_N (bias up) to CAL_DONE | 45 | 45 | 45 | extracted, logic as kit cells on transistors, CI ccd3ff0 |
+| bias current within 5 % after VDD reaches 1.62 V, worse of a 100 ns and a 100 us ramp | 0.51 us | 0.65 us | 0.22 us | schematic, CI 37699e9 |
+| rising edges from the release of RST_N (bias up) to CAL_DONE | 45 | 45 | 45 | extracted, logic as kit cells on transistors, CI 37699e9 |
 | that time at 200 MHz | 225 ns | 225 ns | 225 ns | |
 
-BIAS_OK rose 0.31 to 0.93 us after VDD reached 1.62 V at the four crossing corners (schematic, crossings 04d9233).
+BIAS_OK rose 0.29 to 0.93 us after VDD reached 1.62 V at the four crossing corners (schematic, crossings 37699e9).
 
 If BIAS_OK rises after RST_N is released, the 45 edges count from its rise. During those edges CAL is high for the first 27, the trim codes change on edges 5, 12, 17, 22 and 27, and the inputs then have 18 edges to recover from the switch charge. Every output is low until CAL_DONE rises, so the converter must hold its ratio while no ratio output is asserted.
 
-A low level on RST_N of any length, down to the 0.5 ns pulse in the logic's reset test, clears the logic asynchronously and starts a new calibration on its release. A loss of BIAS_OK does the same three edges after it falls. Both were run in the logic bench around the model (logic row, CI ccd3ff0) and in the logic's own Icarus tests.
+A low level on RST_N of any length, down to the 0.5 ns pulse in the logic's reset test, clears the logic asynchronously and starts a new calibration on its release. A loss of BIAS_OK does the same three edges after it falls. Both were run in the logic bench around the model (logic row, CI 37699e9) and in the logic's own Icarus tests.
 
 ## Output timing
 
@@ -80,11 +81,11 @@ The comparator decides on the rising edge of CLK, and turc_logic loads the decis
 
 | figure | tt | ss_cold | ff_hot | source, run |
 |---|---|---|---|---|
-| clock edge to comparator output at mid-supply, 5 mV overdrive, worse polarity | 1.23 ns | 1.95 ns | 1.04 ns | extracted, CI ccd3ff0 |
-| the same in the model, against the transistor delay of the same run | 1.27 / 1.26 ns | 2.06 / 2.06 ns | 1.06 / 1.07 ns | model and extracted, model-params 7851bc2 |
-| margin of the decision to the logic's sampling edge (decision_slack row) | 2.78 ns | 1.91 ns | 3.27 ns | extracted, CI ccd3ff0 |
-| setup slack of the routed logic at 200 MHz, slow and fast corners with a 5 % derate | 0.568 ns | | | routed, CI ccd3ff0 |
-| hold slack, the same | 0.090 ns | | | routed, CI ccd3ff0 |
+| clock edge to comparator output at mid-supply, 5 mV about the trip point, worse polarity | 0.70 ns | 0.94 ns | 0.63 ns | extracted, CI 37699e9 |
+| the same in the model, against the transistor delay of the same run, first drawn comparator | 1.27 / 1.26 ns | 2.06 / 2.06 ns | 1.06 / 1.07 ns | model and extracted, model-params 7851bc2 |
+| margin of the decision to the logic's sampling edge (decision_slack row) | 3.92 ns | 3.46 ns | 3.84 ns | extracted, CI 37699e9 |
+| setup slack of the routed logic at 200 MHz, slow and fast corners with a 5 % derate | 0.568 ns | | | routed, CI 37699e9 |
+| hold slack, the same | 0.090 ns | | | routed, CI 37699e9 |
 
 The flow times the comparator outputs as arriving 2.5 ns after the edge (the delay limit) and requires every output 1 ns before the next edge into 10 fF, so ABOVE, CAL_DONE and the ratio outputs are valid within 4 ns of the edge at the slow corner. Because the ratio outputs are decoded after the flip-flops, two of them can overlap or both be low for a gate delay when the ratio changes. Sample them on the following rising edge.
 
@@ -98,35 +99,37 @@ The taps lag VBAT through the divider's resistance and filter capacitors. The mo
 
 A step of VBAT from V0 to V1 across threshold k brings its tap across VREF after about tau_k × ln((V1 - V0) / (V1 - V_k)). The comparator then decides on the next rising edge, and ABOVE and the ratio outputs follow one edge later, so up to two clock periods (10 ns) come on top. For example, a step from 3.2 V to 3.4 V shows as R32 within 23 ns + 10 ns at tt and 28 ns + 10 ns at ss_cold. A fall from 5.5 V to 3.1 V takes 2.5 tau_2 before R43, about 100 ns at ss_cold, and the function bench therefore skips 110 ns after each step of its staircase.
 
-Under a ramp the trip point moves by the ramp rate times the tap lag. The trip row, a ramp of 6 % of the threshold per microsecond, gave errors of 0.13 % to 0.28 % (extracted, CI ccd3ff0). The model gives 0.11 % to 0.38 % for 6 %/us in either direction and 1.8 % to 2.7 % for 60 %/us (model-trip 391058a).
+Under a ramp the trip point moves by the ramp rate times the tap lag. The trip row, a ramp of 6 % of the threshold per microsecond, gave errors of 0.15 % to 0.30 % (extracted, CI 37699e9). The model gives 0.11 % to 0.38 % for 6 %/us in either direction and 1.8 % to 2.7 % for 60 %/us (model-trip 391058a).
 
 ## Behaviour near a threshold
 
-TURC has no hysteresis. Each edge is a fresh comparison, with an input-referred noise of 0.28 to 0.32 mV rms (a .noise estimate, schematic, CI ccd3ff0), which is 0.03 % to 0.04 % of VREF. While VBAT stays within about 0.1 % of a trip point, the outputs can therefore change on any edge, between the two neighbouring ratios only. In the model's sweep of VBAT from 0 V to 5.5 V and back at 0.01 V/us (model-sweep 391058a, tt), the outputs changed 154 times, always between neighbours and always one-hot, and always with VBAT between 0.03 % below and 0.15 % above a threshold. A converter that must not switch its ratio that often needs its own filter, for example a count of equal decisions.
+TURC has no hysteresis. Each edge is a fresh comparison, with an input-referred noise of 0.28 to 0.32 mV rms (a .noise estimate, schematic, CI 37699e9), which is 0.03 % to 0.04 % of VREF. While VBAT stays within about 0.1 % of a trip point, the outputs can therefore change on any edge, between the two neighbouring ratios only. In the model's sweep of VBAT from 0 V to 5.5 V and back at 0.01 V/us (model-sweep 391058a, tt), the outputs changed 154 times, always between neighbours and always one-hot, and always with VBAT between 0.03 % below and 0.15 % above a threshold. A converter that must not switch its ratio that often needs its own filter, for example a count of equal decisions.
 
 ## Calibration accuracy
 
 | figure | tt | ss_cold | ff_hot | source, run |
 |---|---|---|---|---|
-| residual offset after calibration, worst of 20 mismatch seeds | 0.78 mV | 1.02 mV | 0.74 mV | extracted, RTL, CI ccd3ff0 |
-| untrimmed offset sigma, 20 seeds | 1.97 mV | 1.96 mV | 2.00 mV | extracted, CI ccd3ff0 |
-| trim step | 1.025 mV | 1.022 mV | 1.021 mV | schematic, CI ccd3ff0 |
-| trim range, smaller end | 15.86 mV | 15.81 mV | 15.79 mV | schematic, CI ccd3ff0 |
+| residual offset after calibration, worst of 20 mismatch seeds | 1.05 mV | 1.14 mV | 0.92 mV | extracted, RTL, CI 37699e9 |
+| the same, held-out seeds | 1.00 mV | 1.16 mV | 0.82 mV | extracted, RTL, seed 3 |
+| the same at ss, 125 C, 1.62 V, CI seeds and held-out seeds | | 1.26 mV, 1.02 mV | | extracted, RTL, CI 37699e9 and seed 3 |
+| untrimmed offset sigma, 20 seeds | 2.79 mV | 2.73 mV | 2.76 mV | extracted, CI 37699e9 |
+| trim step | 1.025 mV | 1.022 mV | 1.022 mV | schematic, CI 37699e9 |
+| trim range, smaller end | 15.86 mV | 15.81 mV | 15.81 mV | schematic, CI 37699e9 |
 | residual sigma over 10,000 dice (30,000 comparators) | 0.355 mV | 0.354 mV | 0.365 mV | model, model-stats 391058a |
 | worst comparator of those | 1.20 mV | 1.28 mV | 1.22 mV | model, model-stats 391058a |
 | comparators beyond 1 mV / beyond 2 mV | 0.07 % / 0 | 0.10 % / 0 | 0.16 % / 0 | model, model-stats 391058a |
 | comparators whose offset lies outside the trim range | 0 | 0 | 0 | model, model-stats 391058a |
 
-The trim range covers 7.1 to 7.3 sigma of the untrimmed offset (model_trim_cover row, model-params 7851bc2).
+The trim range covers 6.4 sigma of the preamp null's untrimmed spread (model_trim_cover row, CI 37699e9). The model's statistics above were run with the parameters of the first drawn comparator and have not been rerun on this one.
 
 ## Battery drain and power
 
 | figure | value | corner, source, run |
 |---|---|---|
-| total power, 1.8 V supply plus divider at VBAT 3.7 V, 200 MHz, after calibration | 1.48 mW | tt, extracted, logic as kit cells, CI ccd3ff0 |
+| total power, 1.8 V supply plus divider at VBAT 3.7 V, 200 MHz, after calibration | 1.54 mW | tt, extracted, logic as kit cells, CI 37699e9 |
 | of which the divider | 0.148 mW (40.0 uA from VBAT) | the same run |
 | battery current at 5.5 V | about 59.5 uA | the same run's divider current scaled to 5.5 V, not simulated there |
-| VREF current | 2.99 uA at tt in operation (power run), 2.57 to 3.21 uA at 125 C and 1.62 V (vref_load row) | extracted and schematic, CI ccd3ff0 |
+| VREF current | 2.67 uA at tt in operation (power run), 2.30 to 2.87 uA at 125 C and 1.62 V (vref_load row) | extracted and schematic, CI 37699e9 |
 
 The divider draws from VBAT whether VDD is on or not, and the res_high_po sheet resistance moves that current by its process spread.
 
@@ -134,7 +137,7 @@ The divider draws from VBAT whether VDD is on or not, and the res_high_po sheet 
 
 VBAT above 5.5 V has not been simulated. TAP1 then rises above 1.83 V, the highest tap voltage for which the input switches were designed and simulated, and the divider's top resistors hold more than 5.5 V from poly to substrate across the field oxide. Keep VBAT at or below 5.5 V.
 
-With VDD held at zero for 300 ns while VBAT sits at 5.5 V and VREF at 0.9 V, the current back into VDD stays below 1e-10 uA, and the circuit calibrates and selects the right ratio once VDD comes up on a 100 ns or a 100 us ramp (powerup_back and powerup_function rows, extracted, CI ccd3ff0). The p+ diffusions on the taps and on the VREF string sit in wells of their own for this reason. A VDD outside 1.62 to 1.98 V has not been simulated.
+With VDD held at zero for 300 ns while VBAT sits at 5.5 V and VREF at 0.9 V, the current back into VDD stays below 1e-10 uA, and the circuit calibrates and selects the right ratio once VDD comes up on a 100 ns or a 100 us ramp (powerup_back and powerup_function rows, extracted, CI 37699e9). The p+ diffusions on the taps and on the VREF string sit in wells of their own for this reason. A VDD outside 1.62 to 1.98 V has not been simulated.
 
 ## Specification rows
 
@@ -142,22 +145,22 @@ Each row of the specification, with its limit and the worst figure of the three 
 
 | row | limit | worst | corner | source | run |
 |---|---|---|---|---|---|
-| decision delay, 5 mV overdrive | at most 2.5 ns | 1.95 ns | ss_cold | extracted | CI ccd3ff0 |
-| decision delay, stretch | at most 1.5 ns | 1.95 ns, missed | ss_cold | extracted | CI ccd3ff0 |
-| residual offset, worst of 20 seeds | at most 2 mV | 1.02 mV | ss_cold | extracted, RTL | CI ccd3ff0 |
-| residual offset, stretch | at most 1 mV | 1.02 mV, missed in 12 of 60 runs | ss_cold | extracted, RTL | CI ccd3ff0 |
-| calibration time | at most 48 cycles | 45 cycles | all three | extracted, kit cells | CI ccd3ff0 |
-| trip point, 6 % per us ramp | within 1 % | 0.28 % | ss_cold, 4.2 V | extracted, RTL | CI ccd3ff0 |
-| input-referred noise | at most 0.6 mV rms | 0.32 mV rms, an estimate | ff_hot | schematic | CI ccd3ff0 |
-| total power at VBAT 3.7 V | at most 2 mW | 1.48 mW | tt | extracted, kit cells | CI ccd3ff0 |
-| wrong ratio outputs, staircase 2.5 to 5.5 V | 0 | 0 | all three | extracted, RTL | CI ccd3ff0 |
-| bias start-up, within 5 % | at most 2 us | 0.64 us | ss_cold | schematic | CI ccd3ff0 |
-| model delay against the transistors, 5 mV | within 15 % | 1.53 % | ff_hot | model and extracted | CI ccd3ff0 |
-| logic bench failures | 0 | 0 | | model, RTL | CI ccd3ff0 |
-| unknown outputs after reset | 0 | 0 | | RTL in Icarus | CI ccd3ff0 |
-| setup slack at 200 MHz, slow and fast, 5 % derate | at least 0 | 0.568 ns | slow | routed | CI ccd3ff0 |
-| hold slack, the same | at least 0 | 0.090 ns | fast | routed | CI ccd3ff0 |
-| routing, DRC and antenna violations | 0 | 0 | | routed | CI ccd3ff0 |
+| decision delay, 5 mV overdrive | at most 2.5 ns | 0.94 ns | ss_cold | extracted | CI 37699e9 |
+| decision delay, stretch | at most 1.5 ns | 0.94 ns, met | ss_cold | extracted | CI 37699e9 |
+| residual offset, worst of 20 seeds | at most 2 mV | 1.14 mV | ss_cold | extracted, RTL | CI 37699e9 |
+| residual offset, stretch | at most 1 mV | 1.14 mV, missed in 3 of 60 runs | ss_cold | extracted, RTL | CI 37699e9 |
+| calibration time | at most 48 cycles | 45 cycles | all three | extracted, kit cells | CI 37699e9 |
+| trip point, 6 % per us ramp | within 1 % | 0.30 % | ss_cold, 3.3 V | extracted, RTL | CI 37699e9 |
+| input-referred noise | at most 0.6 mV rms | 0.32 mV rms, an estimate | ff_hot | schematic | CI 37699e9 |
+| total power at VBAT 3.7 V | at most 2 mW | 1.54 mW | tt | extracted, kit cells | CI 37699e9 |
+| wrong ratio outputs, staircase 2.5 to 5.5 V | 0 | 0 | all three | extracted, RTL | CI 37699e9 |
+| bias start-up, within 5 % | at most 2 us | 0.65 us | ss_cold | schematic | CI 37699e9 |
+| model delay against the transistors, 5 mV | within 15 % | 2.39 % | ff_hot | model and extracted | CI 37699e9 |
+| logic bench failures | 0 | 0 | | model, RTL | CI 37699e9 |
+| unknown outputs after reset | 0 | 0 | | RTL in Icarus | CI 37699e9 |
+| setup slack at 200 MHz, slow and fast, 5 % derate | at least 0 | 0.568 ns | slow | routed | CI 37699e9 |
+| hold slack, the same | at least 0 | 0.090 ns | fast | routed | CI 37699e9 |
+| routing, DRC and antenna violations | 0 | 0 | | routed | CI 37699e9 |
 
 ## Plots
 

@@ -9,8 +9,8 @@ These instantiate turc through benches/turc_harness.spice, which adds the source
 | bench | logic | stimulus | figure |
 |---|---|---|---|
 | function | RTL | VBAT at 2.5 V through calibration, then 3.0, 3.8, 4.8, 5.5 and 3.1 V, 150 ns each | errors: clock edges from the first one after CAL_DONE whose ratio or ABOVE outputs differ from VBAT, skipping 110 ns after each step |
-| handover | RTL | VBAT held at 2.65 V or 4.3 V, so calibration ends near a threshold | errors, as above, every edge after CAL_DONE; tap3_shortfall_mv, TAP3 below its static level 85 ns after CAL falls |
-| trip | RTL | calibrated at 0.98 vth, then a ramp of 6% of vth per us, stopped once that threshold's ABOVE rises after CAL_DONE, or 0.53 us into the ramp | error_pct: VBAT at the first rise of ABOVE for that threshold, against vth |
+| handover | RTL | VBAT held at 2.65 V or 4.3 V, so calibration ends near a threshold | errors, as above, every edge after CAL_DONE; tap3_shortfall_mv, TAP3 below its static level as CK3 starts the rise whose decision the register loads first, the 17th after CAL falls |
+| trip | RTL | calibrated at 0.985 vth, then a ramp of 6% of vth per us, stopped once that threshold's ABOVE rises after CAL_DONE, or 0.45 us into the ramp (1.012 vth) | error_pct: VBAT at the first rise of ABOVE for that threshold, against vth |
 | calibration | transistor | VBAT 3.7 V, RST_N released at 52.5 ns with the bias up | cycles: clock edges from the release to CAL_DONE, and the three codes |
 | power | transistor | VBAT 3.7 V | total_mw: VDD power plus VBAT current times 3.7 V over 20 cycles after CAL_DONE |
 | early_reset | RTL | 100 ns VDD ramp, RST_N released at the 1.62 V crossing, then pulled low again from the second to the twelfth falling clock edge after the first CAL_DONE; comparators given offsets of +7, -7 and +3 mV; the run stops 5 ns after the second CAL_DONE | code_difference between the two calibrations; worst_residual_mv, each comparator's offset plus its code's correction with the designed step |
@@ -75,19 +75,21 @@ scripts/check.tcl reads the waveform tables and prints the figures of the whole-
 
 ## Crossings
 
-Before the corners count as closed, each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges: ff at 125 C and 1.62 V with low R and C (ff_hot_low), ss at 125 C and 1.62 V (ss_hot), ss at -40 C and 1.62 V with low R and C (ss_lowrc), and ff at 125 C and 1.98 V with high R and C (ff_highrc). crossings/turc_crossings.toml adds them as corners to the sign-off configuration, and `make crossings` runs the startup, clock, delay, noise, trim and offset benches there. The figures below are from that run on 2026-12-24, on the merged schematic design of commit 04d9233, before the comparator was drawn. During the run the delay and trim decks took their 20 kOhm tap resistor at a drawable width (commit e0f41a6), so some of their runs had the earlier 1 um resistor of the same value. With `--samples 0` the offset bench ran only its hot-tap calibration row, at 125 C and 1.62 V at each crossing's process.
+Before the corners count as closed, each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges: ff at 125 C and 1.62 V with low R and C (ff_hot_low), ss at 125 C and 1.62 V (ss_hot), ss at -40 C and 1.62 V with low R and C (ss_lowrc), and ff at 125 C and 1.98 V with high R and C (ff_highrc). crossings/turc_crossings.toml adds them as corners to the sign-off configuration, and `make crossings` runs the startup, clock, delay, noise, trim and offset benches there. The figures below are from `make crossings JOBS=8` on the working tree of 2026-12-25 that holds commit 37699e9 with its documents, with turc_comp simulated from its extraction (2 minutes of wall time, 11 CPU-minutes). With `--samples 0` the offset bench ran only its hot-tap calibration row, at 125 C and 1.62 V at each crossing's process. The delay bench also ran its own rows at 125 C and 1.62 V at each crossing's process.
 
 | figure (row limit) | ff_hot_low | ss_hot | ss_lowrc | ff_highrc |
 |---|---|---|---|---|
-| delay, ns (2.5, stretch 1.5) | 0.906 | 1.123 | 0.854 | 0.509 |
-| noise, mV rms (0.6) | 0.320 | 0.324 | 0.275 | 0.313 |
-| startup settle, us (2) | 0.580 | 0.629 | 0.697 | 0.526 |
-| BIAS_OK after 1.62 V, us | 0.650 | 0.783 | 0.927 | 0.307 |
-| trim step, mV (0.9 to 1.2) | 1.021 | 1.014 | 1.037 | 1.008 |
-| trim range, mV (at least 14) | 15.79 | 15.67 | 16.04 | 15.59 |
-| trim drift, mV (1) | 0.205 | 0.196 | 0.219 | 0.197 |
+| delay, ns (2.5, stretch 1.5) | 0.834 | 1.044 | 0.936 | 0.632 |
+| delay at 125 C and 1.62 V, ns (2.5, stretch 1.5) | 0.834 | 1.044 | 1.048 | 0.831 |
+| unresolved band, mV (0.1), also at 125 C and 1.62 V | 0 | 0 | 0 | 0 |
+| noise, mV rms (0.6) | 0.328 | 0.329 | 0.281 | 0.322 |
+| startup settle, us (2) | 0.580 | 0.632 | 0.698 | 0.527 |
+| BIAS_OK after 1.62 V, us | 0.644 | 0.787 | 0.927 | 0.295 |
+| trim step, mV (0.9 to 1.2) | 1.022 | 1.016 | 1.036 | 1.011 |
+| trim range, mV (at least 14) | 15.81 | 15.70 | 16.02 | 15.63 |
+| trim drift, mV (1) | 0.180 | 0.170 | 0.191 | 0.170 |
 | trim, non-monotonic codes (0) | 0 | 0 | 0 | 0 |
 | clock edge, ps (100) | 78.6 | 90.7 | 83.1 | 65.6 |
-| offset after a hot-tap calibration, mV (2) | 0.456 | 0.248 | 0.408 | 0.248 |
+| offset after a hot-tap calibration, mV (2) | 0.872 | 0.904 | 0.856 | 0.920 |
 
-Every row held at every crossing. The delay is longest at ss_hot, where the preamp's output common mode is lowest (preamp_cm_hot_low, in signoff/pending). The repairs that were found at a crossing have rows of their own in CI: offset_hot_tap, preamp_cm_hot_low, decision_glitches_hot_low, vref_load and tap_leak at 125 C and 1.62 V.
+Every row held at every crossing. The delay is longest at ss and 125 C with 1.62 V, where the preamp's bleed keeps the output common mode at 1.17 V (without the bleed it was 0.82 to 0.88 V there). The same crossings on the merged schematic design of commit 04d9233, before the comparator was drawn, gave a delay of 1.12 ns at ss_hot and hot-tap offsets of 0.25 to 0.46 mV. The repairs that were found at a crossing have rows of their own in CI: offset_hot_tap, preamp_cm_hot_low, decision_glitches_hot_low, vref_load and tap_leak at 125 C and 1.62 V.
