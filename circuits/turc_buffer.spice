@@ -20,6 +20,8 @@ xhighnn INNLOW INN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 * The series PMOS put the switching point on INN well below mid-supply, so
 * the gap between the two points is what separates a decision from a
 * common-mode dip.
+* The set, reset and NOR gates are twice the minimum, because on the first
+* drawn comparator their wiring cost 0.81 ns of a 1.95 ns decision at ss_cold.
 xsetpa SETMIDP INN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsetpb SET INPLOW SETMIDP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsetna SET INN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
