@@ -248,8 +248,8 @@ if (vote_edges ne 15) | (trial_edges ne 9)
   let failed = failed + 1
 end
 
-echo "code = $&code"
 if failed eq 0
+  echo "code = $&code"
   echo "edges = $&edges"
   echo "unresolved_edges = $&unresolved_edges"
   echo "unresolved_votes = $&unresolved_votes"

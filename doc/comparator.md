@@ -69,7 +69,7 @@ The PMOS pair is LVT because of the regeneration at ss_cold. With standard PMOS 
 
 The buffer is a NOR set-reset latch that is set only while LATN is low and LATP still high, and reset only in the opposite case. A latch side counts as high above the switching point of a high-detector inverter (3/0.15 PMOS over 0.42/0.15 NMOS), well above mid-supply, and as low below the point of a NOR with two series 2/0.15 PMOS and 0.84/0.15 NMOS, well below it. Both StrongARM outputs fall together at the start of every decision and, near a zero input, stay close for a long time. In that window neither set nor reset is asserted, so OUT changes once per decision and only after the outputs have separated. Both latch outputs see the same gates. The NOR latch has the same 2/0.84 sizes, with a 3 um series pull-up on QB, whose rise sits on the path of every falling decision. The output inverter (4/0.15 PMOS, 2/0.15 NMOS) drives OUT, and a dummy inverter of the same size on Q keeps the two latch nodes equally loaded. These gates were twice smaller in the first drawn comparator, where the buffer's wiring cost 0.81 ns of its 1.95 ns delay at ss_cold.
 
-On a slow ramp across the trip (decision bench, VREF falling 2 mV in 1 us, 200 decisions), OUT never glitched. The latest OUT edge after its clock edge was 1.37 ns at tt, 2.77 ns at ss_cold and 1.71 ns at ff, 125 C and 1.62 V. The vote gate that reads OUT then still had 3.54, 2.07 and 3.20 ns before the next logic clock edge (decision_slack row, at least 0.5 ns), so none of the 200 decisions, 10 uV apart across the trip, reached the sampling flip-flop inside its setup window. A narrower input window than these 10 uV steps has not been simulated. The tt figures come from a run before the final preamp sizing.
+On a slow ramp across the trip (decision bench, VREF falling 2 mV in 1 us, 200 decisions), OUT never glitched. The latest OUT edge after its clock edge was 1.37 ns at tt, 2.77 ns at ss_cold and 1.71 ns at ff, 125 C and 1.62 V. The vote gate that reads OUT then still had 3.54, 2.07 and 3.20 ns before the next logic clock edge (decision_slack row, at least 0.5 ns), so none of the 200 decisions, 10 uV apart across the trip, reached the sampling flip-flop inside its setup window. A narrower input window than these 10 uV steps has not been simulated. The tt figures come from a run before the final preamp sizing. Those figures are of the first cut. On the comparator as drawn now, with the 8 mV ramp of the decision bench, OUT never glitched either, and the vote gate still had 3.92, 3.46 and 3.84 ns before the next logic clock edge at tt, ss_cold and ff_hot (decision_glitches and decision_slack rows, extracted, .ci/run of commit 37699e9).
 
 ### turc_comp
 
