@@ -22,7 +22,7 @@ xlatch2 ck2 latchp latchn out2p out2n vdd 0 turc_latch
 xlatch3 ck3 latchp latchn out3p out3n vdd 0 turc_latch
 
 * the synthesised logic on CKL, held in reset so that only its clock pins move
-xlogic ckl 0 0 0 0 0 cal
+xlogic ckl 0 0 0 0 0 0 0 cal
 + t14 t13 t12 t11 t10 t24 t23 t22 t21 t20 t34 t33 t32 t31 t30
 + above3 above2 above1 uv r43 r32 r21 done vdd 0 turc_logic
 
@@ -34,7 +34,7 @@ cckl ckl 0 10f
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(ck1) v(ckl) i(vsupply)
+save v(vdd) v(clk) v(ck1) v(ckl) i(vsupply) i(vclock)
 tran 10p 16n
 
 let low = 0.1 * v(vdd)[0]
@@ -62,6 +62,15 @@ meas tran cklmid when v(ckl)=$&mid rise=3
 meas tran cklfallhigh when v(ckl)=$&high fall=3
 meas tran cklfalllow when v(ckl)=$&low fall=3
 meas tran supply avg i(vsupply) from=12n to=16n
+
+* load on the CLK pin, the charge the source delivers through a rising edge
+let clkcharge = 1
+let chargestart = clockrise - 0.5e-9
+let chargestop = clockrise + 1.5e-9
+meas tran clkcharge integ i(vclock) from=$&chargestart to=$&chargestop
+if clkcharge ge 0
+  let missing = missing + 1
+end
 foreach name clockrise clockfall ck1low ck1high ck1mid ck1fallhigh ck1falllow ck1fallmid ckllow cklhigh cklmid cklfallhigh cklfalllow
   if $name lt 0
     let missing = missing + 1
@@ -80,6 +89,7 @@ let ck1_delay_ps = 1e12 * (ck1mid - clockrise)
 let ck1_fall_delay_ps = 1e12 * (ck1fallmid - clockfall)
 let ckl_delay_ps = 1e12 * (cklmid - clockrise)
 let supply_uw = -1e6 * supply * v(vdd)[0]
+let clk_load_ff = -1e15 * clkcharge / v(vdd)[0]
 if missing = 0
   echo "ck1_rise_ps = $&ck1_rise_ps"
   echo "ck1_fall_ps = $&ck1_fall_ps"
@@ -90,6 +100,7 @@ if missing = 0
   echo "ck1_fall_delay_ps = $&ck1_fall_delay_ps"
   echo "ckl_delay_ps = $&ckl_delay_ps"
   echo "supply_uw = $&supply_uw"
+  echo "clk_load_ff = $&clk_load_ff"
 else
   echo "clock bench: $&missing measures missing, no figures"
 end

@@ -49,16 +49,18 @@ xtielow 0 0 vdd vdd unusedhigh low sky130_fd_sc_hd__conb_1
 * comparator under test
 xcomp tap vref ck1 low high low low low low ib1 out vdd 0 turc_comp
 
-* output load as in turc: the three synthesised gates that read the decision
-* (ABOVE_RAW1 in build/logic/turc_logic.spice) and the 12 fF of wire. Their
+* output load as in turc: the four synthesised gates that read the decision
+* (ABOVE_RAW2 in build/logic/turc_logic.spice) and the 12 fF of wire. Their
 * other inputs are tied so that each gate passes OUT on, and each gate drives
 * a minimum inverter.
+xreadand high out 0 0 vdd vdd holdnext sky130_fd_sc_hd__and2_0
+xreadoai out low low high 0 0 vdd vdd searchnext sky130_fd_sc_hd__o31ai_1
 xreadmaj out high low 0 0 vdd vdd votenext sky130_fd_sc_hd__maj3_1
-xreadnand high out 0 0 vdd vdd holdnext sky130_fd_sc_hd__nand2_1
-xreadao out high low low 0 0 vdd vdd abovenext sky130_fd_sc_hd__a22o_1
-xvoteload votenext 0 0 vdd vdd voteb sky130_fd_sc_hd__clkinv_1
+xreadxnor out low 0 0 vdd vdd changenext sky130_fd_sc_hd__xnor2_1
 xholdload holdnext 0 0 vdd vdd holdb sky130_fd_sc_hd__clkinv_1
-xaboveload abovenext 0 0 vdd vdd aboveb sky130_fd_sc_hd__clkinv_1
+xsearchload searchnext 0 0 vdd vdd searchb sky130_fd_sc_hd__clkinv_1
+xvoteload votenext 0 0 vdd vdd voteb sky130_fd_sc_hd__clkinv_1
+xchangeload changenext 0 0 vdd vdd changeb sky130_fd_sc_hd__clkinv_1
 cwireout out 0 12f
 
 * other clock loads, two idle latches and the logic clock tree estimate

@@ -3,18 +3,19 @@
 
     localparam real PERIOD_NS = 5.0;
     localparam real VREF = 0.9;
-    localparam int DONE_EDGE = 45;
+    localparam int DONE_EDGE = 46;
 
     real vref = VREF;
     logic clk = 1'b0;
     logic rst_n = 1'b0;
     logic bias_ok = 1'b1;
+    logic [1:0] hyst = 2'b00;
     logic [3:1] above;
     logic uv, r43, r32, r21, cal_done, cal;
     logic [4:0] trim1, trim2, trim3;
 
     turc dut (
-        .vbat, .vref, .clk, .rst_n, .bias_ok, .above, .uv, .r43, .r32, .r21,
+        .vbat, .vref, .clk, .rst_n, .bias_ok, .hyst, .above, .uv, .r43, .r32, .r21,
         .cal_done, .cal, .trim1, .trim2, .trim3
     );
 

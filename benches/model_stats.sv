@@ -50,6 +50,18 @@ module model_stats;
     string histogram_path = "";
     string codes_path = "";
 
+    // Hysteresis at HYST = 1 to 3 (h = 2, 4, 6 steps), from each calibrated
+    // code: the codes the logic applies below and above the trip point,
+    // clamped to the trim range
+    localparam int CHECKED_DICE = 100;
+    int clamped [1:3];
+    int clamped_dice [1:3];
+    int narrowest [1:3];
+    real width_sum [1:3];
+    int applied_checks = 0;
+    int applied_mismatches = 0;
+    int code [1:3];
+
     int histogram [0:BINS+1];
     int code_count [1:3][0:31];
     int comparators = 0;
@@ -95,6 +107,43 @@ module model_stats;
             $display("outside die %0d comparator %0d offset_mv %+.3f code %0d ideal %0d residual_mv %+.3f",
                      die, k, offset_mv, code, ideal, residual);
         end
+    endtask
+
+    task automatic tally_hysteresis();
+        for (int setting = 1; setting <= 3; setting++) begin
+            bit any = 1'b0;
+            for (int k = 1; k <= 3; k++) begin
+                int h = 2 * setting;
+                int up = code[k] + h > 31 ? 31 : code[k] + h;
+                int down = code[k] - h < 0 ? 0 : code[k] - h;
+                if (up - down < 2 * h) begin
+                    clamped[setting]++;
+                    any = 1'b1;
+                end
+                if (up - down < narrowest[setting]) narrowest[setting] = up - down;
+                width_sum[setting] += up - down;
+            end
+            if (any) clamped_dice[setting]++;
+        end
+    endtask
+
+    // The codes the logic applies at HYST = 3 once the 32 edges after
+    // CAL_DONE have passed, at VBAT 3.0 V (ABOVE1 high, the others low)
+    task automatic check_applied();
+        hyst = 2'b11;
+        repeat (40) @(posedge clk);
+        #0.5;
+        for (int k = 1; k <= 3; k++) begin
+            int expected = above[k] ? (code[k] < 6 ? 0 : code[k] - 6) : (code[k] + 6 > 31 ? 31 : code[k] + 6);
+            applied_checks++;
+            if (code_of(k) != expected) begin
+                if (applied_mismatches == 0)
+                    $display("applied code %0d of comparator %0d, expected %0d from calibrated %0d",
+                             code_of(k), k, expected, code[k]);
+                applied_mismatches++;
+            end
+        end
+        hyst = 2'b00;
     endtask
 
     task automatic write_files();
@@ -145,6 +194,15 @@ module model_stats;
         $display("outside_not_at_end_code = %0d", outside_misses);
         $display("wrong_done = %0d %s", wrong_done, first_wrong_done);
         $display("unknown_codes = %0d", unknown_codes);
+        for (int setting = 1; setting <= 3; setting++) begin
+            real mean_steps = width_sum[setting] / comparators;
+            $display("hysteresis %0d h %0d width_mean_steps %.4f width_mean_mv %.4f narrowest_steps %0d narrowest_mv %.4f clamped %0d clamped_pct %.4f clamped_dice %0d",
+                     setting, 2 * setting, mean_steps, mean_steps * step_mv(), narrowest[setting],
+                     narrowest[setting] * step_mv(), clamped[setting], 100.0 * clamped[setting] / comparators,
+                     clamped_dice[setting]);
+        end
+        $display("applied_checks = %0d", applied_checks);
+        $display("applied_mismatches = %0d", applied_mismatches);
         end
     endtask
 
@@ -159,6 +217,12 @@ module model_stats;
         for (int bin = 0; bin <= BINS + 1; bin++) histogram[bin] = 0;
         for (int k = 1; k <= 3; k++)
             for (int code = 0; code < 32; code++) code_count[k][code] = 0;
+        for (int setting = 1; setting <= 3; setting++) begin
+            clamped[setting] = 0;
+            clamped_dice[setting] = 0;
+            narrowest[setting] = 99;
+            width_sum[setting] = 0.0;
+        end
 
         #1.0;
         $display("model stats: %0d dice, sigma %.3f mV, systematic %+.3f mV, step %.4f mV, half step %.4f mV, noise %.3f mV rms, die seed %0d, noise seed %0d",
@@ -183,6 +247,9 @@ module model_stats;
                 continue;
             end
             for (int k = 1; k <= 3; k++) tally(die, k, offsets[k], code_of(k));
+            for (int k = 1; k <= 3; k++) code[k] = code_of(k);
+            tally_hysteresis();
+            if (die <= CHECKED_DICE) check_applied();
             if (outside_range != outside_before) dice_outside++;
             for (int k = 1; k <= 3; k++) begin
                 int ideal;

@@ -11,6 +11,17 @@ module model_sweep;
     `include "model_harness.svh"
 
     real rate_v_us = 0.01;
+
+    // Ripple on VBAT, as a converter's input current steps would give: a
+    // uniform draw within plus and minus ripple_pct of the ramp's level, new
+    // every ripple_ns, from its own seed
+    int setting = 0;
+    real ripple_pct = 0.0;
+    real ripple_ns = 40.0;
+    int ripple_seed = 1;
+    int ripple_state;
+    real ripple = 0.0;
+    real level = 0.0;
     string changes_path = "";
     int changes_file = 0;
     bit watching = 1'b0;
@@ -59,12 +70,12 @@ module model_sweep;
             if (to - from > 1 || from - to > 1) skips++;
             threshold = to > from ? to : from;
             if (threshold >= 1 && threshold <= 3 && onehot) begin
-                if (count[threshold][rising] == 0) first_vbat[threshold][rising] = vbat;
-                last_vbat[threshold][rising] = vbat;
+                if (count[threshold][rising] == 0) first_vbat[threshold][rising] = level;
+                last_vbat[threshold][rising] = level;
                 count[threshold][rising]++;
             end
             if (changes_file != 0)
-                $fdisplay(changes_file, "%.2f %.5f %s %s %s %0d", $realtime, vbat, rising ? "up" : "down",
+                $fdisplay(changes_file, "%.2f %.5f %s %s %s %0d", $realtime, level, rising ? "up" : "down",
                           name_of(last_ratios), name_of(ratios), onehot);
             last_ratios = ratios;
         end
@@ -78,14 +89,18 @@ module model_sweep;
         end
     end
 
+    always #(ripple_ns) ripple = ripple_pct * 1e-2 * (2.0 * real'({$random(ripple_state)}) / 4294967295.0 - 1.0);
+
+    always @(level, ripple) vbat = level * (1.0 + ripple);
+
     task automatic ramp_to(input real target);
-        real slope = (target > vbat ? 1.0 : -1.0) * rate_v_us * 1e-3;
-        rising = target > vbat;
-        while (rising ? vbat < target : vbat > target) begin
+        real slope = (target > level ? 1.0 : -1.0) * rate_v_us * 1e-3;
+        rising = target > level;
+        while (rising ? level < target : level > target) begin
             #(STEP_NS);
-            vbat += slope * STEP_NS;
+            level += slope * STEP_NS;
         end
-        vbat = target;
+        level = target;
     endtask
 
     initial begin
@@ -93,10 +108,17 @@ module model_sweep;
 
         void'($value$plusargs("rate_v_us=%f", rate_v_us));
         void'($value$plusargs("changes=%s", changes_path));
+        void'($value$plusargs("hyst=%d", setting));
+        void'($value$plusargs("ripple_pct=%f", ripple_pct));
+        void'($value$plusargs("ripple_ns=%f", ripple_ns));
+        void'($value$plusargs("ripple_seed=%d", ripple_seed));
+        if (setting < 0 || setting > 3) $fatal(1, "+hyst=%0d is not 0 to 3", setting);
+        ripple_state = ripple_seed;
+        hyst = setting[1:0];
         if (changes_path != "") begin
             changes_file = $fopen(changes_path, "w");
             if (changes_file == 0) $fatal(1, "cannot write %s", changes_path);
-            $fdisplay(changes_file, "time_ns vbat_v ramp from to onehot");
+            $fdisplay(changes_file, "time_ns level_v ramp from to onehot");
         end
         for (int k = 1; k <= 3; k++)
             for (int up = 0; up < 2; up++) count[k][up] = 0;
@@ -108,8 +130,8 @@ module model_sweep;
         repeat (2) @(posedge clk);
         #0.5;
         last_ratios = ratios;
-        $display("model sweep: rate %.4f V/us, codes %0d %0d %0d, %s at %.2f V after CAL_DONE",
-                 rate_v_us, trim1, trim2, trim3, name_of(ratios), vbat);
+        $display("model sweep: rate %.4f V/us, HYST %0d, ripple %.3f %% every %.1f ns (seed %0d), codes %0d %0d %0d, %s at %.2f V after CAL_DONE",
+                 rate_v_us, setting, ripple_pct, ripple_ns, ripple_seed, trim1, trim2, trim3, name_of(ratios), vbat);
         $display("start = %s", name_of(ratios));
         watching = 1'b1;
 

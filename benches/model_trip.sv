@@ -18,6 +18,7 @@ module model_trip;
     `include "model_harness.svh"
 
     int repeats = 5;
+    int setting = 0;
     string table_path = "";
     int table_file = 0;
     int misses = 0;
@@ -82,6 +83,9 @@ module model_trip;
         void'($value$plusargs("repeats=%d", repeats));
         void'($value$plusargs("point=%s", point));
         void'($value$plusargs("table=%s", table_path));
+        void'($value$plusargs("hyst=%d", setting));
+        if (setting < 0 || setting > 3) $fatal(1, "+hyst=%0d is not 0 to 3", setting);
+        hyst = setting[1:0];
         if (table_path != "") begin
             table_file = $fopen(table_path, "w");
             if (table_file == 0) $fatal(1, "cannot write %s", table_path);
@@ -95,8 +99,8 @@ module model_trip;
         #1.0;
         reset_and_calibrate(done_edge);
         if (done_edge != DONE_EDGE) $fatal(1, "CAL_DONE at edge %0d", done_edge);
-        $display("model trip %s: codes %0d %0d %0d, residuals %+.3f %+.3f %+.3f mV, noise %.3f mV rms, lags %.2f %.2f %.2f ns",
-                 point, trim1, trim2, trim3, residual_mv(1), residual_mv(2), residual_mv(3), dut.comp1.noise_mv,
+        $display("model trip %s: HYST %0d, codes %0d %0d %0d, residuals %+.3f %+.3f %+.3f mV, noise %.3f mV rms, lags %.2f %.2f %.2f ns",
+                 point, setting, trim1, trim2, trim3, residual_mv(1), residual_mv(2), residual_mv(3), dut.comp1.noise_mv,
                  dut.divider.lag1_ns, dut.divider.lag2_ns, dut.divider.lag3_ns);
         for (int k = 1; k <= 3; k++)
             $display("static_trip%0d_v = %.5f", k, (VREF - residual_mv(k) * 1e-3) / tap_ratio(k));

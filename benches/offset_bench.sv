@@ -37,6 +37,8 @@ module offset_bench #(
     output logic            calibration_read
 );
 
+    wire [1:0] hyst = 2'b00;
+
     turc_logic logic_under_test (.*);
 
     // High through the clock cycle whose decision the calibration takes as a

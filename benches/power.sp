@@ -1,4 +1,4 @@
-* TURC power: 20 cycles after CAL_DONE at VBAT 3.7 V, logic as kit cells at transistor level
+* TURC power: 20 cycles in operation at VBAT 3.7 V, logic as kit cells at transistor level
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include turc_harness.spice
 .include ../build/logic/turc_logic.spice
@@ -14,12 +14,15 @@ vbat battery 0 3.7
 .control
 set num_threads=1
 save v(cal_done) v(supply) i(vsupply) i(vbat) i(vreference)
-tran 250p 400n
+tran 250p 570n
 
-* window of 20 cycles, starting one cycle after CAL_DONE
+* window of 20 cycles
+* It starts 35 cycles after CAL_DONE, once the search state has stopped and
+* its clock gate has closed (32 edges after CAL_DONE), so that it shows the
+* power of steady operation.
 meas tran done when v(cal_done)=0.9 rise=1
-let start = done + 5e-9
-let stop = done + 105e-9
+let start = done + 175e-9
+let stop = done + 275e-9
 meas tran supply_current avg i(vsupply) from=$&start to=$&stop
 meas tran battery_current avg i(vbat) from=$&start to=$&stop
 meas tran reference_current avg i(vreference) from=$&start to=$&stop

@@ -23,7 +23,14 @@ vclock clock 0 pulse(0 {vdd} {tclock} 50p 50p 2.45n 5n)
 rclock clock clk 50
 rreset reset rst_n 1k
 
-xturc vdd 0 vbat vref clk rst_n above3 above2 above1 uv r43 r32 r21 cal_done turc
+* HYST at VDD levels, 0 unless the deck sets hyst after this file
+.param hyst=0
+vhyst1 hyst1source 0 {vdd * floor(hyst / 2)}
+vhyst0 hyst0source 0 {vdd * (hyst - 2 * floor(hyst / 2))}
+rhyst1 hyst1source hyst1 1k
+rhyst0 hyst0source hyst0 1k
+
+xturc vdd 0 vbat vref clk rst_n hyst1 hyst0 above3 above2 above1 uv r43 r32 r21 cal_done turc
 
 * wire loads, estimated
 * The comparators sit about 60 um apart beside the logic, so we take 0.15 fF/um

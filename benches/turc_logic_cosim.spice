@@ -7,7 +7,7 @@
 * file (the last definition wins).
 .param turc_logic_vvp="$ROOT/build/logic/turc_logic.vvp"
 
-.subckt turc_logic CLK RST_N BIAS_OK ABOVE_RAW3 ABOVE_RAW2 ABOVE_RAW1 CAL
+.subckt turc_logic CLK RST_N BIAS_OK HYST1 HYST0 ABOVE_RAW3 ABOVE_RAW2 ABOVE_RAW1 CAL
 + TRIM1_4 TRIM1_3 TRIM1_2 TRIM1_1 TRIM1_0 TRIM2_4 TRIM2_3 TRIM2_2 TRIM2_1
 + TRIM2_0 TRIM3_4 TRIM3_3 TRIM3_2 TRIM3_1 TRIM3_0 ABOVE3 ABOVE2 ABOVE1 UV R43
 + R32 R21 CAL_DONE VDD VSS
@@ -18,6 +18,8 @@
 Xin_clk CLK VSS VSS VDD VDD clk_a sky130_fd_sc_hd__buf_1
 Xin_rst RST_N VSS VSS VDD VDD rst_n_a sky130_fd_sc_hd__buf_1
 Xin_bias BIAS_OK VSS VSS VDD VDD bias_ok_a sky130_fd_sc_hd__buf_1
+Xin_hyst1 HYST1 VSS VSS VDD VDD hyst1_a sky130_fd_sc_hd__buf_1
+Xin_hyst0 HYST0 VSS VSS VDD VDD hyst0_a sky130_fd_sc_hd__buf_1
 Xin_raw3 ABOVE_RAW3 VSS VSS VDD VDD above_raw3_a sky130_fd_sc_hd__buf_1
 Xin_raw2 ABOVE_RAW2 VSS VSS VDD VDD above_raw2_a sky130_fd_sc_hd__buf_1
 Xin_raw1 ABOVE_RAW1 VSS VSS VDD VDD above_raw1_a sky130_fd_sc_hd__buf_1
@@ -26,6 +28,8 @@ Xin_raw1 ABOVE_RAW1 VSS VSS VDD VDD above_raw1_a sky130_fd_sc_hd__buf_1
 Cw_clk clk_a VSS 2f
 Cw_rst rst_n_a VSS 1f
 Cw_bias bias_ok_a VSS 1f
+Cw_hyst1 hyst1_a VSS 1f
+Cw_hyst0 hyst0_a VSS 1f
 Cw_raw3 above_raw3_a VSS 1f
 Cw_raw2 above_raw2_a VSS 1f
 Cw_raw1 above_raw1_a VSS 1f
@@ -35,12 +39,12 @@ Cw_raw1 above_raw1_a VSS 1f
 * through an unknown state, which Icarus would count as a second edge. The
 * levels follow the vdd parameter of the bench, not the VDD pin, so they track
 * the corner supply but not a supply ramp.
-Abridge_in [clk_a rst_n_a bias_ok_a above_raw3_a above_raw2_a above_raw1_a]
-+ [clk_d rst_n_d bias_ok_d above_raw3_d above_raw2_d above_raw1_d] logic_input
+Abridge_in [clk_a rst_n_a bias_ok_a hyst1_a hyst0_a above_raw3_a above_raw2_a above_raw1_a]
++ [clk_d rst_n_d bias_ok_d hyst1_d hyst0_d above_raw3_d above_raw2_d above_raw1_d] logic_input
 .model logic_input adc_bridge in_low={vdd/2} in_high={vdd/2}
 + rise_delay=20p fall_delay=20p
 
-Alogic [clk_d rst_n_d bias_ok_d above_raw3_d above_raw2_d above_raw1_d]
+Alogic [clk_d rst_n_d bias_ok_d hyst1_d hyst0_d above_raw3_d above_raw2_d above_raw1_d]
 + [cal_d trim1_4_d trim1_3_d trim1_2_d trim1_1_d trim1_0_d
 + trim2_4_d trim2_3_d trim2_2_d trim2_1_d trim2_0_d
 + trim3_4_d trim3_3_d trim3_2_d trim3_1_d trim3_0_d

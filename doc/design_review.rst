@@ -254,8 +254,8 @@ Review of the drawn core
 The drawn comparator, the model and the logic bench were reviewed on landed
 commit 5c0a5db by reading the netlists, the layout script and the benches, by
 short runs around the extracted comparator, and by cases outside CI. R3 and
-R4 (the model's delay fit and the logic bench's parameters) are left for the
-work on hysteresis control, which is judged on both.
+R4 (the model's delay fit and the logic bench's parameters) were built with
+hysteresis control, which is judged on both.
 
 .. list-table::
    :header-rows: 1
@@ -342,15 +342,49 @@ work on hysteresis control, which is judged on both.
        both; a README section on placing TURC; one Magic script and cell a
        block with shared drawing procedures.
      - make setup; LVS of turc_comp (signoff/turc_comp.toml)
+   * - R3
+     - model_delay was judged at 5 mV, one of the overdrives the delay law
+       was fitted to, so its figure was the fit's residual. The model
+       resolved every decision (3.0 ns at 1 mV, past the 2.53 ns high
+       phase) while the transistors missed both 1 mV decisions at ss_cold.
+     - serious
+     - The law is fitted at 1, 2, 10 and 50 mV and judged at 0.2, 0.5, 5 and
+       20 mV. Both decks take each overdrive from the comparator's own trip
+       point, found by bisection, and each decision of the transistor deck is
+       its own static transient. A model decision whose latch would not
+       separate by VDD/2 before the clock falls is dropped and the buffer
+       keeps its last value.
+     - model_delay (5 mV, not fitted); model_delay_unfitted (largest error
+       over the judged overdrives); model_missed (missed decisions of the
+       model against the transistors, per overdrive); tests of the fit in
+       tests/scripts.test
+   * - R4
+     - The logic bench ran the model on typed-in defaults (tap lags 15 to
+       17.5 ns against 24.5 to 41.5 ns fitted), and with ss_cold's fitted
+       parameters 3 of its 16 cases failed. The model applied a new trim code
+       at once, so it passed a search in which bit 3 waits two edges, which
+       the extracted comparator failed.
+     - serious
+     - The model bench measures the trim DAC's settling on the extracted
+       comparator and the model applies every code change with that time
+       constant. `make model-params` writes each corner's parameters into
+       model/params, and the logic bench runs once for each of tt, ss_cold
+       and ff_hot with them. Its failing cases stay in, listed with their
+       cause in tests/cases/logic_bench_misses.txt.
+     - logic_bench (failures outside the list, three corners);
+       model_param_drift (the bench's fresh fit against the committed file,
+       at most 10 %); make test-model (bit 3 waiting two edges leaves codes
+       off in the model at ss_cold, the product schedule does not)
 
 Review of the plan for the fourth ratio and hysteresis control
 --------------------------------------------------------------
 
 The plan for the fourth threshold and hysteresis control was reviewed by
-reading and arithmetic against the landed design. Only H2 is built so far,
-because it changes the drawn comparator that the later work reuses. H1 and H3
-to H5 come with hysteresis control and the fourth comparator, which stand in
-signoff/pending.
+reading and arithmetic against the landed design. H2 was built first, because
+it changes the drawn comparator that the later work reuses, and H1 and H3 to
+H5 came with hysteresis control. The parts of H3 and H5 that concern the
+fourth comparator (its power, TAP4's recovery and the handover start above
+4.95 V) come with the fourth ratio, which stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -371,3 +405,52 @@ signoff/pending.
        DAC is redrawn with them.
      - vref_load (three strings today); trim_step and trim_range; early_reset
        and own_offsets for the slower settling of the string
+   * - H1
+     - The decision of edge n loads ABOVE on edge n+1, while the latch decides
+       on that edge with the old code, and the trim DAC settles about half a
+       code change a cycle at ss_cold. With the tap near the centre, the code
+       swings by about 2.2 steps at h = 6 and the decisions keep alternating.
+     - serious
+     - With a shift applied, the two decisions after a change of ABOVEk are
+       not loaded. A first crossing is not delayed and a reversal waits two
+       edges.
+     - hysteresis_hold_centre and hysteresis_hold_rise (the tap held at the
+       threshold and at the rising trip point under a ripple of a quarter of
+       the width for 200 decisions, every corner); logic bench cases
+       hyst_raised_at_centre and hyst_done_at_trip at each corner's fitted
+       parameters; tests/logic/test_hysteresis.sv (reversal at h, reversal
+       inside the pause); the planted sign fault hysteresis_sign
+   * - H3
+     - The fourth comparator costs about 0.38 mW, which brings the power at
+       tt to about 2.0 mW with the hysteresis flops, against the binding
+       2 mW.
+     - serious
+     - The search state (counter, votes, codes, CAL and CAL_DONE) runs from a
+       sky130_fd_sc_hd__dlclkp_1 that closes 32 edges after CAL_DONE, and the
+       HYST setting and each comparator's effective code have a gate of
+       their own that opens only when they change. The power bench measures
+       steady operation, after the search clock has stopped.
+     - power (window 35 to 55 cycles after CAL_DONE); tests/logic/test_gating.sv
+       (no clock pulses while static, the search clock stops and restarts on
+       reset and loss of BIAS_OK); flow_setup, flow_hold and flow_route with
+       the gates
+   * - H4
+     - The two HYST bits pass independent synchronisers, so a change from 01
+       to 10 can read 00 for one edge and drop a held ABOVE.
+     - moderate
+     - The synchronised HYST is taken only after it has read the same on two
+       consecutive edges.
+     - logic bench case hyst_bits_one_edge_apart; tests/logic/test_hysteresis.sv
+       (bits changing one edge apart, a setting applied only after two equal
+       edges)
+   * - H5
+     - TAP3 is still short of its level at the first decisions after
+       CAL_DONE (tap_recovery), and with h = 6 a low first decision would
+       hold R32 for good.
+     - serious
+     - The shift stays 0 for 32 edges after CAL_DONE, so the first decisions
+       follow the centre trip point.
+     - tests/logic/test_hysteresis.sv (h held for 32 edges after CAL_DONE, h
+       zero in calibration); logic bench cases hyst_done_at_trip and
+       hyst_in_calibration; the hysteresis benches, which apply the ramp and
+       the ripple only once the shift has applied

@@ -1,4 +1,5 @@
-# Stock ORFS run of turc_logic on sky130hd, with its slack and violations
+# Stock ORFS run of turc_logic on sky130hd, with its slack, violations and size
+# Usage: tclsh flow/turc_logic.tcl ?work folder, default build/flow?
 
 package require json
 
@@ -43,7 +44,10 @@ if {![info exists env(FLOW_HOME)]} {
 if {![info exists env(PDK_ROOT)]} {
     set env(PDK_ROOT) /opt/pdk
 }
-set work [file join $root build flow]
+if {$argc > 1} {
+    fail "usage: tclsh flow/turc_logic.tcl ?work folder?"
+}
+set work [file normalize [expr {$argc == 1 ? [lindex $argv 0] : [file join $root build flow]}]]
 set logs [file join $work logs sky130hd turc_logic base]
 
 # Flow
@@ -66,6 +70,10 @@ set path [file join $logs 6_report.json]
 set final [read_metrics $path]
 set setup [metric $final finish__timing__setup__ws $path]
 set hold [metric $final finish__timing__hold__ws $path]
+
+# Size of the routed design, fill and tap cells included
+set cells [metric $final finish__design__instance__count $path integer]
+set area [metric $final finish__design__instance__area $path]
 
 # Violations
 set violations 0
@@ -90,3 +98,5 @@ foreach key {
 puts "setup_slack_ns = $setup"
 puts "hold_slack_ns = $hold"
 puts "violations = $violations"
+puts "cells = $cells"
+puts "area_um2 = $area"

@@ -7,6 +7,7 @@ module turc (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       bias_ok,
+    input  logic [1:0] hyst,
     output logic [3:1] above,
     output logic       uv,
     output logic       r43,
@@ -29,7 +30,7 @@ module turc (
     turc_comp #(.INDEX(3)) comp3 (.tap(tap3), .vref, .clk, .cal, .trim(trim3), .out(above_raw[3]));
 
     turc_logic control (
-        .clk, .rst_n, .bias_ok, .above_raw, .cal, .trim1, .trim2, .trim3,
+        .clk, .rst_n, .bias_ok, .hyst, .above_raw, .cal, .trim1, .trim2, .trim3,
         .above, .uv, .r43, .r32, .r21, .cal_done
     );
 

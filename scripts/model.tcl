@@ -8,11 +8,25 @@ source [file join [file dirname [info script]] deck.tcl]
 
 namespace eval model {
     variable benches [file join $deck::root benches]
+    variable committed [file join $deck::root model params]
 
-    # overdrives of the delay law, mV, and the one the row compares at
-    variable overdrives {1 2 5 10 20 50}
+    # Overdrives of the delay runs, mV. The law is fitted on some of them and
+    # judged on the others, among them the 5 mV of the model_delay row.
+    variable overdrives {0.2 0.5 1 2 5 10 20 50}
+    variable fitted {1 2 10 50}
     variable compared 5
-    variable warmup 6
+
+    # Code steps of the trim transient, ns and codes, in the order of
+    # benches/model_trim.sp: each starts at the buffer inputs' edge and lasts
+    # until the next one
+    variable trim_steps {{2.025 16 24} {62.025 24 16} {122.025 16 8} {182.025 8 16}}
+    variable trim_end 242.0
+
+    # corners whose parameters are committed in model/params
+    variable committed_corners {tt ss_cold ff_hot}
+
+    # Parameters near zero, whose drift is taken over the trim step
+    variable step_scaled {comp_offset_mv half_step_mv}
 
     # mismatch seeds of the untrimmed sigma, those of the offset row
     variable seeds 20
@@ -127,94 +141,393 @@ proc model::noise {header netlist folder} {
     return [dict get $figures input_mv_rms]
 }
 
-# Input of every cycle of the delay runs, V: the null plus or minus each
-# overdrive, the sign changing every cycle. Each overdrive has three cycles,
-# the last two measured, so each measured decision follows one of the same
-# size and the other sign. Returns {inputs measured} with measured a list of
-# {cycle overdrive direction}.
-proc model::sequence {null_v} {
-    variable overdrives
-    variable compared
-    variable warmup
-    set inputs {}
-    set measured {}
-    set cycle 0
-    set drives {}
-    for {set k 0} {$k < $warmup} {incr k} {
-        lappend drives $compared 0
+# Decisions of a delay log, lines "decision OVERDRIVE DIRECTION delay D
+# separation S" or "decision OVERDRIVE DIRECTION missed", as a dict keyed
+# "overdrive direction" of {delay separation} or "missed"
+proc model::decisions {log overdrives} {
+    set result [dict create]
+    foreach words [model::lines $log decision] {
+        lassign $words - overdrive direction what delay - separation
+        set overdrive [model::number $overdrive overdrive]
+        if {$direction ni {rise fall}} {
+            error "$log: direction '$direction'"
+        }
+        set key "[model::key $overdrive] $direction"
+        if {[dict exists $result $key]} {
+            error "$log has two decisions at $key"
+        }
+        if {$what eq "missed"} {
+            dict set result $key missed
+        } elseif {$what eq "delay"} {
+            set delay [model::number $delay delay]
+            if {$separation eq ""} {
+                dict set result $key [list $delay {}]
+            } else {
+                dict set result $key [list $delay [model::number $separation separation]]
+            }
+        } else {
+            error "$log: decision line '[join $words]'"
+        }
     }
     foreach overdrive $overdrives {
-        lappend drives $overdrive 0 $overdrive 1 $overdrive 1
-    }
-    foreach {overdrive kept} $drives {
-        set sign [expr {$cycle % 2 == 0 ? 1 : -1}]
-        lappend inputs [expr {$null_v + $sign * $overdrive * 1e-3}]
-        if {$kept} {
-            lappend measured [list $cycle $overdrive [expr {$sign > 0 ? "rise" : "fall"}]]
+        foreach direction {rise fall} {
+            if {![dict exists $result "[model::key $overdrive] $direction"]} {
+                error "$log has no decision at $overdrive mV $direction"
+            }
         }
-        incr cycle
     }
-    return [list $inputs $measured]
+    return $result
 }
 
-# Delays of the measured cycles, ns, from lines "cycle N delay D", as
-# {overdrive direction delay}, and the missed ones as {overdrive direction}
-proc model::delays {log measured} {
-    set delays [dict create]
-    foreach words [model::lines $log cycle] {
-        lassign $words - cycle what delay
-        set cycle [expr {int([model::number $cycle cycle])}]
-        if {$what eq "missed"} {
-            dict set delays $cycle missed
-        } else {
-            dict set delays $cycle [model::number $delay delay]
-        }
-    }
-    set result {}
-    set missed {}
-    foreach item $measured {
-        lassign $item cycle overdrive direction
-        if {![dict exists $delays $cycle]} {
-            error "$log has no delay for cycle $cycle"
-        }
-        # a cycle after a missed one starts from the wrong OUT level
-        set previous [expr {$cycle - 1}]
-        if {[dict get $delays $cycle] eq "missed"
-                || ([dict exists $delays $previous] && [dict get $delays $previous] eq "missed")} {
-            lappend missed [list $overdrive $direction]
-        } else {
-            lappend result [list $overdrive $direction [dict get $delays $cycle]]
-        }
-    }
-    return [list $result $missed]
+# one spelling of an overdrive for the keys
+proc model::key {overdrive} {
+    return [format %g $overdrive]
 }
 
-# Transistor delays: the reference steps as a PWL, one transient
-proc model::transistor_delays {header netlist folder inputs measured} {
+# Transistor decisions about the comparator's own trip points, and the clock
+# high time and the trips (mV) from OUT low and from OUT high
+proc model::transistor_delays {header netlist folder} {
     variable benches
-    set points [list 0 [expr {0.9 - [lindex $inputs 0]}]]
-    for {set cycle 1} {$cycle < [llength $inputs]} {incr cycle} {
-        set start [expr {5.0 * $cycle - 0.5}]
-        lappend points ${start}n [expr {0.9 - [lindex $inputs [expr {$cycle - 1}]]}]
-        lappend points [expr {$start + 0.08}]n [expr {0.9 - [lindex $inputs $cycle]}]
-    }
-    set cycles [lmap item $measured {lindex $item 0}]
-    set rising [lmap item $measured {expr {[lindex $item 2] eq "rise"}}]
-    set stop [expr {5.0 * [llength $inputs] + 5.0}]
-    set settings [dict create \
-        "vrefsource vrefsrc 0 0.9" [list "vrefsource vrefsrc 0 pwl($points)"] \
-        "let stop = 52e-9" [list "let stop = ${stop}e-9"] \
-        "compose cycles values 6 7" [list "compose cycles values $cycles"] \
-        "compose rising values 1 0" [list "compose rising values $rising"]]
+    variable overdrives
+    set settings [dict create "compose overdrives values 1 5" [list "compose overdrives values $overdrives"]]
     set path [file join $folder delay.sp]
     deck::write $path [file join $benches model_delay.sp] $header $netlist "" $settings
     set log [deck::run $path]
-    set high [model::lines $log clock]
-    if {[llength $high] != 1} {
-        error "$log has no clock high time"
+    set decisions [model::decisions $log $overdrives]
+    dict for {key value} $decisions {
+        if {$value ne "missed" && [lindex $value 1] eq ""} {
+            error "$log has no latch separation time at $key"
+        }
     }
-    return [list [model::delays $log $measured] [model::number [lindex $high 0 2] "clock high time"]]
+    set high [model::lines $log clock]
+    set figures [deck::figures [deck::read_file $log]]
+    if {[llength $high] != 1 || ![dict exists $figures trip_rise_mv] || ![dict exists $figures trip_fall_mv]} {
+        error "$log has no clock high time or trips"
+    }
+    return [list $decisions [model::number [lindex $high 0 2] "clock high time"] \
+        [list [dict get $figures trip_rise_mv] [dict get $figures trip_fall_mv]]]
 }
+
+# resolved decisions at the given overdrives, as {overdrive direction value},
+# value the delay (column 0) or the separation (column 1)
+proc model::resolved {decisions overdrives column} {
+    set result {}
+    dict for {key value} $decisions {
+        lassign $key overdrive direction
+        if {$value ne "missed" && [lsearch -real $overdrives $overdrive] >= 0} {
+            lappend result [list $overdrive $direction [lindex $value $column]]
+        }
+    }
+    return $result
+}
+
+# Intercept of the capture time t = t_c + tau ln(1 + u / v) over the latch
+# separation times, with tau and u of the delay law. Returns {t_c rms}.
+proc model::capture {separations law} {
+    if {[llength $separations] < 4} {
+        error "only [llength $separations] separation times to fit"
+    }
+    set tau [dict get $law tau]
+    set u [dict get $law u]
+    set sum 0.0
+    set rests {}
+    foreach item $separations {
+        lassign $item overdrive direction time
+        set rest [expr {$time - $tau * log(1.0 + $u / ($overdrive * 1e-3))}]
+        lappend rests $rest
+        set sum [expr {$sum + $rest}]
+    }
+    set intercept [expr {$sum / [llength $rests]}]
+    set squares 0.0
+    foreach rest $rests {
+        set squares [expr {$squares + ($rest - $intercept) ** 2}]
+    }
+    return [list $intercept [expr {sqrt($squares / [llength $rests])}]]
+}
+
+# Largest relative delay error, %, over the decisions at overdrives outside
+# the fitted set that both sides resolved. Returns {error key compared}.
+proc model::judged_error {transistor modelled fitted} {
+    set worst -1.0
+    set where ""
+    set compared 0
+    dict for {key value} $transistor {
+        lassign $key overdrive direction
+        if {[lsearch -real $fitted $overdrive] >= 0} continue
+        if {![dict exists $modelled $key]} {
+            error "the model has no decision at $key"
+        }
+        set other [dict get $modelled $key]
+        if {$value eq "missed" || $other eq "missed"} continue
+        set reference [lindex $value 0]
+        set error [expr {100.0 * abs([lindex $other 0] - $reference) / $reference}]
+        incr compared
+        if {$error > $worst} {
+            set worst $error
+            set where $key
+        }
+    }
+    if {$compared == 0} {
+        error "no judged decision was resolved by both the transistors and the model"
+    }
+    return [list $worst $where $compared]
+}
+
+# Missed decisions at each overdrive, both directions, as
+# {overdrive transistor model}, and the sum of their differences
+proc model::missed {transistor modelled overdrives} {
+    set rows {}
+    set difference 0
+    foreach overdrive $overdrives {
+        set counts {}
+        foreach decisions [list $transistor $modelled] {
+            set count 0
+            foreach direction {rise fall} {
+                set key "[model::key $overdrive] $direction"
+                if {![dict exists $decisions $key]} {
+                    error "no decision at $overdrive mV $direction"
+                }
+                if {[dict get $decisions $key] eq "missed"} {
+                    incr count
+                }
+            }
+            lappend counts $count
+        }
+        lappend rows [list $overdrive {*}$counts]
+        incr difference [expr {abs([lindex $counts 0] - [lindex $counts 1])}]
+    }
+    return [list $rows $difference]
+}
+
+# worse polarity at one overdrive, both polarities resolved
+proc model::worse {decisions overdrive} {
+    set found {}
+    foreach direction {rise fall} {
+        set key "[model::key $overdrive] $direction"
+        if {![dict exists $decisions $key] || [dict get $decisions $key] eq "missed"} {
+            error "no delay of both polarities at $overdrive mV"
+        }
+        lappend found [lindex [dict get $decisions $key] 0]
+    }
+    return [tcl::mathfunc::max {*}$found]
+}
+
+# Trim settling: the preamp output of the trim transient, one table
+proc model::trim_run {header netlist folder} {
+    variable benches
+    set path [file join $folder trim.sp]
+    deck::write $path [file join $benches model_trim.sp] $header $netlist ""
+    set log [deck::run $path]
+    if {[string match "*no figures*" [deck::read_file $log]]} {
+        error "$log: the trim transient failed"
+    }
+    return [model::table [file join $folder model_trim.dat]]
+}
+
+# Two-column table of wrdata with a header line, as {times values}, time in ns
+proc model::table {path} {
+    set times {}
+    set values {}
+    set lines [split [string trim [deck::read_file $path]] "\n"]
+    foreach line [lrange $lines 1 end] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 2} {
+            error "$path: line '$line'"
+        }
+        lassign $words time value
+        set time [expr {1e9 * [model::number $time time]}]
+        if {[llength $times] > 0 && $time < [lindex $times end]} {
+            error "$path: time goes back at $time ns"
+        }
+        lappend times $time
+        lappend values [model::number $value value]
+    }
+    if {[llength $times] < 2} {
+        error "$path has no rows"
+    }
+    return [list $times $values]
+}
+
+# value at a time, linear between rows
+proc model::at {times values time} {
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        error "$time ns is outside the table"
+    }
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $time} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+# Time constant of one code step from start to stop (ns). The final value is
+# the mean of the last nanosecond and must agree within 1% of the change
+# with the value 4 ns earlier. Every sample after the last one with more
+# than 50% of the change left, and with at least 2% left, is fitted with
+# exp(-t / tau), t from the step, through its start. The first nanoseconds
+# hold a kick of the tree's switches, at some corners past the final value,
+# and a slow tail follows, which sets the code seen by the search's votes
+# 10 to 30 ns after a change. Returns {tau t63 change}.
+proc model::settling {times values start stop} {
+    set before [model::at $times $values [expr {$start - 0.1}]]
+    set sum 0.0
+    set count 0
+    for {set k 0} {$k <= 20} {incr k} {
+        set sum [expr {$sum + [model::at $times $values [expr {$stop - 1.0 + 0.05 * $k}]]}]
+        incr count
+    }
+    set final [expr {$sum / $count}]
+    set change [expr {$final - $before}]
+    if {$change == 0.0} {
+        error "no change in the step at $start ns"
+    }
+    set earlier [model::at $times $values [expr {$stop - 4.5}]]
+    if {abs($final - $earlier) > 0.01 * abs($change)} {
+        error "the step at $start ns has not settled by $stop ns"
+    }
+
+    # left fractions every 20 ps; the fit starts after the last 50%
+    set samples {}
+    for {set t [expr {$start + 0.02}]} {$t < $stop - 1.0} {set t [expr {$t + 0.02}]} {
+        lappend samples [list [expr {$t - $start}] \
+            [expr {([model::at $times $values $t] - $final) / ($before - $final)}]]
+    }
+    set first 0
+    set t63 ""
+    for {set k 0} {$k < [llength $samples]} {incr k} {
+        set left [lindex $samples $k 1]
+        if {$left > 0.5} {
+            set first [expr {$k + 1}]
+        }
+        if {$left > 1.0 - 0.632} {
+            set t63 ""
+        } elseif {$t63 eq ""} {
+            set t63 [lindex $samples $k 0]
+        }
+    }
+    set squares 0.0
+    set products 0.0
+    set points 0
+    foreach sample [lrange $samples $first end] {
+        lassign $sample t left
+        if {$left < 0.02} continue
+        set squares [expr {$squares + $t * $t}]
+        set products [expr {$products - $t * log($left)}]
+        incr points
+    }
+    if {$points < 5 || $t63 eq "" || $products <= 0.0} {
+        error "the step at $start ns has no part from 50% to 2% left to fit"
+    }
+    return [list [expr {$squares / $products}] $t63 $change]
+}
+
+# Parameters of a plusargs file, as a dict. Lines starting with # are
+# comments; every other line must be +name=number.
+proc model::read_plusargs {path} {
+    if {![file exists $path]} {
+        error "$path is missing"
+    }
+    set result [dict create]
+    foreach line [split [deck::read_file $path] "\n"] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        if {![regexp {^\+(\w+)=(\S+)$} $line - name value] || ![string is double -strict $value]} {
+            error "$path: bad line '$line'"
+        }
+        if {[dict exists $result $name]} {
+            error "$path gives +$name twice"
+        }
+        dict set result $name $value
+    }
+    if {[dict size $result] == 0} {
+        error "$path holds no parameters"
+    }
+    return $result
+}
+
+# Largest deviation, %, of fresh parameters from committed ones: relative
+# for most, over the committed trim step for those near zero. Both must give
+# the same parameters. Returns {drift name}.
+proc model::drift {fresh committed} {
+    variable step_scaled
+    set missing {}
+    foreach name [lsort -unique [concat [dict keys $fresh] [dict keys $committed]]] {
+        if {![dict exists $fresh $name] || ![dict exists $committed $name]} {
+            lappend missing $name
+        }
+    }
+    if {[llength $missing] > 0} {
+        error "parameters not in both sets: [join $missing {, }]"
+    }
+    if {![dict exists $committed trim_step_mv] || [dict get $committed trim_step_mv] <= 0} {
+        error "no positive trim step among the committed parameters"
+    }
+    set step [dict get $committed trim_step_mv]
+    set worst -1.0
+    set where ""
+    dict for {name value} $committed {
+        set deviation [expr {abs([dict get $fresh $name] - $value)}]
+        if {$name in $step_scaled} {
+            set drift [expr {100.0 * $deviation / $step}]
+        } elseif {$value == 0.0} {
+            error "committed +$name is zero and has no scale"
+        } else {
+            set drift [expr {100.0 * $deviation / abs($value)}]
+        }
+        if {$drift > $worst} {
+            set worst $drift
+            set where $name
+        }
+    }
+    return [list $worst $where]
+}
+
+# The model's own bench in Icarus: trip, decisions about it, trim nulls
+proc model::icarus {folder plusargs} {
+    variable overdrives
+    set root $deck::root
+    set list [file join $folder overdrives.txt]
+    set channel [open $list w]
+    puts $channel [join $overdrives "\n"]
+    close $channel
+
+    set vvp [file join $folder model_bench.vvp]
+    exec iverilog -g2012 -o $vvp -s model_bench \
+        [file join $root model turc_comp.sv] [file join $root benches model_bench.sv]
+    set log [file join $folder model_bench.log]
+    exec vvp -n $vvp +overdrives=$list {*}$plusargs > $log 2>@1
+    if {[llength [model::lines $log done]] != 1} {
+        error "the model bench did not finish: $log"
+    }
+    set result [dict create decisions [model::decisions $log $overdrives]]
+    set trip [model::lines $log trip]
+    if {[llength $trip] != 1} {
+        error "the model bench printed no trip: $log"
+    }
+    dict set result trip_mv [model::number [lindex $trip 0 2] "model trip"]
+    foreach words [model::lines $log null] {
+        lassign $words - - code - mv
+        dict set result null[expr {int([model::number $code code])}] [model::number $mv "model null"]
+    }
+    if {![dict exists $result null0] || ![dict exists $result null31]} {
+        error "the model bench printed no trim nulls: $log"
+    }
+    return $result
+}
+
 
 # Regeneration law t = t_dir + tau ln(1 + u / v), with u the latch swing
 # over the preamp gain. For each u on a log grid, t_rise, t_fall and tau are
@@ -270,54 +583,6 @@ proc model::fit {delays} {
     return $best
 }
 
-# The model's own bench in Icarus: the same inputs, then the trim nulls
-proc model::icarus {folder plusargs inputs measured} {
-    set root $deck::root
-    set cycles [lmap item $measured {lindex $item 0}]
-    set levels [file join $folder levels.txt]
-    set channel [open $levels w]
-    set cycle 0
-    foreach input $inputs {
-        puts $channel "$input [expr {$cycle in $cycles}]"
-        incr cycle
-    }
-    close $channel
-
-    set vvp [file join $folder model_bench.vvp]
-    exec iverilog -g2012 -o $vvp -s model_bench \
-        [file join $root model turc_comp.sv] [file join $root benches model_bench.sv]
-    set arguments [list +levels=$levels {*}$plusargs]
-    set log [file join $folder model_bench.log]
-    exec vvp -n $vvp {*}$arguments > $log 2>@1
-    if {[llength [model::lines $log done]] != 1} {
-        error "the model bench did not finish: $log"
-    }
-    set result [dict create delays [model::delays $log $measured]]
-    foreach words [model::lines $log null] {
-        lassign $words - - code - mv
-        dict set result null[expr {int([model::number $code code])}] [model::number $mv "model null"]
-    }
-    if {![dict exists $result null0] || ![dict exists $result null31]} {
-        error "the model bench printed no trim nulls: $log"
-    }
-    return $result
-}
-
-# worse polarity at one overdrive, both polarities resolved
-proc model::worse {delays overdrive} {
-    set found {}
-    foreach item $delays {
-        lassign $item drive direction delay
-        if {$drive == $overdrive} {
-            lappend found $delay
-        }
-    }
-    if {[llength $found] != 2} {
-        error "no delay of both polarities at $overdrive mV"
-    }
-    return [tcl::mathfunc::max {*}$found]
-}
-
 proc model::main {} {
     variable seeds
     variable compared
@@ -357,71 +622,122 @@ proc model::main {} {
     set sigma [expr {sqrt($sum / ($seeds - 1))}]
 
     set noise [model::noise $header $netlist $folder]
+
+    set noise [model::noise $header $netlist $folder]
     set divider [model::divider $header $netlist $folder]
 
-    # delay against overdrive, transistors, then the fit
-    lassign [model::sequence [expr {1e-3 * [dict get $nominal null16]}]] inputs measured
-    lassign [model::transistor_delays $header $netlist $folder $inputs $measured] transistor high
-    lassign $transistor transistor transistor_missed
-    set law [model::fit $transistor]
+    # trim settling after a change of eight codes, the slowest step
+    variable trim_steps
+    variable trim_end
+    lassign [model::trim_run $header $netlist $folder] times values
+    set trim_tau 0.0
+    set settling {}
+    foreach item $trim_steps next [lrange $trim_steps 1 end] {
+        lassign $item start from to
+        set stop [expr {$next eq "" ? $trim_end - 0.1 : [lindex $next 0] - 0.1}]
+        lassign [model::settling $times $values $start $stop] tau t63 change
+        # a higher code lowers PREP - PREN
+        if {$change * ($to - $from) >= 0} {
+            error "the preamp output moved the wrong way from code $from to $to"
+        }
+        lappend settling [list $from $to $tau $t63 [expr {1e3 * $change}]]
+        set trim_tau [expr {max($trim_tau, $tau)}]
+    }
+
+    # delay against overdrive about the trip, transistors, then the fits
+    variable overdrives
+    variable fitted
+    lassign [model::transistor_delays $header $netlist $folder] transistor high trips
+    set law [model::fit [model::resolved $transistor $fitted 0]]
+    lassign [model::capture [model::resolved $transistor $fitted 1] $law] capture capture_rms
+    set fitted_count [llength [model::resolved $transistor $fitted 0]]
 
     set plusargs [list \
         +comp_offset_mv=[expr {-$null_cal}] +trim_step_mv=$step +half_step_mv=$half_step \
         +preamp_gain=$gain \
         +latch_swing_v=[expr {[dict get $law u] * $gain}] +regen_tau_ns=[dict get $law tau] \
-        +delay_rise_ns=[dict get $law rise] +delay_fall_ns=[dict get $law fall]]
+        +delay_rise_ns=[dict get $law rise] +delay_fall_ns=[dict get $law fall] \
+        +capture_ns=$capture +trim_tau_ns=$trim_tau]
     foreach k {1 2 3} {
         lappend plusargs +ratio$k=[expr {0.9 / [dict get $divider threshold$k]}] +lag${k}_ns=[dict get $divider lag$k]
     }
-    set channel [open [file join $folder model.plusargs] w]
+    set written [file join $folder model.plusargs]
+    set channel [open $written w]
     puts $channel "+untrimmed_sigma_mv=$sigma"
     puts $channel "+noise_mv=$noise"
     puts $channel [join $plusargs "\n"]
     close $channel
 
-    # The transistor transient has no noise, so the model's delay run has none.
-    set run [model::icarus $folder [list {*}$plusargs +noise_mv=0 +clock_high_ns=$high] $inputs $measured]
+    # The transistor transients have no noise, so the model's run has none.
+    set run [model::icarus $folder [list {*}$plusargs +noise_mv=0 +clock_high_ns=$high]]
+    set modelled [dict get $run decisions]
 
-    lassign [dict get $run delays] modelled model_missed
-    set table [dict create]
     set channel [open [file join $folder delays.dat] w]
-    puts $channel "overdrive_mv direction transistor_ns model_ns"
-    foreach {source items} [list transistor $transistor model $modelled] {
-        foreach item $items {
-            lassign $item overdrive direction delay
-            dict set table "$overdrive $direction" $source $delay
-        }
-    }
-    foreach item $measured {
-        lassign $item - overdrive direction
-        set key "$overdrive $direction"
-        set row $key
-        foreach source {transistor model} {
-            if {[dict exists $table $key $source]} {
-                append row " [dict get $table $key $source]"
-            } else {
-                append row " missed"
+    puts $channel "overdrive_mv direction transistor_ns model_ns transistor_separation_ns fitted"
+    foreach overdrive $overdrives {
+        foreach direction {rise fall} {
+            set key "[model::key $overdrive] $direction"
+            set row $key
+            foreach source [list $transistor $modelled] {
+                set value [dict get $source $key]
+                append row " [expr {$value eq "missed" ? "missed" : [lindex $value 0]}]"
             }
+            set value [dict get $transistor $key]
+            append row " [expr {$value eq "missed" ? "missed" : [lindex $value 1]}]"
+            append row " [expr {[lsearch -real $fitted $overdrive] >= 0 ? "yes" : "no"}]"
+            puts $channel $row
         }
-        puts $channel $row
     }
     close $channel
 
-    set transistor_ns [model::worse $transistor $compared]
-    set model_ns [model::worse $modelled $compared]
+    lassign [model::missed $transistor $modelled $overdrives] missed_rows missed_difference
     set range [expr {min(abs([dict get $run null0]), abs([dict get $run null31]))}]
     set model_step [expr {([dict get $run null31] - [dict get $run null0]) / 31.0}]
 
-    puts "transistor_delay_ns = $transistor_ns"
-    puts "model_delay_ns = $model_ns"
-    puts "delay_error_pct = [expr {100.0 * abs($model_ns - $transistor_ns) / $transistor_ns}]"
-    puts "transistor_missed = [llength $transistor_missed]"
-    puts "model_missed = [llength $model_missed]"
+    # A decision missed on either side leaves its delay figures out, and the
+    # missed rows judge it.
+    if {[catch {list [model::worse $transistor $compared] [model::worse $modelled $compared]} result]} {
+        puts "no delay_error_pct: $result"
+    } else {
+        lassign $result transistor_ns model_ns
+        puts "transistor_delay_ns = $transistor_ns"
+        puts "model_delay_ns = $model_ns"
+        puts "delay_error_pct = [expr {100.0 * abs($model_ns - $transistor_ns) / $transistor_ns}]"
+    }
+    if {[catch {model::judged_error $transistor $modelled $fitted} result]} {
+        puts "no unfitted_error_pct: $result"
+    } else {
+        lassign $result unfitted_error unfitted_at unfitted_compared
+        puts "unfitted_error_pct = $unfitted_error"
+        puts "largest error at [lindex $unfitted_at 0] mV [lindex $unfitted_at 1], of $unfitted_compared\
+            decisions outside the fitted overdrives ($fitted mV) that both resolved"
+    }
+    foreach row $missed_rows {
+        lassign $row overdrive transistor_count model_count
+        puts "missed at $overdrive mV: transistor $transistor_count, model $model_count"
+    }
+    set transistor_missed [tcl::mathop::+ {*}[lmap row $missed_rows {lindex $row 1}]]
+    set model_missed [tcl::mathop::+ {*}[lmap row $missed_rows {lindex $row 2}]]
+    puts "transistor_missed = $transistor_missed"
+    puts "model_missed = $model_missed"
+    puts "missed_difference = $missed_difference"
+    puts "trip_rise_mv = [lindex $trips 0]"
+    puts "trip_fall_mv = [lindex $trips 1]"
+    puts "model_trip_mv = [dict get $run trip_mv]"
+    puts "clock_high_ns = $high"
     puts "regen_tau_ns = [dict get $law tau]"
     puts "delay_rise_ns = [dict get $law rise]"
     puts "delay_fall_ns = [dict get $law fall]"
     puts "latch_swing_v = [expr {[dict get $law u] * $gain}]"
-    puts "fit_rms_ps = [expr {1e3 * sqrt([dict get $law error] / [llength $transistor])}]"
+    puts "fit_rms_ps = [expr {1e3 * sqrt([dict get $law error] / $fitted_count)}]"
+    puts "capture_ns = $capture"
+    puts "capture_rms_ps = [expr {1e3 * $capture_rms}]"
+    foreach row $settling {
+        lassign $row from to tau t63 change
+        puts "trim step $from to $to: [format %.1f $change] mV at the preamp output,\
+            tau [format %.3f $tau] ns, 63% at [format %.3f $t63] ns"
+    }
+    puts "trim_tau_ns = $trim_tau"
     puts "preamp_gain = $gain"
     puts "comp_offset_mv = [expr {-$null_cal}]"
     puts "half_step_mv = $half_step"
@@ -433,6 +749,25 @@ proc model::main {} {
     foreach k {1 2 3} {
         puts "lag${k}_ns = [dict get $divider lag$k]"
         puts "threshold${k}_v = [dict get $divider threshold$k]"
+    }
+
+    # Drift from the committed parameters of this corner. A corner of
+    # model/params must have its file; the temperature and supply points of
+    # make model-params have none.
+    variable committed
+    variable committed_corners
+    set corner [file tail $folder]
+    set path [file join $committed $corner.plusargs]
+    if {[file exists $path] || $corner in $committed_corners} {
+        if {[catch {model::drift [model::read_plusargs $written] [model::read_plusargs $path]} result]} {
+            puts "no param_drift_pct: $result"
+        } else {
+            lassign $result drift name
+            puts "param_drift_pct = $drift"
+            puts "largest drift in +$name against model/params/$corner.plusargs"
+        }
+    } else {
+        puts "no committed parameters for $corner, no drift"
     }
 }
 

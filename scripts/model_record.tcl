@@ -17,6 +17,9 @@ namespace eval record {
     variable noise_seed 1
     variable repeats 5
     variable sweep_rate_v_us 0.01
+    variable ripple_pct 0.34
+    variable ripple_ns 40
+    variable ripple_seed 1
 
     variable titles {
         params "Fitted parameters"
@@ -363,6 +366,19 @@ proc record::stats {} {
             set figures [figures $text]
             need $figures {dice comparators residual_mean_mv residual_sigma_mv residual_worst_mv beyond_1mv_pct
                 beyond_2mv_pct outside_comparators outside_dice wrong_done unknown_codes drawn_sigma_mv worst_case} $log
+            need $figures {applied_checks applied_mismatches} $log
+            set settings {}
+            foreach line [regexp -all -inline -line {^hysteresis .*$} $text] {
+                set words [regexp -all -inline {\S+} $line]
+                if {[llength $words] != 18} {
+                    error "$log: bad line '$line'"
+                }
+                lappend settings [lrange $words 1 end]
+            }
+            if {[llength $settings] != 3} {
+                error "$log has [llength $settings] hysteresis lines, not 3"
+            }
+            dict set figures hysteresis $settings
             dict set figures outside [regexp -all -inline -line {^outside .*$} $text]
             dict set figures histogram [columns [file join $run histogram.dat]]
             dict set figures codes [columns [file join $run codes.dat]]
@@ -396,6 +412,22 @@ proc record::stats {} {
                 | [dict get $f outside_comparators] | [dict get $f outside_dice] | [lindex [dict get $f wrong_done] 0] |\n"
         }
     }
+    append body "\nHysteresis from the calibrated codes, noise on. At HYST = 1 to 3 the logic runs a comparator at its\
+        code plus h below its trip point and minus h above it (h = 2, 4, 6 steps), clamped to 0 and 31, so the width is\
+        the difference of the two applied codes times the model's step. A comparator is clamped when either code\
+        reaches an end of the range, which narrows its width on one side. The first 100 dice of each run also check\
+        that the model's trim outputs at HYST = 3, 40 edges after CAL_DONE, are the codes this rule gives.\n\n"
+    append body "| corner | HYST | h (steps) | mean width (steps) | mean width (mV at the tap) | narrowest (steps) | comparators clamped | dice with one clamped | applied codes checked, wrong |\n"
+    append body "|---|---|---|---|---|---|---|---|---|\n"
+    foreach corner $corners {
+        set f [dict get $results $corner noisy]
+        foreach words [dict get $f hysteresis] {
+            lassign $words setting - h - steps - mv - narrowest - - - clamped - percent - dice
+            append body "| $corner | $setting | $h | [format $steps 3] | [format $mv 2] | $narrowest\
+                | $clamped ([format $percent 3] %) | $dice | [dict get $f applied_checks], [dict get $f applied_mismatches] |\n"
+        }
+    }
+
     append body "\nWorst comparator of each corner, noise on:\n\n"
     foreach corner $corners {
         append body "- $corner: [dict get $results $corner noisy worst_case]\n"
@@ -480,14 +512,37 @@ proc record::trip {} {
     foreach point [points] {
         lassign $point name folder
         dict set conditions $name [conditions $folder]
-        set command [list vvp -n $vvp {*}[plusargs $folder] +point=$name +repeats=$repeats \
-            +table=[file join $build $name.dat]]
-        lappend commands [list [file join $build $name.log] $command]
+        foreach setting {0 3} {
+            set command [list vvp -n $vvp {*}[plusargs $folder] +point=$name +repeats=$repeats +hyst=$setting \
+                +table=[file join $build ${name}_hyst$setting.dat]]
+            lappend commands [list [file join $build ${name}_hyst$setting.log] $command]
+        }
     }
     set failed [run_all $commands]
     if {[llength $failed] > 0} {
         error [join [lmap item $failed {join $item ": "}] "\n"]
     }
+    set body "Run: `make model-trip`, which runs for each point of model-params and for HYST = 0 and 3\
+        `vvp -n build/model_trip/model_trip.vvp` with the point's model.plusargs and\
+        `+point=POINT +repeats=$repeats +hyst=HYST +table=build/model_trip/POINT_hystHYST.dat`, [provenance].\n\n"
+    append body "The model is calibrated once per point with no die offset, so only the fitted\
+        systematic offset and the decision noise act. VBAT is then parked 3 % of the threshold\
+        away on the side where the ABOVE bit must be settled, held for 60 clock periods, and ramped\
+        through the threshold. The trip point is VBAT at the first change of that threshold's ABOVE bit\
+        during the ramp, which stops there. A ramp that gets 5 % past the threshold without a change,\
+        or an ABOVE bit on the wrong side before the ramp, is a miss.\
+        Each case runs $repeats times and the table gives the mean error with the smallest and largest,\
+        in % of the nominal threshold (2.7, 3.3, 4.2 V). At HYST = 3 the design trip points are\
+        +0.68 % rising and -0.68 % falling (6 steps of 0.113 %), which the errors include.\n\n"
+    foreach setting {0 3} {
+        append body "### HYST = $setting\n\n"
+        append body [trip_setting $build $setting $conditions]
+    }
+    return $body
+}
+
+proc record::trip_setting {build setting conditions} {
+    variable repeats
 
     set summary [dict create]
     set ranges [dict create]
@@ -497,7 +552,7 @@ proc record::trip {} {
     set high -1e9
     foreach point [points] {
         set name [lindex $point 0]
-        set log [file join $build $name.log]
+        set log [file join $build ${name}_hyst$setting.log]
         set text [read_file $log]
         if {![regexp -line {^done$} $text]} {
             error "$log has no closing line"
@@ -525,18 +580,7 @@ proc record::trip {} {
         }
     }
 
-    set body "Run: `make model-trip`, which runs for each point of model-params\
-        `vvp -n build/model_trip/model_trip.vvp` with the point's model.plusargs and\
-        `+point=POINT +repeats=$repeats +table=build/model_trip/POINT.dat`, [provenance].\n\n"
-    append body "The model is calibrated once per point with no die offset, so only the fitted\
-        systematic offset and the decision noise act. VBAT is then parked 3 % of the threshold\
-        away on the side where the ABOVE bit must be settled, held for 60 clock periods, and ramped\
-        through the threshold. The trip point is VBAT at the first change of that threshold's ABOVE bit\
-        during the ramp, which stops there. A ramp that gets 5 % past the threshold without a change,\
-        or an ABOVE bit on the wrong side before the ramp, is a miss.\
-        Each case runs $repeats times and the table gives the mean error with the smallest and largest,\
-        in % of the nominal threshold (2.7, 3.3, 4.2 V).\n\n"
-    append body "Errors range from [signed $low 3] % to [signed $high 3] %, with $misses misses.\
+    set body "Errors range from [signed $low 3] % to [signed $high 3] %, with $misses misses.\
         By ramp rate over every point, threshold and direction:\n\n"
     append body "| ramp (%/us) | smallest error (%) | largest error (%) |\n|---|---|---|\n"
     foreach rate {0.6 6.0 60.0} {
@@ -573,7 +617,7 @@ proc record::trip {} {
             }
         }
     }
-    append body "\nStatic trip points after the calibration (VBAT at which the decision input is zero without noise):\n\n"
+    append body "\nStatic trip points after the calibration, at the code found (VBAT at which the decision input is zero without noise):\n\n"
     append body "| point | 2.7 V | 3.3 V | 4.2 V |\n|---|---|---|---|\n"
     foreach point [points] {
         set name [lindex $point 0]
@@ -590,59 +634,74 @@ proc record::sweep {} {
     variable params
     variable sweep_rate_v_us
     variable noise_seed
+    variable ripple_pct
+    variable ripple_ns
+    variable ripple_seed
     set build [file join $root build model_sweep]
     set vvp [file join $build model_sweep.vvp]
     set folder [file join $params spec model tt]
-    set changes_path [file join $build changes.dat]
-    set log [file join $build sweep.log]
-    set command [list vvp -n $vvp {*}[plusargs $folder] +seed=$noise_seed +rate_v_us=$sweep_rate_v_us \
-        +changes=$changes_path]
-    set failed [run_all [list [list $log $command]]]
+    set commands {}
+    foreach setting {0 1 2 3} {
+        lappend commands [list [file join $build sweep_hyst$setting.log] \
+            [list vvp -n $vvp {*}[plusargs $folder] +seed=$noise_seed +rate_v_us=$sweep_rate_v_us +hyst=$setting \
+                +ripple_pct=$ripple_pct +ripple_ns=$ripple_ns +ripple_seed=$ripple_seed \
+                +changes=[file join $build changes_hyst$setting.dat]]]
+    }
+    set failed [run_all $commands]
     if {[llength $failed] > 0} {
         error [join [lmap item $failed {join $item ": "}] "\n"]
     }
-    set text [read_file $log]
-    if {![regexp -line {^done$} $text]} {
-        error "$log has no closing line"
-    }
-    set figures [figures $text]
-    need $figures {start top end changes skips not_onehot_changes not_onehot_samples ratios_seen} $log
 
     set body "Run: `make model-sweep`, which runs `vvp -n build/model_sweep/model_sweep.vvp` with the\
-        model.plusargs of tt and `+seed=$noise_seed +rate_v_us=$sweep_rate_v_us +changes=build/model_sweep/changes.dat`,\
+        model.plusargs of tt and `+seed=$noise_seed +rate_v_us=$sweep_rate_v_us +hyst=HYST +ripple_pct=$ripple_pct\
+        +ripple_ns=$ripple_ns +ripple_seed=$ripple_seed +changes=build/model_sweep/changes_hystHYST.dat` for HYST = 0 to 3,\
         [provenance].\n\n"
     append body "The model is calibrated with VBAT at 0 V. Under CAL the comparator inputs are shorted to VREF\
         and the model ignores the taps, so this calibration is the same as at any other VBAT.\
         VBAT then ramps to 5.5 V and back to 0 at $sweep_rate_v_us V/us\
-        ([format [expr {5.5 / $sweep_rate_v_us}] 0] us each way), with no die offset.\n\n"
-    append body "| figure | value |\n|---|---|\n"
-    append body "| ratio after CAL_DONE at 0 V | [dict get $figures start] |\n"
-    append body "| ratio at 5.5 V | [dict get $figures top] |\n"
-    append body "| ratio back at 0 V | [dict get $figures end] |\n"
-    append body "| changes of the ratio outputs | [dict get $figures changes] |\n"
-    append body "| changes that skipped a ratio | [dict get $figures skips] |\n"
-    append body "| changes to a state that is not one-hot | [dict get $figures not_onehot_changes] |\n"
-    append body "| clock periods not one-hot | [dict get $figures not_onehot_samples] |\n"
-    append body "| ratios seen (UV, R43, R32, R21) | [dict get $figures ratios_seen] |\n"
-    append body "\nChanges across each threshold. Noise makes the outputs toggle while the tap is near\
-        the threshold, so the first and last change bound the band in which they did.\n\n"
-    append body "| threshold | ramp | changes | first at (V) | last at (V) | band (% of threshold) |\n|---|---|---|---|---|---|\n"
-    foreach line [regexp -all -inline -line {^threshold .*$} $text] {
-        set words [regexp -all -inline {\S+} $line]
-        lassign $words - k direction - count - first - last
+        ([format [expr {5.5 / $sweep_rate_v_us}] 0] us each way), with no die offset. On top of the ramp\
+        VBAT carries a ripple that stands in for the converter's input current steps: a uniform draw\
+        within plus and minus $ripple_pct % of the ramp's level, new every $ripple_ns ns, from a fixed seed.\
+        $ripple_pct % is a quarter of the width at HYST = 3. The taps filter the ripple with their lag of\
+        about 35 ns.\n\n"
+    append body "| HYST | start at 0 V | at 5.5 V | back at 0 V | changes | skipped a ratio | to a state not one-hot | periods not one-hot | ratios seen |\n"
+    append body "|---|---|---|---|---|---|---|---|---|\n"
+    set rows {}
+    foreach setting {0 1 2 3} {
+        set log [file join $build sweep_hyst$setting.log]
+        set text [read_file $log]
+        if {![regexp -line {^done$} $text]} {
+            error "$log has no closing line"
+        }
+        set figures [figures $text]
+        need $figures {start top end changes skips not_onehot_changes not_onehot_samples ratios_seen} $log
+        append body "| $setting | [dict get $figures start] | [dict get $figures top] | [dict get $figures end]\
+            | [dict get $figures changes] | [dict get $figures skips] | [dict get $figures not_onehot_changes]\
+            | [dict get $figures not_onehot_samples] | [dict get $figures ratios_seen] |\n"
+        foreach line [regexp -all -inline -line {^threshold .*$} $text] {
+            lappend rows [list $setting {*}[regexp -all -inline {\S+} $line]]
+        }
+        columns [file join $build changes_hyst$setting.dat]
+    }
+    append body "\nChanges across each threshold, with the ramp's level (without the ripple) at the first and the\
+        last change. Without hysteresis the ripple and the noise make the outputs toggle while the tap is near\
+        the threshold, so these bound the band in which they did.\n\n"
+    append body "| HYST | threshold | ramp | changes | first at (V) | last at (V) | band (% of threshold) |\n|---|---|---|---|---|---|---|\n"
+    foreach row $rows {
+        lassign $row setting - k direction - count - first - last
         set nominal [lindex {0 2.7 3.3 4.2} $k]
         if {$count > 0} {
-            append body "| $nominal V | $direction | $count | [format $first 4] | [format $last 4]\
+            append body "| $setting | $nominal V | $direction | $count | [format $first 4] | [format $last 4]\
                 | [signed [expr {100.0 * ($first / $nominal - 1.0)}] 3] to [signed [expr {100.0 * ($last / $nominal - 1.0)}] 3] |\n"
         } else {
-            append body "| $nominal V | $direction | 0 | | | |\n"
+            append body "| $setting | $nominal V | $direction | 0 | | | |\n"
         }
     }
-    append body "\nEvery change, with VBAT at the moment the outputs changed:\n\n"
-    append body "| time (ns) | VBAT (V) | ramp | from | to | one-hot |\n|---|---|---|---|---|---|\n"
-    foreach row [columns $changes_path] {
-        lassign $row time vbat ramp from to onehot
-        append body "| $time | $vbat | $ramp | $from | $to | [expr {$onehot ? "yes" : "no"}] |\n"
+    append body "\nEvery change at HYST = 3, with the ramp's level at the moment the outputs changed:\n\n"
+    append body "| time (ns) | level (V) | ramp | from | to | one-hot |\n|---|---|---|---|---|---|\n"
+    foreach row [columns [file join $build changes_hyst3.dat]] {
+        lassign $row time level ramp from to onehot
+        append body "| $time | $level | $ramp | $from | $to | [expr {$onehot ? "yes" : "no"}] |\n"
     }
     return $body
 }

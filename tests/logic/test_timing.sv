@@ -70,11 +70,11 @@ module test_timing;
     endtask
 
     // Codes may change only on the five edges that resolve a bit: bit 4
-    // votes at once, bit 3 waits four edges and the others two
+    // votes at once, bit 3 waits four edges, bit 2 three and the others two
     function automatic bit edges_on_slots();
         foreach (trim_change_edges[k]) begin
             int e = trim_change_edges[k];
-            if (e != 5 && e != 12 && e != 17 && e != 22 && e != 27) return 1'b0;
+            if (e != 5 && e != 12 && e != 18 && e != 23 && e != 28) return 1'b0;
         end
         return 1'b1;
     endfunction

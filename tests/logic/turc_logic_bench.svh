@@ -2,12 +2,13 @@
 
 localparam real PERIOD_NS = 5.0;
 localparam int SETTLE = 18;
-localparam int SEARCH_EDGES = 2 + 25;
+localparam int SEARCH_EDGES = 2 + 26;
 localparam int DONE_EDGES = SEARCH_EDGES + SETTLE;
 
 logic clk = 1'b0;
 logic rst_n = 1'b0;
 logic bias_ok = 1'b0;
+logic [1:0] hyst = 2'b00;
 logic [3:1] above_raw;
 logic cal;
 logic [4:0] trim1, trim2, trim3;
@@ -23,7 +24,7 @@ always #(PERIOD_NS / 2.0) clk = ~clk;
 always @(posedge clk) edge_count++;
 
 turc_logic dut (
-    .clk, .rst_n, .bias_ok, .above_raw, .cal, .trim1, .trim2, .trim3,
+    .clk, .rst_n, .bias_ok, .hyst, .above_raw, .cal, .trim1, .trim2, .trim3,
     .above, .uv, .r43, .r32, .r21, .cal_done
 );
 
@@ -95,3 +96,31 @@ task automatic wait_cal_done(input int limit, output int done_edge);
         end
     end
 endtask
+
+// HYST changes 1 ns after a falling edge, so each value is read on whole edges
+task automatic change_hyst(input logic [1:0] value);
+    @(negedge clk);
+    #1.0;
+    hyst = value;
+endtask
+
+function automatic int trim_of(input int k);
+    return k == 1 ? int'(trim1) : k == 2 ? int'(trim2) : int'(trim3);
+endfunction
+
+// Clock pulses of the clock gates, read by instance name so that the
+// netlist counts them too. The edge number is read a moment after the pulse,
+// because the gated clock and edge_count move in the same time step.
+int search_pulses = 0;
+int setting_pulses = 0;
+int code_pulses [1:3] = '{0, 0, 0};
+int last_search_pulse = 0;
+
+always @(posedge dut.search_gate.GCLK) begin
+    search_pulses++;
+    #0.01 last_search_pulse = edge_count;
+end
+always @(posedge dut.setting_gate.GCLK) setting_pulses++;
+always @(posedge dut.code1_gate.GCLK) code_pulses[1]++;
+always @(posedge dut.code2_gate.GCLK) code_pulses[2]++;
+always @(posedge dut.code3_gate.GCLK) code_pulses[3]++;

@@ -10,7 +10,7 @@ TURC is a self-calibrating three-threshold ratio selector for a SKY130 power-man
        │    │             │ │             │ │             │  trim DAC, latch, output buffer
  CLK ──┼─ clkbuf ─────────┴─┴─────────────┴─┴──┬──────────┘
        │  bias ─ IB1..3, BIAS_OK   TRIM, CAL ▲  │ ABOVE_RAW[3:1]
- RST_N ┴─────────────────────────────── turc_logic ── UV R43 R32 R21, ABOVE[3:1], CAL_DONE
+ RST_N ┴─────────────── HYST[1:0] ──── turc_logic ── UV R43 R32 R21, ABOVE[3:1], CAL_DONE
 ```
 
 ## Results
@@ -68,18 +68,19 @@ A third draw of offset seeds was run outside CI (doc/comparator.md, Results): wo
 | VREF | analog in | 0.9 V | reference from the bench; may be driven while VDD is off |
 | CLK | in | 200 MHz, VDD levels | the converter's phase clock; the comparators decide on its rising edge |
 | RST_N | in | VDD levels | asynchronous active-low reset. RST_N must be low until VDD reaches 1.62 V. On a supply ramp of 100 ns it may be released as VDD crosses 1.62 V, and on a slower ramp once VDD has settled. Calibration starts at its release, or when BIAS_OK rises if that is later |
+| HYST1, HYST0 | in | VDD levels | hysteresis of 0, 2, 4 or 6 trim steps (0, 0.45, 0.91 or 1.36 % of each threshold), static or changed at any time; synchronised inside |
 | ABOVE3, ABOVE2, ABOVE1 | out | VDD levels | registered decisions, ABOVEk high when VBAT is above threshold k (2.7, 3.3, 4.2 V) |
 | UV, R43, R32, R21 | out | VDD levels | one-hot ratio select; UV below 2.7 V, then 4:3, 3:2 and 2:1 |
 | CAL_DONE | out | VDD levels | high once every trim code is found and ABOVE holds a decision made on the taps |
 
 ## Placing TURC in a chip
 
-The IP is the subcircuit turc in circuits/turc.spice, with the ports of the pin table in the order VDD VSS VBAT VREF CLK RST_N ABOVE3 ABOVE2 ABOVE1 UV R43 R32 R21 CAL_DONE. It needs these files:
+The IP is the subcircuit turc in circuits/turc.spice, with the ports of the pin table in the order VDD VSS VBAT VREF CLK RST_N HYST1 HYST0 ABOVE3 ABOVE2 ABOVE1 UV R43 R32 R21 CAL_DONE. It needs these files:
 
 | view | files |
 |---|---|
 | netlist | every circuits/*.spice: turc and the blocks below it (turc_divider, turc_bias, turc_clkbuf and turc_comp with turc_inswitch, turc_preamp, turc_trimdac, turc_latch and turc_buffer) |
-| logic | build/logic/turc_logic.spice, written by `make logic` from sky130_fd_sc_hd cells, for LVS and transistor-level simulation, or rtl/turc_logic.sv to synthesise turc_logic in the chip's own flow |
+| logic | build/logic/turc_logic.spice, written by `make logic` from sky130_fd_sc_hd cells, for LVS and transistor-level simulation, or rtl/turc_logic.sv to synthesise turc_logic in the chip's own flow. The RTL instantiates the kit's clock gate sky130_fd_sc_hd__dlclkp_1 five times, so its simulation needs the kit's Verilog cell models |
 | layout | layout/, the Magic scripts that draw the comparator turc_comp into build/layout when `make layout` runs. The divider, bias, clock buffer and the top level are not drawn yet |
 
 The netlists hold kit devices only. The wire loads that we estimated for the top level are bench loads in benches/turc_harness.spice, so an LVS of the placed IP meets no capacitor of ours and its extraction replaces them. The benches assume the following around turc, and a placement that departs from it should be simulated again:
@@ -88,7 +89,7 @@ The netlists hold kit devices only. The wire loads that we estimated for the top
 |---|---|
 | VREF | 0.9 V behind 100 Ohm, the only source impedance simulated; the datasheet (Operating conditions) gives the current it must supply |
 | CLK | 200 MHz, 50 % duty cycle, 50 ps edges from a 50 Ohm source in the whole-circuit benches (80 ps in the delay, decision and model benches) |
-| VDD, VBAT, RST_N | 0.5 Ohm, 0.2 Ohm and 1 kOhm sources |
+| VDD, VBAT, RST_N, HYST1, HYST0 | 0.5 Ohm, 0.2 Ohm and 1 kOhm sources |
 | outputs | the input of one sky130_fd_sc_hd__buf_1 each in the transistor benches, 10 fF in the logic flow |
 | wiring inside turc | 15 fF on each tap, 30 fF on VREF and CAL, 10 fF on CK1 to CK3, CKL, BIAS_OK and each bias output, 12 fF on each decision and trim bit, 5 fF on the bias mirror gates and the clock buffer's inner node. This is about 80 um of minimum-width metal at 0.15 fF/um between comparators placed 60 um apart beside the logic |
 
@@ -109,13 +110,15 @@ Other targets:
 | `make layout-png` | redraws doc/turc_comp_layout.png |
 | `make logic-bench` | runs the self-checking logic bench around the behavioural model in Icarus (doc/logic.md) |
 | `make flow` | runs the stock OpenROAD flow on turc_logic into build/flow and prints its slacks and violations (doc/logic.md) |
-| `make model-params` | fits the model's parameters to transistor runs at tt, ss_cold and ff_hot and at tt with -40 C, 125 C, 1.62 V and 1.98 V (about 12 minutes on 3 cores) |
-| `make model-stats`, `make model-trip`, `make model-sweep` | the model's long records: 10,000 calibrations a corner, trip points against ramp rate, temperature and supply, and a VBAT sweep from 0 V to 5.5 V and back |
+| `make output-timing` | times each output of the routed logic from its clock pin at the flow's slow and fast corners (OpenSTA on the results of `make flow`) |
+| `make test-model` | calibrates the model with the committed ss_cold parameters, with the search as built and with bit 3 waiting two edges (part of `make test`) |
+| `make model-params` | fits the model's parameters to transistor runs at tt, ss_cold and ff_hot and at tt with -40 C, 125 C, 1.62 V and 1.98 V, and writes the corners' parameters into model/params, where the model bench and the logic bench read them in CI |
+| `make model-stats`, `make model-trip`, `make model-sweep` | the model's long records: 10,000 calibrations a corner with the hysteresis widths and clamps, trip points against ramp rate, temperature and supply at HYST = 0 and 3, and a VBAT sweep from 0 V to 5.5 V and back under a ripple at each HYST setting |
 | `make datasheet-plots` | redraws the datasheet's plots from those records (needs gnuplot, which CI does not install) |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges (doc/verification.md) |
 | `make trip-gates` | runs the trip bench at ss_cold and 3.3 V with the synthesised logic at transistor level (doc/verification.md) |
 
-Every target in this table runs outside CI. The model's records write their results into doc/model.md, failures too, with the command and the commit.
+Every target in this table except `make test-model` runs outside CI. The model's records write their results into doc/model.md, failures too, with the command and the commit.
 
 The project needs the `signoff` command of this machine. It is the project's sign-off, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which the run prints. `.ci/run` installs the distribution packages, checks the tools and calls `make test`.
 
@@ -125,8 +128,8 @@ The project needs the `signoff` command of this machine. It is the project's sig
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, turc.spice at the top; turc_divider.spice is typed out by scripts/divider.tcl |
 | layout/ | one Magic script a block of the comparator core (turc_inswitch, turc_preamp, turc_trimdac, turc_latch, turc_buffer), the drawing procedures they share (draw.tcl), and turc_comp.tcl, which places the block cells and wires them |
-| rtl/ | turc_logic.sv, the calibration sequencer, decision register and ratio decoder |
-| model/ | the real-number SystemVerilog model: divider, comparator and the top around rtl/turc_logic.sv |
+| rtl/ | turc_logic.sv, the calibration sequencer, hysteresis control, decision register and ratio decoder |
+| model/ | the real-number SystemVerilog model: divider, comparator and the top around rtl/turc_logic.sv; model/params holds each corner's fitted parameters, written by `make model-params` |
 | flow/ | the script, configuration and constraints of the stock OpenROAD flow for turc_logic |
 | benches/ | ngspice decks, one a bench (trip_gates.sp is typed out from trip.sp), the harness around the whole circuit, the d_cosim view of the logic, the offset bench's search, and the model's testbenches (logic_bench.sv and the model_*.sv records) with the decks of the model bench (model_*.sp) |
 | scripts/ | Yosys synthesis, the transistor-level netlist writer, the divider generator, the writer of the transistor-level trip deck, the bench checks, the deck writer of the command benches, the layout picture, the model bench with its fit (model.tcl), the writer of the model's records (model_record.tcl) and the datasheet plots |

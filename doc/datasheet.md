@@ -33,6 +33,7 @@ Every figure below names its corner, its source and the run that made it. The co
 | VREF | analog in | 0.9 V | reference; feeds the trim DAC strings and the comparator's reference input, and may be driven while VDD is off |
 | CLK | in | 200 MHz, VDD levels | phase clock; the comparators decide while it is high, and the logic registers on its rising edge |
 | RST_N | in | VDD levels | asynchronous active-low reset; calibration starts when it is released and the bias is good |
+| HYST1, HYST0 | in | VDD levels | hysteresis of 2 x HYST trim steps about each calibrated trip point (Hysteresis below); static or changed at any time |
 | ABOVE1, ABOVE2, ABOVE3 | out | VDD levels | registered decisions, ABOVEk high when VBAT was above threshold k (2.7, 3.3, 4.2 V) one edge earlier; low until CAL_DONE |
 | UV, R43, R32, R21 | out | VDD levels | one-hot ratio select decoded from ABOVE; all low until CAL_DONE |
 | CAL_DONE | out | VDD levels | high once the trim codes are found and ABOVE holds a decision made on the taps |
@@ -71,7 +72,7 @@ The logic holds every output low and the comparators in calibration until both R
 
 BIAS_OK rose 0.29 to 0.93 us after VDD reached 1.62 V at the four crossing corners (schematic, crossings 37699e9).
 
-If BIAS_OK rises after RST_N is released, the 45 edges count from its rise. During those edges CAL is high for the first 27, the trim codes change on edges 5, 12, 17, 22 and 27, and the inputs then have 18 edges to recover from the switch charge. Every output is low until CAL_DONE rises, so the converter must hold its ratio while no ratio output is asserted.
+If BIAS_OK rises after RST_N is released, the 46 edges count from its rise. During those edges CAL is high for the first 28, the trim codes change on edges 5, 12, 18, 23 and 28, and the inputs then have 18 edges to recover from the switch charge. Every output is low until CAL_DONE rises, so the converter must hold its ratio while no ratio output is asserted.
 
 A low level on RST_N of any length, down to the 0.5 ns pulse in the logic's reset test, clears the logic asynchronously and starts a new calibration on its release. A loss of BIAS_OK does the same three edges after it falls. Both were run in the logic bench around the model (logic row, CI 37699e9) and in the logic's own Icarus tests.
 
@@ -86,6 +87,22 @@ The comparator decides on the rising edge of CLK, and turc_logic loads the decis
 | margin of the decision to the logic's sampling edge (decision_slack row) | 3.92 ns | 3.46 ns | 3.84 ns | extracted, CI 37699e9 |
 | setup slack of the routed logic at 200 MHz, slow and fast corners with a 5 % derate | 0.568 ns | | | routed, CI 37699e9 |
 | hold slack, the same | 0.090 ns | | | routed, CI 37699e9 |
+
+Measured from the CLK pin, an output follows the clock buffer (CLK to CKL, schematic) and then the routed logic's clock tree, flip-flop and output buffer (OpenSTA on the routed netlist, `make output-timing`). The logic's part was timed at the flow's two corners, which are the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty views, not the transistor corners.
+
+| figure | slow | fast | source, run |
+|---|---|---|---|
+| CLK pin to CKL, rising edge | see the clock row below | | schematic |
+| CKL to ABOVE1 to ABOVE3, latest and earliest | 2.98 ns, 2.50 ns | 1.07 ns, 0.89 ns | routed, output-timing of the working tree of 2026-12-25 |
+| CKL to UV, R43, R32 and R21, latest and earliest | 3.61 ns, 2.59 ns | 1.26 ns, 0.92 ns | the same |
+| CKL to CAL_DONE, latest and earliest | 2.90 ns, 2.59 ns | 1.02 ns, 0.92 ns | the same |
+
+| figure | tt | ss_cold | ff_hot | source, run |
+|---|---|---|---|---|
+| CLK pin to CKL, rising edge at mid-supply | 101 ps | | | schematic, clock bench of the working tree of 2026-12-25 |
+| load of the CLK pin, charge of a rising edge over VDD | 13.7 fF | | | the same |
+
+So ABOVE and the ratio outputs settle within about 3.7 ns of the rising CLK edge at the slow corner and no earlier than about 1 ns after it at the fast corner. The only load on CLK is the clock buffer's first inverter, 8 um of PMOS and 3 um of NMOS gate at 0.15 um length.
 
 The flow times the comparator outputs as arriving 2.5 ns after the edge (the delay limit) and requires every output 1 ns before the next edge into 10 fF, so ABOVE, CAL_DONE and the ratio outputs are valid within 4 ns of the edge at the slow corner. Because the ratio outputs are decoded after the flip-flops, two of them can overlap or both be low for a gate delay when the ratio changes. Sample them on the following rising edge.
 
@@ -103,7 +120,43 @@ Under a ramp the trip point moves by the ramp rate times the tap lag. The trip r
 
 ## Behaviour near a threshold
 
-TURC has no hysteresis. Each edge is a fresh comparison, with an input-referred noise of 0.28 to 0.32 mV rms (a .noise estimate, schematic, CI 37699e9), which is 0.03 % to 0.04 % of VREF. While VBAT stays within about 0.1 % of a trip point, the outputs can therefore change on any edge, between the two neighbouring ratios only. In the model's sweep of VBAT from 0 V to 5.5 V and back at 0.01 V/us (model-sweep 391058a, tt), the outputs changed 154 times, always between neighbours and always one-hot, and always with VBAT between 0.03 % below and 0.15 % above a threshold. A converter that must not switch its ratio that often needs its own filter, for example a count of equal decisions.
+Without hysteresis (HYST = 0) each edge is a fresh comparison, with an input-referred noise of 0.28 to 0.32 mV rms (a .noise estimate, schematic, CI 37699e9), which is 0.03 % to 0.04 % of VREF. While VBAT stays within about 0.1 % of a trip point, the outputs can then change on any edge, between the two neighbouring ratios only. A converter that switches its ratio steps its own input current, and VBAT steps with it by that current times the battery's resistance, so near a threshold the outputs can change on every edge. HYST is there to stop this.
+
+## Hysteresis
+
+HYST1 and HYST0 set a hysteresis h of 2 × HYST trim steps about each calibrated trip point. Comparator k runs at its calibrated code plus h while ABOVEk is low and minus h while it is high, so VBAT must rise h steps above the calibrated trip point to set ABOVEk and fall h steps below it to clear it. The step is a resistor ratio times a transconductance ratio, so the width holds over corners and temperature.
+
+| HYST | h (steps) | width, % of each threshold | width at 3.3 V | rising and falling trip points |
+|---|---|---|---|---|
+| 00 | 0 | 0 | 0 | the calibrated trip point |
+| 01 | 2 | 0.45 % | 15 mV | threshold × (1 ± 0.23 %) |
+| 10 | 4 | 0.91 % | 30 mV | threshold × (1 ± 0.45 %) |
+| 11 | 6 | 1.36 % | 45 mV | threshold × (1 ± 0.68 %) |
+
+These are design values from the step of 1.02 mV at the tap. The measured figures at HYST = 11 are in the next table. The widths at the other settings and the share of dice whose width a clamp narrows come from the model's statistics (doc/model.md, Calibration statistics), which the model's limits there qualify.
+
+| figure at HYST = 11, comparator 2 | tt | ss_cold | ff_hot | source, run |
+|---|---|---|---|---|
+| rising trip point, error against the threshold × 1.0068 | 0.012 % | 0.040 % | 0.009 % | extracted, RTL, hysteresis runs of 2026-12-25 |
+| falling trip point, error against the threshold × 0.9932 | 0.038 % | 0.000 % | 0.025 % | the same runs |
+| width at the tap (design 12.24 mV) | 12.48 mV | 12.60 mV | 12.39 mV | the same runs |
+| changes of ABOVE2 in 200 edges, tap held at the rising trip point under a ripple of a quarter of the width | 1 | 1 | 1 | the same runs |
+| the same with the tap at the threshold | 0 | 0 | 0 | the same runs |
+
+The trip points are read on the tap under a ramp of 8 mV/us (0.9 % of the threshold per microsecond), single runs at each corner, and they include the comparator's residual offset after calibration. At the rising trip point the one change is the expected one, from below to above. The ripple was a random ±3.06 mV at the divider source, new every 5.3 ns, of which the filtered tap kept 4.4 to 5.1 mV peak to peak. In the whole circuit at tt with HYST = 11 (function_hysteresis row), VBAT at 3.3 V selected R43 when it came from below and R32 when it came from above, and the same held at 2.7 V and 4.2 V.
+
+The rules:
+
+| situation | behaviour |
+|---|---|
+| calibration | h is 0 whatever HYST says, so the codes found do not depend on it |
+| the first 32 edges after CAL_DONE | h is still 0, so the taps recover from the charge of the input switches first, and the first decisions follow the centre trip point |
+| ABOVEk changes while h is not 0 | the change is passed on at once, and the next two decisions of comparator k are not loaded, so a reversal takes at least three edges. The decision after a change is made with the old code, and the trim DAC needs about a cycle to settle half of a code change at ss_cold, so loading those two would let the outputs alternate |
+| HYST changed in operation | two synchroniser flops, then the value is taken only after it has read the same on two consecutive edges, so the new width applies 3 to 5 edges after the pins change and a change of both bits never passes an intermediate setting. ABOVE changes only if VBAT lies between the old and the new trip point, and then once |
+| a code beyond 0 or 31 | clamped, which narrows the width on that side. At HYST = 11 a comparator must lie more than 10 codes from mid-scale, beyond about 4 sigma of the untrimmed offset |
+| reset, loss of BIAS_OK | codes to mid-scale, h to 0, a new calibration |
+
+What the converter sees near a threshold with HYST = 11: its ratio changes once when VBAT crosses the rising trip point, and changes back only when VBAT has fallen 1.36 % of the threshold. A step of VBAT caused by the converter's own ratio change that is smaller than that width does not undo the change. In the model's sweep of VBAT from 0 V to 5.5 V and back with a random ripple of a quarter of that width (doc/model.md, Ratio outputs over a full VBAT sweep), the outputs changed once at each threshold in each direction at HYST = 11.
 
 ## Calibration accuracy
 

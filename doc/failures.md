@@ -25,3 +25,5 @@ The blocks keep their own failures in doc/bias.md, doc/comparator.md and doc/log
 | the model resolved the 1 mV decisions at ss_cold that the extracted comparator missed | the transistor latch does not resolve 1 mV within the 2.53 ns high phase at ss_cold, while the model drops a decision only when its regeneration alone outlasts that phase | kept as a stated limit of the model (doc/model.md, Limits); the delay fit leaves the missed points out |
 | the model's records named a bare commit although the tree held uncommitted changes | the test for untracked lines of `git status --porcelain` was `string match "??*"`, in which each `?` is a wildcard, so every line matched | the first two characters are compared with `??` as a string |
 | own_offsets 1.76 mV at ss_cold against 1.5 with the drawn comparator (.ci/run of commit f5d2011): the comparator given +7 mV calibrated to code 7 where 8 is right | the trial of bit 3 moves the code by eight steps, and the trim DAC's output, about 50 kOhm from VREF at the low codes, had not settled within the two edges the logic waited (doc/comparator.md); wider tree switches on a copy of the extraction left the code at 7 | bit 4, tried at the held code, votes at once, and bit 3 waits four edges instead of two, with the same 45 edges in all; own_offsets 0.725 mV at every corner; the logic tests' comparator model needs four edges after a change of eight codes, so the old wait fails test_search |
+| the model_delay row judged the model at 5 mV, one of the overdrives its delay law was fitted to, and the model resolved the 1 mV decisions at ss_cold that the first drawn comparator missed (design review R3) | the row read the fit's own residual; the transistor deck stepped the reference in the reset phase, which had not settled by the next edge, and took the overdrive from the DC null; the model dropped a decision only when its regeneration alone outlasted the high phase | the law is fitted at 1, 2, 10 and 50 mV and judged at 0.2, 0.5, 5 and 20 mV as well (model_delay_unfitted); the transistor deck finds the trip by bisection for each starting state of the buffer and runs every decision as its own transient; the model drops a decision whose latch separation outlasts the high phase, and model_missed compares the missed decisions (TURC behavioural model, Delay law, missed decisions and trim settling) |
+| the model passed a trim search with bit 3 waiting two edges, which left the extracted comparator a code low at ss_cold (design review R4) | the model applied a new trim code at once, while the extracted trim DAC's output at ss_cold settles with a time constant of about 7.4 ns after a change of eight codes | the model bench measures the settling on the extracted comparator and the model applies each code change as an exponential with that time constant (trim_tau_ns); `make test-model` calibrates with the committed ss_cold parameters, where the two-edge variant leaves comparators near bit 3's boundaries a code off and the product's search does not |

@@ -39,6 +39,44 @@ The whole-circuit benches print every 250 ps and run on KLU. Any XSPICE code mod
 
 The offset bench runs the product's turc_logic and the bench's search (benches/offset_bench.sv) in one Icarus run, because ngspice takes one Icarus instance a simulation.
 
+## Hysteresis benches
+
+With HYST at 3 each comparator runs 6 trim steps above its calibrated code while its ABOVE is low and 6 steps below while it is high. The rising trip point then sits at the threshold times 1.0068 and the falling one at 0.9932, and the design width is 12 steps of 1.02 mV at the tap (12.24 mV). Three benches check this, all at HYST = 3.
+
+| bench | circuit | stimulus | figures |
+|---|---|---|---|
+| hysteresis | comparator 2 as in the offset bench, its tap driven through 20 kOhm and C_f, with the RTL and benches/hysteresis_bench.sv in one Icarus run and HYST driven at VDD levels through kit input cells | tap 10 mV below VREF through calibration and the 32 quiet edges, then at the rising trip point's design value (VREF + 6.12 mV) under the ripple for the 200 decisions after the shift applies, then at VREF + 12 mV, at VREF - 2 mV and down at 8 mV/us until ABOVE2 falls, and at VREF + 2 mV and up until it rises | rise_error_pct, fall_error_pct, width_error_pct, rise_hold_changes |
+| hysteresis_centre | the same | tap at VREF, under the ripple for the 200 decisions after the shift applies | centre_changes |
+| function_hysteresis | whole circuit through benches/turc_harness.spice, RTL through d_cosim, tt only | VBAT at 2.5 V until the shift has applied, then 2.7, 3.3, 4.2, 4.8, 4.2, 3.3 and 2.7 V, 150 ns each | errors |
+
+The bench logic moves the tap source in steps of 40 uV from VREF, and the ramps move one step each clock cycle. A trip is read on the tap itself, 0.25 ns before the CK2 edge whose decision changed ABOVE2 and before the edge ahead of it, and taken midway between the two. The tap's lag behind the source and the two edges from a decision to ABOVE2 therefore do not enter the figure, and the reading is within half a ramp step (20 uV, 0.002% of the threshold). Both decisions must have resolved within their clock phase, or the bench prints no trip. The errors are in % of the threshold against 0.90612 V and 0.89388 V, and the width error is |width / 12.24 mV - 1|. A trip outside 2 to 12 mV from VREF on its side is not found and prints no figure, so its row fails. The two holds must each start as the shift applies, so they need a run each, and they are separate benches so that CI runs them side by side.
+
+The ripple is added at the source. It takes a new value every 5.3 ns, +3.06 mV or -3.06 mV as the minimal standard generator (x = 16807 x mod 2^31 - 1, seed 11) lies above or below half its range, and is linear in between. Through the Thevenin resistance and C_f the tap sees less of it: the tap at the decisions spans 4.4 to 5.1 mV peak to peak. The hold window starts with the first decision made with the shifted code, and a change counts when it comes from one of the window's 200 decisions. At the rising trip point the tap comes from below, so one change is the expected answer.
+
+In the whole-circuit bench, VBAT within half the shift (0.34%) of a threshold must keep the last ratio, VBAT more than half the shift beyond a trip point must give the plain ratio, and edges in between are skipped, as are those of the first 110 ns after a step. Each threshold is reached once from below and once from above, and is passed by far at every other level. `scripts/check.tcl ratio FILE 110 hysteresis` does this, and its visits show the hysteresis directly: VBAT 3.3 V selects R43 on the way up and R32 on the way down.
+
+The figures below come from `signoff sim signoff/turc.toml BENCH --corner CORNER --samples 0 --out build/h_hyst/...` on the uncommitted working tree of 2026-12-25, turc_comp simulated from its extraction. CPU time is user plus system time of each run.
+
+| figure (row limit) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| rising trip at the tap, V | 0.90602 | 0.90648 | 0.90604 |
+| rising trip error, % (1) | 0.0116 (low) | 0.0398 (high) | 0.0085 (low) |
+| falling trip at the tap, V | 0.89354 | 0.89388 | 0.89366 |
+| falling trip error, % (1) | 0.0381 (low) | 0.0001 (high) | 0.0246 (low) |
+| width, mV | 12.479 | 12.598 | 12.385 |
+| width error, % (15) | 1.954 | 2.925 | 1.186 |
+| changes at the rising trip point (1) | 1 | 1 | 1 |
+| changes at the threshold (1) | 0 | 0 | 0 |
+| unresolved decisions | 0 | 0 | 0 |
+| CPU time of hysteresis, s | 218 | 236 | 265 |
+| CPU time of hysteresis_centre, s | 123 | 128 | 158 |
+
+The function_hysteresis run at tt gave no error over 90 checked edges (168 skipped), in 661 s of CPU time. Its ratio outputs were UV at 2.5 and 2.7 V, R43 at 3.3 V, R32 at 4.2 V and R21 at 4.8 V on the way up, and R21 at 4.2 V, R32 at 3.3 V and R43 at 2.7 V on the way down.
+
+The planted fault tests/faults/hysteresis_sign.patch gives the shift the wrong sign. Applied to a copy of the tree and rebuilt with `make -s benches`, the hysteresis_centre bench at tt counted 67 changes of ABOVE2 in its window (168 s of CPU time), so the hysteresis_hold_centre row failed.
+
+tests/scripts.test runs the hysteresis checks on synthetic runs of an ideal hysteretic comparator with known trip points (7.01 mV above VREF and 5.49 mV below it, and an asymmetric pair), a reversed shift, changes on the first and last decisions of the window and just before it, an unresolved decision at a trip, and missing or garbled tables. The whole-circuit check is run on an ideal circuit with hysteresis, one without it and one with the shift reversed.
+
 ## Model, logic and flow benches
 
 | bench | what it runs | figures |
@@ -57,6 +95,7 @@ The model bench runs at each corner of the sign-off, so the model row compares t
 | layout_main_finger | tests/faults/layout_main_finger.patch | LVS of turc_comp |
 | trim_tail_fingers | tests/faults/trim_tail_fingers.patch, three of the five trim-tail fingers drawn and netlisted | model_trim_step |
 | logic_majority_twice | tests/faults/logic_majority_twice.patch, the majority reads the first vote twice | logic_bench |
+| hysteresis_sign | tests/faults/hysteresis_sign.patch, the hysteresis shift with the wrong sign | hysteresis_hold_centre |
 
 ## Logic at transistor level
 
