@@ -129,13 +129,13 @@ proc plots::delay {} {
     set high [tcl::mathfunc::min {*}$highs]
     set run [run_of model-params]
     draw delay_overdrive [string cat \
-        "set title \"Comparator delay, extracted layout (points) and model law (lines)\\n$run\"\n" \
-        "set logscale x\nset xrange \[0.8:60\]\nset yrange \[0:3.5\]\nset xtics (1, 2, 5, 10, 20, 50)\n" \
+        "set title \"Comparator delay, extracted layout (points) and model law (lines, fitted at 1, 2, 10 and 50 mV)\\n$run\"\n" \
+        "set logscale x\nset xrange \[0.15:60\]\nset yrange \[0:3.5\]\nset xtics (0.2, 0.5, 1, 2, 5, 10, 20, 50)\n" \
         "set xlabel 'overdrive (mV), filled and solid rising, open and dashed falling'\nset ylabel 'clock edge to OUT (ns)'\n" \
         "set key top right font ',8' maxrows 3\nset grid\n" \
         "[missed_label $params]" \
-        "set arrow from 0.8,$high to 60,$high nohead dt 3 lc rgb 'black'\n" \
-        "set label 'clock high phase' at 20,[expr {$high + 0.1}] font ',8'\n" \
+        "set arrow from 0.15,$high to 60,$high nohead dt 3 lc rgb 'black'\n" \
+        "set label 'clock high phase' at 2,[expr {$high + 0.1}] font ',8'\n" \
         "set samples 200\n" \
         "plot [join $plots ", \\\n    "]\n"]
 }
@@ -170,7 +170,7 @@ proc plots::trip {} {
             foreach {point temp} $points {
                 set sum 0.0
                 set count 0
-                foreach row [rows [file join [set ::plots::root] build model_trip $point.dat]] {
+                foreach row [rows [file join [set ::plots::root] build model_trip ${point}_hyst0.dat]] {
                     lassign $row - value rate which - - error status
                     if {$value == $threshold && $rate == 6.0 && $which eq $direction && $status eq "ok"} {
                         set sum [expr {$sum + $error}]
@@ -178,7 +178,7 @@ proc plots::trip {} {
                     }
                 }
                 if {$count == 0} {
-                    error "build/model_trip/$point.dat has no trip at $threshold V, 6 %/us, $direction"
+                    error "build/model_trip/${point}_hyst0.dat has no trip at $threshold V, 6 %/us, $direction"
                 }
                 append lines "$temp [expr {$sum / $count}]\n"
             }
@@ -190,7 +190,7 @@ proc plots::trip {} {
     }
     set run [run_of model-trip]
     draw trip_temperature [string cat \
-        "set title \"Trip error at 6 %/us against temperature, model at tt, 1.8 V\\n$run\"\n" \
+        "set title \"Trip error at 6 %/us against temperature, model at tt, 1.8 V, HYST = 0\\n$run\"\n" \
         "set xrange \[-50:135\]\nset xlabel 'temperature (C)'\nset ylabel 'trip error, mean of 5 ramps (% of threshold)'\n" \
         "set key outside right font ',8'\nset grid\nset xtics (-40, 27, 125)\n" \
         "plot [join $plots ", \\\n    "]\n"]

@@ -27,3 +27,6 @@ The blocks keep their own failures in doc/bias.md, doc/comparator.md and doc/log
 | own_offsets 1.76 mV at ss_cold against 1.5 with the drawn comparator (.ci/run of commit f5d2011): the comparator given +7 mV calibrated to code 7 where 8 is right | the trial of bit 3 moves the code by eight steps, and the trim DAC's output, about 50 kOhm from VREF at the low codes, had not settled within the two edges the logic waited (doc/comparator.md); wider tree switches on a copy of the extraction left the code at 7 | bit 4, tried at the held code, votes at once, and bit 3 waits four edges instead of two, with the same 45 edges in all; own_offsets 0.725 mV at every corner; the logic tests' comparator model needs four edges after a change of eight codes, so the old wait fails test_search |
 | the model_delay row judged the model at 5 mV, one of the overdrives its delay law was fitted to, and the model resolved the 1 mV decisions at ss_cold that the first drawn comparator missed (design review R3) | the row read the fit's own residual; the transistor deck stepped the reference in the reset phase, which had not settled by the next edge, and took the overdrive from the DC null; the model dropped a decision only when its regeneration alone outlasted the high phase | the law is fitted at 1, 2, 10 and 50 mV and judged at 0.2, 0.5, 5 and 20 mV as well (model_delay_unfitted); the transistor deck finds the trip by bisection for each starting state of the buffer and runs every decision as its own transient; the model drops a decision whose latch separation outlasts the high phase, and model_missed compares the missed decisions (TURC behavioural model, Delay law, missed decisions and trim settling) |
 | the model passed a trim search with bit 3 waiting two edges, which left the extracted comparator a code low at ss_cold (design review R4) | the model applied a new trim code at once, while the extracted trim DAC's output at ss_cold settles with a time constant of about 7.4 ns after a change of eight codes | the model bench measures the settling on the extracted comparator and the model applies each code change as an exponential with that time constant (trim_tau_ns); `make test-model` calibrates with the committed ss_cold parameters, where the two-edge variant leaves comparators near bit 3's boundaries a code off and the product's search does not |
+| with the trim DAC's settling in the model, 1.39 % of 3000 comparators at ss_cold ended beyond 1 mV (worst 1.68 mV, two codes off), and the logic bench's outvoted cases failed at every corner | bit 2 waited two edges after its trial, and a change of four codes still lacked 26 % at the first vote and 13 %, half a step, at the second, so a comparator near the bit's boundary could take a majority on the wrong side | bit 2 waits three edges (46 cycles from release to CAL_DONE): 0.70 % beyond 1 mV and a worst of 1.32 mV over 10,000 dice at ss_cold (model-stats df29f59); the outvoted cases that still fail are listed with their cause in tests/cases/logic_bench_misses.txt |
+| the clock gates of the effective trim codes missed setup by 2.03 ns at the flow's slow corner | their enable compared the next code with the present one, behind the majority vote and the hysteresis adder, which sit behind the comparator's 2.5 ns input delay | the shifted codes are built from registers, ABOVE_RAW only selects one, and the enable is formed from the causes of a change (doc/logic.md, Clock gating) |
+| the power bench measured 20 cycles right after CAL_DONE, while the search clock still runs for 32 edges | the window was chosen before the search state was clock-gated | the window starts 35 cycles after CAL_DONE, once the gate has closed |

@@ -157,7 +157,7 @@ The trim range is the smaller end of the model's nulls, once as its own delay be
 
 This section is written by `make model-trip` (scripts/model_record.tcl), which replaces it on every run.
 
-Run: `make model-trip`, which runs for each point of model-params and for HYST = 0 and 3 `vvp -n build/model_trip/model_trip.vvp` with the point's model.plusargs and `+point=POINT +repeats=5 +hyst=HYST +table=build/model_trip/POINT_hystHYST.dat`, commit e94ff59 plus uncommitted changes, 2026-12-25.
+Run: `make model-trip`, which runs for each point of model-params and for HYST = 0 and 3 `vvp -n build/model_trip/model_trip.vvp` with the point's model.plusargs and `+point=POINT +repeats=5 +hyst=HYST +table=build/model_trip/POINT_hystHYST.dat`, commit df29f59, 2026-12-25.
 
 The model is calibrated once per point with no die offset, so only the fitted systematic offset and the decision noise act. VBAT is then parked 3 % of the threshold away on the side where the ABOVE bit must be settled, held for 60 clock periods, and ramped through the threshold. The trip point is VBAT at the first change of that threshold's ABOVE bit during the ramp, which stops there. A ramp that gets 5 % past the threshold without a change, or an ABOVE bit on the wrong side before the ramp, is a miss. Each case runs 5 times and the table gives the mean error with the smallest and largest, in % of the nominal threshold (2.7, 3.3, 4.2 V). At HYST = 3 the design trip points are +0.68 % rising and -0.68 % falling (6 steps of 0.113 %), which the errors include.
 
@@ -301,7 +301,7 @@ Static trip points after the calibration, at the code found (VBAT at which the d
 
 This section is written by `make model-sweep` (scripts/model_record.tcl), which replaces it on every run.
 
-Run: `make model-sweep`, which runs `vvp -n build/model_sweep/model_sweep.vvp` with the model.plusargs of tt and `+seed=1 +rate_v_us=0.01 +hyst=HYST +ripple_pct=0.34 +ripple_ns=40 +ripple_seed=1 +changes=build/model_sweep/changes_hystHYST.dat` for HYST = 0 to 3, commit e94ff59 plus uncommitted changes, 2026-12-25.
+Run: `make model-sweep`, which runs `vvp -n build/model_sweep/model_sweep.vvp` with the model.plusargs of tt and `+seed=1 +rate_v_us=0.01 +hyst=HYST +ripple_pct=0.34 +ripple_ns=40 +ripple_seed=1 +changes=build/model_sweep/changes_hystHYST.dat` for HYST = 0 to 3, commit df29f59, 2026-12-25.
 
 The model is calibrated with VBAT at 0 V. Under CAL the comparator inputs are shorted to VREF and the model ignores the taps, so this calibration is the same as at any other VBAT. VBAT then ramps to 5.5 V and back to 0 at 0.01 V/us (550 us each way), with no die offset. On top of the ramp VBAT carries a ripple that stands in for the converter's input current steps: a uniform draw within plus and minus 0.34 % of the ramp's level, new every 40 ns, from a fixed seed. 0.34 % is a quarter of the width at HYST = 3. The taps filter the ripple with their lag of about 35 ns.
 
@@ -359,7 +359,7 @@ Every change at HYST = 3, with the ramp's level at the moment the outputs change
 
 This section is written by `make model-stats` (scripts/model_record.tcl), which replaces it on every run.
 
-Run: `make model-stats`, which runs for each corner `vvp -n build/model_stats/model_stats.vvp` with the corner's model.plusargs and `+dice=10000 +die_seed=1 +seed=1 +histogram=build/model_stats/CORNER/noisy/histogram.dat +codes=build/model_stats/CORNER/noisy/codes.dat`, and once more with `+noise_mv=0` ahead of the plusargs into build/model_stats/CORNER/quiet, commit e94ff59 plus uncommitted changes, 2026-12-25. Parameters from build/model_params (comparator from the extracted layout).
+Run: `make model-stats`, which runs for each corner `vvp -n build/model_stats/model_stats.vvp` with the corner's model.plusargs and `+dice=10000 +die_seed=1 +seed=1 +histogram=build/model_stats/CORNER/noisy/histogram.dat +codes=build/model_stats/CORNER/noisy/codes.dat`, and once more with `+noise_mv=0` ahead of the plusargs into build/model_stats/CORNER/quiet, commit df29f59, 2026-12-25. Parameters from build/model_params (comparator from the extracted layout).
 
 Every die draws three offsets from a normal distribution with the corner's untrimmed sigma and is calibrated through the model top, with the decision noise on and again with it off. The model's systematic offset acts in both. The residual is the decision input at the trip point with CAL low and no noise, from the die's offset and the code it ended at. A comparator is outside the trim range when the code that would centre its residual lies below 0 or above 31.
 
