@@ -370,8 +370,12 @@ hysteresis control, which is judged on both.
        constant. `make model-params` writes each corner's parameters into
        model/params, and the logic bench runs once for each of tt, ss_cold
        and ff_hot with them. Its failing cases stay in, listed with their
-       cause in tests/cases/logic_bench_misses.txt.
-     - logic_bench (failures outside the list, three corners);
+       cause in tests/cases/logic_bench_misses.txt. With the settling in
+       the model, bit 2's two-edge wait left half a step unsettled at its
+       second vote at ss_cold (1.39 % of comparators beyond 1 mV), so bit 2
+       now waits three edges and calibration takes 46 cycles (0.70 %).
+     - logic_bench (failures outside the list, three corners); calibration
+       (46 cycles); model-stats (doc/model.md, Calibration statistics);
        model_param_drift (the bench's fresh fit against the committed file,
        at most 10 %); make test-model (bit 3 waiting two edges leaves codes
        off in the model at ss_cold, the product schedule does not)

@@ -15,49 +15,58 @@ TURC is a self-calibrating three-threshold ratio selector for a SKY130 power-man
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone of commit 37699e9 on 2026-12-25 (8 cores), which ran `signoff run` on signoff/turc_comp.toml and signoff/turc.toml and ended SIGNOFF PASS and SIGNOFF OPEN. turc_comp is drawn: signoff/turc_comp.toml passed DRC (KLayout and Magic), LVS and extraction, its delay row on the extraction and its planted layout fault. Every bench of signoff/turc.toml that instantiates turc_comp simulated its extraction (circuit column "extracted"); the other blocks are simulated from their schematics, since only turc_comp is drawn, and signoff's own lines therefore say "on the schematic". In the logic column, RTL means turc_logic ran as SystemVerilog in Icarus through d_cosim, cells means the synthesised logic ran as kit cells at transistor level, model means the logic ran inside the behavioural model in Icarus, routed means the stock OpenROAD flow, and none means the bench has no logic.
+The figures below come from one run of `.ci/run` on a clean clone of commit 87444b9 on 2026-12-25 (8 cores), which ran `signoff run` on signoff/turc_comp.toml and signoff/turc.toml and ended SIGNOFF PASS and SIGNOFF OPEN. turc_comp is drawn: signoff/turc_comp.toml passed DRC (KLayout and Magic), LVS and extraction, its delay row on the extraction and its planted layout fault. Every bench of signoff/turc.toml that instantiates turc_comp simulated its extraction (circuit column "extracted"); the other blocks are simulated from their schematics, since only turc_comp is drawn, and signoff's own lines therefore say "on the schematic". In the logic column, RTL means turc_logic ran as SystemVerilog in Icarus through d_cosim, cells means the synthesised logic ran as kit cells at transistor level, model means the logic ran inside the behavioural model in Icarus, routed means the stock OpenROAD flow, and none means the bench has no logic.
 
-Everything that failed is on the list in signoff/pending: tap_recovery, a row of our own, and the fourth ratio and hysteresis control, which are not built yet. The datasheet (doc/datasheet.md) gives the figures an integrator needs, each with its corner, source and run.
+Everything that failed is on the list in signoff/pending: tap_recovery, a row of our own, and the fourth ratio, which is not built yet. The datasheet (doc/datasheet.md) gives the figures an integrator needs, each with its corner, source and run.
 
 | row | limit | tt | ss_cold | ff_hot | circuit | logic | status |
 |---|---|---|---|---|---|---|---|
 | delay, 5 mV about the comparator's own trip point, worse polarity | at most 2.5 ns (stretch 1.5) | 0.70 | 0.94 | 0.63 | extracted | none | met, stretch met |
-| delay_hot_low (own), the same at ss, 125 C, 1.62 V | at most 2.5 ns (stretch 1.5) | | 1.04 | | extracted | none | met, stretch met |
+| delay_hot_low (own), the same at ss, 125 C, 1.62 V | at most 2.5 ns (stretch 1.5) | | 1.05 | | extracted | none | met, stretch met |
 | unresolved_band (own), inputs about the trip whose latch outputs are under VDD/2 apart at the clock's fall, also at ss, 125 C, 1.62 V | at most 0.1 mV | 0 | 0 / 0 | 0 | extracted | none | met (zero means under 2 uV) |
-| offset, residual after calibration, worst of 20 seeds | at most 2 mV (stretch 1) | 1.05 | 1.14 | 0.92 | extracted | RTL | met; stretch missed |
+| offset, residual after calibration, worst of 20 seeds | at most 2 mV (stretch 1) | 1.05 | 1.27 | 0.94 | extracted | RTL | met; stretch missed |
 | offset_hot_low (own), the same at ss, 125 C, 1.62 V | at most 2 mV | | 1.26 | | extracted | RTL | met |
 | offset_unresolved, offset_unresolved_hot_low (own), unresolved votes and trials in those runs | 0 | 0 | 0 / 0 | 0 | extracted | RTL | met |
-| untrimmed_sigma (own), 20 seeds | at most 3.5 mV | 2.79 | 2.73 | 2.76 | extracted | RTL | met |
-| offset_hot_tap (own), calibration with the tap at 1.833 V, 125 C, 1.62 V | at most 2 mV | 0.90 | 0.90 | 0.87 | extracted | RTL | met |
-| held_code_offset (own), 5 seeds, -40 C / 125 C | at most 2 mV | 1.26 / 1.02 | | | extracted | RTL | met |
+| untrimmed_sigma (own), 20 seeds | at most 3.5 mV | 2.77 | 2.74 | 2.76 | extracted | RTL | met |
+| offset_hot_tap (own), calibration with the tap at 1.833 V, 125 C, 1.62 V | at most 2 mV | 0.92 | 0.90 | 0.87 | extracted | RTL | met |
+| held_code_offset (own), 5 seeds, -40 C / 125 C | at most 2 mV | 1.27 / 1.02 | | | extracted | RTL | met |
 | function_tt and function, wrong ratio outputs | 0 errors | 0 | 0 | 0 | extracted | RTL | met |
 | trip, error at 2.7 / 3.3 / 4.2 V | at most 1 % | 0.18 / 0.21 / 0.21 | 0.27 / 0.30 / 0.30 | 0.15 / 0.18 / 0.18 | extracted | RTL | met |
-| calibration, release to CAL_DONE | at most 48 cycles | 45 | 45 | 45 | extracted | cells | met |
-| power at VBAT 3.7 V | at most 2 mW | 1.54 | | | extracted | cells | met |
+| calibration, release to CAL_DONE | at most 48 cycles | 46 | 46 | 46 | extracted | cells | met |
+| power at VBAT 3.7 V, once the search clock has stopped | at most 2 mW | 1.46 | | | extracted | cells | met |
 | noise, input-referred | at most 0.6 mV rms | 0.29 | 0.28 | 0.32 | schematic | none | met |
 | startup, bias within 5 % | at most 2 us | 0.51 | 0.65 | 0.22 | schematic | none | met |
 | logic_reset | 0 unknowns | 0 (Icarus) | | | | RTL | met |
-| model_delay, model against transistor delay at 5 mV | within 15 % | 0.17 | 0.22 | 2.39 | model and extracted | none | met |
+| model_delay, model against transistor delay at 5 mV, not among the fitted overdrives | within 15 % | 0.41 | 0.02 | 0.11 | model and extracted | none | met |
+| model_delay_unfitted (own), largest error at 0.2, 0.5, 5 and 20 mV | at most 15 % | 0.72 | 0.96 | 0.83 | model and extracted | none | met |
+| model_missed (own), model's missed decisions against the transistors', 0.2 to 50 mV | 0 | 0 | 0 | 0 | model and extracted | none | met (neither side missed any) |
+| model_param_drift (own), fresh fit against model/params | at most 10 % | 0 | 0 | 0 | model and extracted | none | met |
 | model_trim_step / model_trim_cover (own), the model's step and range over sigma | 0.9 to 1.2 mV, at least 4 | 1.025 / 6.43 | 1.022 / 6.37 | 1.022 / 6.41 | model and extracted | none | met |
-| logic_bench, failing cases of 16 | 0 | 0 | | | | model | met |
-| flow_setup / flow_hold / flow_route, 200 MHz, slow and fast with 5 % derate | at least 0 ns, at least 0 ns, 0 | 0.568 / 0.090 / 0 | | | | routed | met |
+| logic_bench, failing cases of 28 at each of the three corners' parameters, outside the listed misses | 0 | 0 | | | | model | met; 8 listed misses (tests/cases/logic_bench_misses.txt) |
+| flow_setup / flow_hold / flow_route, 200 MHz, slow and fast with 5 % derate, with the clock gates | at least 0 ns, at least 0 ns, 0 | 0.112 / 0.101 / 0 | | | | routed | met |
 | handover (own), errors at 2.65 and 4.3 V | 0 | 0 / 0 | 0 / 0 | 0 / 0 | extracted | RTL | met |
-| tap_recovery (own), TAP3 shortfall at the edge of the first registered decision | at most 4.5 mV | 4.15 | 5.53 | 2.51 | extracted | RTL | open (signoff/pending) |
+| tap_recovery (own), TAP3 shortfall at the edge of the first registered decision | at most 4.5 mV | 4.15 | 5.52 | 2.51 | extracted | RTL | open (signoff/pending) |
 | early_reset / own_offsets (own) | at most 1 code, at most 1.5 mV | 0 / 0.73 | 0 / 0.43 | 0 / 0.73 | extracted | RTL | met |
 | trim_step / range / drift (own) | 0.9 to 1.2, at least 14, at most 1 mV | 1.025 / 15.86 / 0.18 | 1.022 / 15.81 / 0.17 | 1.022 / 15.81 / 0.19 | schematic | none | met |
 | trim_monotonic, trim_half_step, trim_step_min (own) | 0 codes, 0.4 to 0.65 mV, at least 0.5 mV | 0 / 0.523 / 0.98 | 0 / 0.526 / 0.96 | 0 / 0.517 / 1.00 | schematic | none | met |
-| powerup_back, 100 ns and 100 us ramps (own) | at most 1 uA | 4.8e-12 | 5.6e-12 | 9.3e-12 | extracted | RTL | met |
+| powerup_back, 100 ns and 100 us ramps (own) | at most 1 uA | 2.5e-12 | 5.3e-12 | 4.6e-12 | extracted | RTL | met |
 | powerup_function (own) | 0 errors | 0 | 0 | 0 | extracted | RTL | met |
 | preamp_cm / gain / pole (own) | at least 1.1 V, 6 to 10, at least 300 MHz | 1.44 / 6.57 / 372 | 1.34 / 6.11 / 305 | 1.50 / 6.90 / 442 | schematic | none | met |
 | preamp_cm_hot_low, 125 C and 1.62 V (own) | at least 1.1 V | 1.16 | 1.17 | 1.14 | schematic | none | met |
-| decision_glitches / decision_slack (own) | 0, at least 0.5 ns | 0 / 3.92 | 0 / 3.46 | 0 / 3.84 | extracted | none | met |
+| decision_glitches / decision_slack (own) | 0, at least 0.5 ns | 0 / 3.91 | 0 / 3.45 | 0 / 3.83 | extracted | none | met |
 | decision_glitches_hot_low, ff, 125 C, 1.62 V (own) | 0 | | | 0 | extracted | none | met |
 | vref_load / tap_leak, 125 C and 1.62 V (own) | at most 4 uA, at most 100 nA | 2.53 / 2.2 | 2.30 / 1.9 | 2.87 / 0.6 | schematic | none | met |
-| clock_edge (own) | at most 100 ps | 68 | 83 | 66 | schematic | none | met |
+| clock_edge (own) | at most 100 ps | 62 | 76 | 59 | schematic | none | met |
+| hysteresis_rise / hysteresis_fall (own), HYST = 3, trip error against the threshold times 1 plus or minus 0.68 % | at most 1 % | 0.012 / 0.038 | 0.040 / 0.000 | 0.009 / 0.025 | extracted | RTL | met |
+| hysteresis_width (own), against 12 steps of 1.02 mV | within 15 % | 2.0 | 2.9 | 1.2 | extracted | RTL | met |
+| hysteresis_hold_rise / hysteresis_hold_centre (own), changes of ABOVE in 200 edges under a ripple of a quarter of the width | at most 1 | 1 / 0 | 1 / 0 | 1 / 0 | extracted | RTL | met |
+| function_hysteresis (own), HYST = 3, staircase up and down through each threshold | 0 errors | 0 | | | extracted | RTL | met |
+
+Hysteresis control (HYST[1:0], doc/logic.md) shifts each comparator's calibrated code by 0, 2, 4 or 6 steps against its last decision. Its rows above were run on comparator 2 with the logic and on the whole circuit at tt. The search state, the HYST setting and each comparator's effective code run from the kit's clock gate sky130_fd_sc_hd__dlclkp_1. On the power bench at tt the gates saved 0.247 mW: 1.456 mW with them and 1.703 mW with every gate enable tied to 1 (tests/cases/logic_ungated_clocks.patch), both `signoff sim signoff/turc.toml power --corner tt --samples 0` on the working tree before commit df29f59, with the power window after the search clock has stopped. The model's delay law is now fitted at 1, 2, 10 and 50 mV and judged at the others, and the model bench and the logic bench read each corner's parameters from model/params. With the trim DAC's settling in the model, bit 2 of the search now waits three edges, which brings the calibration to 46 cycles (doc/logic.md, Sequence).
 
 vref_load counts three trim strings. Each string is 12% more resistive than in the first drawn comparator, so that a fourth will still fit the 4 uA (2.87 uA times four thirds is 3.83 uA).
 
-A third draw of offset seeds was run outside CI (doc/comparator.md, Results): worst residual 1.16 mV at ss_cold and 1.02 mV at ss, 125 C, 1.62 V, with no unresolved vote or trial. The crossings of the specification's ranges were run once outside CI on this drawing (doc/verification.md, Crossings), and every row held there. The planted faults are [[fault]] entries, each a patch applied to a copy: bias_no_kick (must fail the startup row), layout_main_finger (LVS of turc_comp), trim_tail_fingers (model_trim_step, through the trim step that the model takes from the extracted comparator) and logic_majority_twice (the logic bench).
+A third draw of offset seeds was run outside CI on the search before bit 2 waited a third edge (doc/comparator.md, Results): worst residual 1.16 mV at ss_cold and 1.02 mV at ss, 125 C, 1.62 V, with no unresolved vote or trial. The crossings of the specification's ranges were run once outside CI on this drawing at commit 37699e9, before the hysteresis logic (doc/verification.md, Crossings), and every row held there. The planted faults are [[fault]] entries, each a patch applied to a copy: bias_no_kick (must fail the startup row), layout_main_finger (LVS of turc_comp), trim_tail_fingers (model_trim_step, through the trim step that the model takes from the extracted comparator), logic_majority_twice (the logic bench) and hysteresis_sign (the hysteresis shift with the wrong sign, hysteresis_hold_centre). All five were caught in this run.
 
 ## Pins
 
@@ -140,30 +149,32 @@ The project needs the `signoff` command of this machine. It is the project's sig
 
 ## Run times
 
-The `.ci/run` on a clean clone of commit 37699e9 (8 cores, comparator simulated from its extraction) took 35.2 minutes of wall time and 237 minutes of user CPU (239 with system time), for the builds, the tests and both sign-off runs. The run of commit c4afbba just before it gave the same figures in 27.9 minutes and 209 CPU-minutes, but its trim_tail_fingers fault stopped at its patch, which saves about 5 CPU-minutes, so the two runs differ by about 12% on the same work. The target of 231 CPU-minutes (the review's measurement) was met in the first run and missed by 8 CPU-minutes in the second, and the 40-minute limit on 8 cores was met in both. A single offset run took 34 to 41 s in the first and 42 to 59 s in the second, with the same deck and results, and a run of two offset seeds side by side with and without the deck's gmin and source step options took 108 and 109 s, so the options cost nothing. On a machine with 2 cores the CPU time would take 120 minutes or more of wall time, at CI's limit; this is an estimate that was not run.
+The `.ci/run` on a clean clone of commit 87444b9 (8 cores, comparator simulated from its extraction) took 53.4 minutes of wall time and 327 minutes of user CPU (331 with system time), for the builds, the tests and both sign-off runs. This misses the 30-minute aim of the specification and the 40 minutes that the runs of commit 37699e9 met (35.2 minutes, 237 CPU-minutes). Of the extra 90 CPU-minutes, about 28 are the new hysteresis benches with function_hysteresis, about 25 the logic at transistor level, which grew from 36 to 67 flip-flops and 5 clock gates and which the power bench now runs for 570 ns instead of 400 ns so that its window starts after the search clock has stopped (calibration, power and clock), and about 4 the model bench's trip search and trim transient. The rest is spread over benches whose decks did not change (offset 8, powerup 8 and early_reset 6 CPU-minutes more), which now compile the kit's cell models with the RTL, and may also be run-to-run spread, which was 12 % between the two runs of commits c4afbba and 37699e9. The wall time also has a tail: function_hysteresis, a single run of 559 s, started among the last runs. On a machine with 2 cores the CPU time would take about 165 minutes of wall time; this is an estimate that was not run.
 
-New in these runs are the 20 offset seeds at ss, 125 C and 1.62 V (about 15 CPU-minutes) and the delay bench's trip search (5 s a run). The offset search has nine bits instead of ten and the trip ramp starts at 0.985 of the threshold instead of 0.98, which by an estimate from the shorter runs (not measured apart) saves about 10 CPU-minutes. The sign-off runs each ngspice simulation on one thread, and the flow uses two cores. A run's time below is from the first file of its run folder being written to the last, so it is wall time with eight runs side by side, close to its CPU time.
+The sign-off runs each ngspice simulation on one thread, and the flow uses two cores. A run's time below is from the first file of its run folder being written to the last, so it is wall time with eight runs side by side, close to its CPU time.
 
-| bench (extracted turc_comp, commit 37699e9) | runs | time of all runs | longest run |
+| bench (extracted turc_comp, commit 87444b9) | runs | time of all runs | longest run |
 |---|---|---|---|
-| offset | 83 | 3954 s | 59 s |
-| trip | 9 | 1921 s | 226 s |
-| powerup | 6 | 1210 s | 281 s |
-| function | 3 | 1086 s | 383 s |
-| early_reset | 3 | 934 s | 415 s |
-| held_code | 10 | 884 s | 95 s |
-| handover | 6 | 832 s | 147 s |
-| decision | 4 | 798 s | 212 s |
-| calibration | 3 | 762 s | 269 s |
-| model | 3 | 522 s | 223 s |
-| power | 1 | 313 s | 313 s |
-| clock | 3 | 129 s | 44 s |
-| trim | 3 | 116 s | 47 s |
-| flow | 1 | 92 s | 92 s |
-| other benches (vrefload, startup, delay, preamp, noise, logic, reset) | 21 | 155 s | 22 s |
+| offset | 83 | 4444 s | 73 s |
+| trip | 9 | 1931 s | 224 s |
+| powerup | 6 | 1669 s | 408 s |
+| calibration | 3 | 1555 s | 538 s |
+| early_reset | 3 | 1295 s | 566 s |
+| function | 3 | 1140 s | 418 s |
+| held_code | 10 | 915 s | 105 s |
+| power | 1 | 861 s | 861 s |
+| decision | 4 | 832 s | 221 s |
+| handover | 6 | 793 s | 136 s |
+| model | 3 | 744 s | 287 s |
+| hysteresis | 3 | 707 s | 247 s |
+| function_hysteresis | 1 | 559 s | 559 s |
+| hysteresis_centre | 3 | 407 s | 145 s |
+| clock | 3 | 320 s | 108 s |
+| flow | 1 | 229 s | 229 s |
+| other benches (trim, vrefload, startup, delay, logic, preamp, noise, reset) | 24 | 300 s | 46 s |
 
-The planted faults took 323 s more, most of it in the model bench that trim_tail_fingers reruns at three corners.
+The planted faults took 418 s more, most of it in the model bench that trim_tail_fingers reruns at three corners and the hysteresis_centre runs of hysteresis_sign.
 
-The long records run outside CI. `make model-params` took 12.2 minutes of wall time on three cores and 37 CPU-minutes (commit 7851bc2), and on commit 391058a `make model-stats model-trip model-sweep` took 4 minutes (11 CPU-minutes) and `make flow` 1.8 minutes.
+The long records run outside CI. `make model-params` took 12.2 minutes of wall time on three cores and 37 CPU-minutes on commit 7851bc2; its run for commit df29f59 went at two and one runs side by side and was not timed. On commit df29f59 the records of `make model-stats`, `make model-trip` and `make model-sweep` (now at several HYST settings) took about a quarter of an hour together on four cores, an estimate from the session, not a measurement, and `make flow` 3.8 minutes in CI.
 
 Against the CI preview of commit 5f1af2b (63.6 minutes, 440 CPU-minutes), the time went down because the cosim decks give the analog part ngspice's default trtol back (`set xtrtol=7`), the trip ramp starts at 0.98 of the threshold instead of 0.97, the offset search starts two cycles after CAL_DONE unless the tap was held away from VREF and its run stops when the search is done, and early_reset's late release follows the first CAL_DONE instead of a fixed 1.65 us. Before the dummies of the trim string were tied, the calibration and power runs on the extraction had no operating point and ran into their time-outs.

@@ -17,9 +17,10 @@ Every figure below names its corner, its source and the run that made it. The co
 
 | run | what it is |
 |---|---|
-| CI 37699e9 | `.ci/run` on a clean clone of commit 37699e9, 2026-12-25: `signoff run` on signoff/turc_comp.toml and signoff/turc.toml, which also ran the model, logic and flow benches |
-| model-params 7851bc2 | `make model-params` on commit 7851bc2, 2026-12-25 (doc/model.md, Fitted parameters), on the first drawn comparator, before the latch, buffer, preamp and layout of commit 37699e9 |
-| model-stats, model-trip, model-sweep 391058a | the model's long records on commit 391058a, 2026-12-25 (doc/model.md), with the parameters of model-params 7851bc2 |
+| CI 87444b9 | `.ci/run` on a clean clone of commit 87444b9, 2026-12-25: `signoff run` on signoff/turc_comp.toml and signoff/turc.toml, which also ran the model, logic, flow and hysteresis benches |
+| model-params df29f59 | `make model-params` on the working tree that became commit df29f59, 2026-12-25 (doc/model.md, Fitted parameters), on the comparator of commit 37699e9; its corner files are model/params |
+| model-stats, model-trip, model-sweep df29f59 | the model's long records on commit df29f59, 2026-12-25 (doc/model.md), with the parameters of model-params df29f59 |
+| output-timing df29f59 | `make output-timing` on the routed logic of `make flow`, on the working tree that became commit df29f59 |
 | seed 3 | the offset bench with a third draw of 20 seeds at every corner and at ss, 125 C, 1.62 V, outside CI, on the working tree that became commit c4afbba (doc/comparator.md, Results) |
 | crossings 37699e9 | `make crossings` on the working tree that holds commit 37699e9, 2026-12-25, extracted comparator (doc/verification.md, Crossings) |
 
@@ -46,35 +47,35 @@ The outputs are flip-flop outputs or gates after them, and were loaded with a ki
 |---|---|---|---|---|
 | VDD | 1.62 | 1.8 | 1.98 V | |
 | temperature | -40 | | 125 C | junction |
-| VBAT | 2.5 | | 5.5 V | the outputs are right down to 0 V in the model sweep (model-sweep 391058a, tt); the transistor benches start at 2.5 V |
+| VBAT | 2.5 | | 5.5 V | the outputs are right down to 0 V in the model sweep (model-sweep df29f59, tt); the transistor benches start at 2.5 V |
 | VREF | | 0.9 | V | see accuracy below |
 | VREF source impedance | | 100 | Ohm | the only value simulated |
-| VREF load | | | 2.87 uA | worst of the vref_load row, ff_hot process at 125 C and 1.62 V, schematic, CI 37699e9 (2.30 uA at ss, 2.53 uA at tt) |
+| VREF load | | | 2.87 uA | worst of the vref_load row, ff_hot process at 125 C and 1.62 V, schematic, CI 87444b9 (2.30 uA at ss, 2.53 uA at tt) |
 | CLK frequency | | 200 | MHz | every bench ran at 200 MHz |
 | CLK duty cycle | | 50 | % | the only value simulated; the latch has the high phase to decide in |
 | CLK edges | | 50 | ps | from a 50 Ohm source in the whole-circuit benches; the delay, decision and model benches use 80 ps |
 
-The trip points are the divider ratios times VREF, so an error in VREF moves every trip point by the same percentage. The trip row was met with an exact 0.9 V behind 100 Ohm and a worst error of 0.30 % (ss_cold, 3.3 V, extracted, CI 37699e9). A VREF within plus or minus 0.7 % therefore keeps every trip point within 1 %, and a VREF that is exact to 0.1 % leaves 0.6 % for the rest.
+The trip points are the divider ratios times VREF, so an error in VREF moves every trip point by the same percentage. The trip row was met with an exact 0.9 V behind 100 Ohm and a worst error of 0.30 % (ss_cold, 3.3 V, extracted, CI 87444b9). A VREF within plus or minus 0.7 % therefore keeps every trip point within 1 %, and a VREF that is exact to 0.1 % leaves 0.6 % for the rest.
 
-The clock's high phase is the window in which the latch must resolve. At 5 mV of overdrive about the comparator's own trip point the decision takes up to 0.94 ns at ss_cold and 1.04 ns at ss, 125 C, 1.62 V (extracted, CI 37699e9) of the 2.5 ns high phase, and no static input more than 2 uV from the trip point left the latch unresolved when the clock fell (unresolved_band rows, the same run). A clock with a shorter high phase has not been simulated. A decision that has not resolved when the clock falls is dropped by the buffer, which keeps its last value, so a short high phase costs resolution near the threshold and not a wrong output level.
+The clock's high phase is the window in which the latch must resolve. At 5 mV of overdrive about the comparator's own trip point the decision takes up to 0.94 ns at ss_cold and 1.05 ns at ss, 125 C, 1.62 V (extracted, CI 87444b9) of the 2.5 ns high phase, and no static input more than 2 uV from the trip point left the latch unresolved when the clock fell (unresolved_band rows, the same run). A clock with a shorter high phase has not been simulated. A decision that has not resolved when the clock falls is dropped by the buffer, which keeps its last value, so a short high phase costs resolution near the threshold and not a wrong output level.
 
 ## Power-up and reset
 
 RST_N must be low until VDD reaches 1.62 V. On a supply ramp of 100 ns it may be released as VDD crosses 1.62 V, and on a slower ramp once VDD has settled.
 
-The logic holds every output low and the comparators in calibration until both RST_N and BIAS_OK have passed two-flop synchronisers, so the bias start-up needs no wait of its own. The early_reset row releases RST_N as VDD crosses 1.62 V on a 100 ns ramp, with VREF ramping alongside and VBAT at 3.7 V, pulls it low again after the first calibration and compares the two sets of codes, which agreed exactly at every corner (extracted, CI 37699e9). The powerup_function row releases it 2 us after the end of a 100 ns and of a 100 us ramp (extracted, CI 37699e9). A release while VDD is still rising on a ramp slower than 100 ns has not been simulated.
+The logic holds every output low and the comparators in calibration until both RST_N and BIAS_OK have passed two-flop synchronisers, so the bias start-up needs no wait of its own. The early_reset row releases RST_N as VDD crosses 1.62 V on a 100 ns ramp, with VREF ramping alongside and VBAT at 3.7 V, pulls it low again after the first calibration and compares the two sets of codes, which agreed exactly at every corner (extracted, CI 87444b9). The powerup_function row releases it 2 us after the end of a 100 ns and of a 100 us ramp (extracted, CI 87444b9). A release while VDD is still rising on a ramp slower than 100 ns has not been simulated.
 
 | figure | tt | ss_cold | ff_hot | source, run |
 |---|---|---|---|---|
-| bias current within 5 % after VDD reaches 1.62 V, worse of a 100 ns and a 100 us ramp | 0.51 us | 0.65 us | 0.22 us | schematic, CI 37699e9 |
-| rising edges from the release of RST_N (bias up) to CAL_DONE | 45 | 45 | 45 | extracted, logic as kit cells on transistors, CI 37699e9 |
-| that time at 200 MHz | 225 ns | 225 ns | 225 ns | |
+| bias current within 5 % after VDD reaches 1.62 V, worse of a 100 ns and a 100 us ramp | 0.51 us | 0.65 us | 0.22 us | schematic, CI 87444b9 |
+| rising edges from the release of RST_N (bias up) to CAL_DONE | 46 | 46 | 46 | extracted, logic as kit cells on transistors, CI 87444b9 |
+| that time at 200 MHz | 230 ns | 230 ns | 230 ns | |
 
 BIAS_OK rose 0.29 to 0.93 us after VDD reached 1.62 V at the four crossing corners (schematic, crossings 37699e9).
 
 If BIAS_OK rises after RST_N is released, the 46 edges count from its rise. During those edges CAL is high for the first 28, the trim codes change on edges 5, 12, 18, 23 and 28, and the inputs then have 18 edges to recover from the switch charge. Every output is low until CAL_DONE rises, so the converter must hold its ratio while no ratio output is asserted.
 
-A low level on RST_N of any length, down to the 0.5 ns pulse in the logic's reset test, clears the logic asynchronously and starts a new calibration on its release. A loss of BIAS_OK does the same three edges after it falls. Both were run in the logic bench around the model (logic row, CI 37699e9) and in the logic's own Icarus tests.
+A low level on RST_N of any length, down to the 0.5 ns pulse in the logic's reset test, clears the logic asynchronously and starts a new calibration on its release. A loss of BIAS_OK does the same three edges after it falls. Both were run in the logic bench around the model (logic row, CI 87444b9) and in the logic's own Icarus tests.
 
 ## Output timing
 
@@ -82,45 +83,44 @@ The comparator decides on the rising edge of CLK, and turc_logic loads the decis
 
 | figure | tt | ss_cold | ff_hot | source, run |
 |---|---|---|---|---|
-| clock edge to comparator output at mid-supply, 5 mV about the trip point, worse polarity | 0.70 ns | 0.94 ns | 0.63 ns | extracted, CI 37699e9 |
-| the same in the model, against the transistor delay of the same run, first drawn comparator | 1.27 / 1.26 ns | 2.06 / 2.06 ns | 1.06 / 1.07 ns | model and extracted, model-params 7851bc2 |
-| margin of the decision to the logic's sampling edge (decision_slack row) | 3.92 ns | 3.46 ns | 3.84 ns | extracted, CI 37699e9 |
-| setup slack of the routed logic at 200 MHz, slow and fast corners with a 5 % derate | 0.568 ns | | | routed, CI 37699e9 |
-| hold slack, the same | 0.090 ns | | | routed, CI 37699e9 |
+| clock edge to comparator output at mid-supply, 5 mV about the trip point, worse polarity | 0.70 ns | 0.94 ns | 0.63 ns | extracted, CI 87444b9 |
+| the same in the model, against the transistor delay of the same run (5 mV is not among the fitted overdrives) | 0.691 / 0.694 ns | 0.929 / 0.929 ns | 0.619 / 0.620 ns | model and extracted, model-params df29f59 |
+| margin of the decision to the logic's sampling edge (decision_slack row) | 3.91 ns | 3.45 ns | 3.83 ns | extracted, CI 87444b9 |
+| setup slack of the routed logic at 200 MHz, slow and fast corners with a 5 % derate | 0.112 ns | | | routed, CI 87444b9 |
+| hold slack, the same | 0.101 ns | | | routed, CI 87444b9 |
 
 Measured from the CLK pin, an output follows the clock buffer (CLK to CKL, schematic) and then the routed logic's clock tree, flip-flop and output buffer (OpenSTA on the routed netlist, `make output-timing`). The logic's part was timed at the flow's two corners, which are the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty views, not the transistor corners.
 
 | figure | slow | fast | source, run |
 |---|---|---|---|
-| CLK pin to CKL, rising edge | see the clock row below | | schematic |
-| CKL to ABOVE1 to ABOVE3, latest and earliest | 2.98 ns, 2.50 ns | 1.07 ns, 0.89 ns | routed, output-timing of the working tree of 2026-12-25 |
+| CKL to ABOVE1 to ABOVE3, latest and earliest | 2.98 ns, 2.50 ns | 1.07 ns, 0.89 ns | routed, output-timing df29f59 |
 | CKL to UV, R43, R32 and R21, latest and earliest | 3.61 ns, 2.59 ns | 1.26 ns, 0.92 ns | the same |
 | CKL to CAL_DONE, latest and earliest | 2.90 ns, 2.59 ns | 1.02 ns, 0.92 ns | the same |
 
 | figure | tt | ss_cold | ff_hot | source, run |
 |---|---|---|---|---|
-| CLK pin to CKL, rising edge at mid-supply | 101 ps | | | schematic, clock bench of the working tree of 2026-12-25 |
-| load of the CLK pin, charge of a rising edge over VDD | 13.7 fF | | | the same |
+| CLK pin to CKL, rising edge at mid-supply | 101 ps | 131 ps | 86 ps | schematic, CI 87444b9 |
+| load of the CLK pin, charge of a rising edge over VDD | 13.7 fF | 12.3 fF | 14.8 fF | schematic, CI 87444b9 |
 
-So ABOVE and the ratio outputs settle within about 3.7 ns of the rising CLK edge at the slow corner and no earlier than about 1 ns after it at the fast corner. The only load on CLK is the clock buffer's first inverter, 8 um of PMOS and 3 um of NMOS gate at 0.15 um length.
+So ABOVE and the ratio outputs settle within about 3.8 ns of the rising CLK edge at the slow corner and no earlier than about 1 ns after it at the fast corner. The two parts come from different corners (the logic's Liberty corners and the clock buffer's transistor corners), so the sum is an estimate. The only load on CLK is the clock buffer's first inverter, 8 um of PMOS and 3 um of NMOS gate at 0.15 um length.
 
 The flow times the comparator outputs as arriving 2.5 ns after the edge (the delay limit) and requires every output 1 ns before the next edge into 10 fF, so ABOVE, CAL_DONE and the ratio outputs are valid within 4 ns of the edge at the slow corner. Because the ratio outputs are decoded after the flip-flops, two of them can overlap or both be low for a gate delay when the ratio changes. Sample them on the following rising edge.
 
-The taps lag VBAT through the divider's resistance and filter capacitors. The model fits each tap with a single time constant, which the following table gives (schematic divider loaded by the extracted comparators, model-params 7851bc2).
+The taps lag VBAT through the divider's resistance and filter capacitors. The model fits each tap with a single time constant, which the following table gives (schematic divider loaded by the extracted comparators, model-params df29f59).
 
 | tap | threshold | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| TAP1 | 2.7 V | 30.0 ns | 35.8 ns | 24.5 ns |
-| TAP2 | 3.3 V | 33.2 ns | 39.9 ns | 27.6 ns |
-| TAP3 | 4.2 V | 34.8 ns | 41.5 ns | 30.5 ns |
+| TAP1 | 2.7 V | 29.9 ns | 35.7 ns | 24.3 ns |
+| TAP2 | 3.3 V | 33.2 ns | 39.9 ns | 27.1 ns |
+| TAP3 | 4.2 V | 34.1 ns | 41.5 ns | 28.0 ns |
 
 A step of VBAT from V0 to V1 across threshold k brings its tap across VREF after about tau_k × ln((V1 - V0) / (V1 - V_k)). The comparator then decides on the next rising edge, and ABOVE and the ratio outputs follow one edge later, so up to two clock periods (10 ns) come on top. For example, a step from 3.2 V to 3.4 V shows as R32 within 23 ns + 10 ns at tt and 28 ns + 10 ns at ss_cold. A fall from 5.5 V to 3.1 V takes 2.5 tau_2 before R43, about 100 ns at ss_cold, and the function bench therefore skips 110 ns after each step of its staircase.
 
-Under a ramp the trip point moves by the ramp rate times the tap lag. The trip row, a ramp of 6 % of the threshold per microsecond, gave errors of 0.15 % to 0.30 % (extracted, CI 37699e9). The model gives 0.11 % to 0.38 % for 6 %/us in either direction and 1.8 % to 2.7 % for 60 %/us (model-trip 391058a).
+Under a ramp the trip point moves by the ramp rate times the tap lag. The trip row, a ramp of 6 % of the threshold per microsecond, gave errors of 0.15 % to 0.30 % (extracted, CI 87444b9). The model gives -0.27 % to +0.39 % for 6 %/us in either direction and up to 2.7 % either way for 60 %/us (model-trip df29f59, HYST = 0). At HYST = 11 the trip points move out by their design 0.68 %, and the model gives -0.64 % to +0.76 % at 0.6 %/us and -0.93 % to +1.08 % at 6 %/us, over every point of model-params.
 
 ## Behaviour near a threshold
 
-Without hysteresis (HYST = 0) each edge is a fresh comparison, with an input-referred noise of 0.28 to 0.32 mV rms (a .noise estimate, schematic, CI 37699e9), which is 0.03 % to 0.04 % of VREF. While VBAT stays within about 0.1 % of a trip point, the outputs can then change on any edge, between the two neighbouring ratios only. A converter that switches its ratio steps its own input current, and VBAT steps with it by that current times the battery's resistance, so near a threshold the outputs can change on every edge. HYST is there to stop this.
+Without hysteresis (HYST = 0) each edge is a fresh comparison, with an input-referred noise of 0.28 to 0.32 mV rms (a .noise estimate, schematic, CI 87444b9), which is 0.03 % to 0.04 % of VREF. While VBAT stays within about 0.1 % of a trip point, the outputs can then change on any edge, between the two neighbouring ratios only. A converter that switches its ratio steps its own input current, and VBAT steps with it by that current times the battery's resistance, so near a threshold the outputs can change on every edge. HYST is there to stop this.
 
 ## Hysteresis
 
@@ -137,11 +137,11 @@ These are design values from the step of 1.02 mV at the tap. The measured figure
 
 | figure at HYST = 11, comparator 2 | tt | ss_cold | ff_hot | source, run |
 |---|---|---|---|---|
-| rising trip point, error against the threshold × 1.0068 | 0.012 % | 0.040 % | 0.009 % | extracted, RTL, hysteresis runs of 2026-12-25 |
-| falling trip point, error against the threshold × 0.9932 | 0.038 % | 0.000 % | 0.025 % | the same runs |
-| width at the tap (design 12.24 mV) | 12.48 mV | 12.60 mV | 12.39 mV | the same runs |
-| changes of ABOVE2 in 200 edges, tap held at the rising trip point under a ripple of a quarter of the width | 1 | 1 | 1 | the same runs |
-| the same with the tap at the threshold | 0 | 0 | 0 | the same runs |
+| rising trip point, error against the threshold × 1.0068 | -0.012 % | +0.040 % | -0.009 % | extracted, RTL, CI 87444b9 |
+| falling trip point, error against the threshold × 0.9932 | -0.038 % | +0.000 % | -0.025 % | the same run |
+| width at the tap (design 12.24 mV) | 12.48 mV | 12.60 mV | 12.39 mV | the same run |
+| changes of ABOVE2 in 200 edges, tap held at the rising trip point under a ripple of a quarter of the width | 1 | 1 | 1 | the same run |
+| the same with the tap at the threshold | 0 | 0 | 0 | the same run |
 
 The trip points are read on the tap under a ramp of 8 mV/us (0.9 % of the threshold per microsecond), single runs at each corner, and they include the comparator's residual offset after calibration. At the rising trip point the one change is the expected one, from below to above. The ripple was a random ±3.06 mV at the divider source, new every 5.3 ns, of which the filtered tap kept 4.4 to 5.1 mV peak to peak. In the whole circuit at tt with HYST = 11 (function_hysteresis row), VBAT at 3.3 V selected R43 when it came from below and R32 when it came from above, and the same held at 2.7 V and 4.2 V.
 
@@ -162,27 +162,27 @@ What the converter sees near a threshold with HYST = 11: its ratio changes once 
 
 | figure | tt | ss_cold | ff_hot | source, run |
 |---|---|---|---|---|
-| residual offset after calibration, worst of 20 mismatch seeds | 1.05 mV | 1.14 mV | 0.92 mV | extracted, RTL, CI 37699e9 |
-| the same, held-out seeds | 1.00 mV | 1.16 mV | 0.82 mV | extracted, RTL, seed 3 |
-| the same at ss, 125 C, 1.62 V, CI seeds and held-out seeds | | 1.26 mV, 1.02 mV | | extracted, RTL, CI 37699e9 and seed 3 |
-| untrimmed offset sigma, 20 seeds | 2.79 mV | 2.73 mV | 2.76 mV | extracted, CI 37699e9 |
-| trim step | 1.025 mV | 1.022 mV | 1.022 mV | schematic, CI 37699e9 |
-| trim range, smaller end | 15.86 mV | 15.81 mV | 15.81 mV | schematic, CI 37699e9 |
-| residual sigma over 10,000 dice (30,000 comparators) | 0.355 mV | 0.354 mV | 0.365 mV | model, model-stats 391058a |
-| worst comparator of those | 1.20 mV | 1.28 mV | 1.22 mV | model, model-stats 391058a |
-| comparators beyond 1 mV / beyond 2 mV | 0.07 % / 0 | 0.10 % / 0 | 0.16 % / 0 | model, model-stats 391058a |
-| comparators whose offset lies outside the trim range | 0 | 0 | 0 | model, model-stats 391058a |
+| residual offset after calibration, worst of 20 mismatch seeds | 1.05 mV | 1.27 mV | 0.94 mV | extracted, RTL, CI 87444b9 |
+| the same, held-out seeds, before bit 2's third wait edge | 1.00 mV | 1.16 mV | 0.82 mV | extracted, RTL, seed 3 |
+| the same at ss, 125 C, 1.62 V, CI seeds and held-out seeds | | 1.26 mV, 1.02 mV | | extracted, RTL, CI 87444b9 and seed 3 |
+| untrimmed offset sigma, 20 seeds | 2.77 mV | 2.74 mV | 2.76 mV | extracted, CI 87444b9 |
+| trim step | 1.025 mV | 1.022 mV | 1.022 mV | schematic, CI 87444b9 |
+| trim range, smaller end | 15.86 mV | 15.81 mV | 15.81 mV | schematic, CI 87444b9 |
+| residual sigma over 10,000 dice (30,000 comparators) | 0.366 mV | 0.406 mV | 0.379 mV | model, model-stats df29f59 |
+| worst comparator of those | 1.29 mV | 1.32 mV | 1.29 mV | model, model-stats df29f59 |
+| comparators beyond 1 mV / beyond 2 mV | 0.21 % / 0 | 0.70 % / 0 | 0.38 % / 0 | model, model-stats df29f59 |
+| comparators whose offset lies outside the trim range | 0 | 0 | 0 | model, model-stats df29f59 |
 
-The trim range covers 6.4 sigma of the preamp null's untrimmed spread (model_trim_cover row, CI 37699e9). The model's statistics above were run with the parameters of the first drawn comparator and have not been rerun on this one.
+The trim range covers 6.4 sigma of the preamp null's untrimmed spread (model_trim_cover row, CI 87444b9). The model's statistics carry its limits (doc/model.md, Limits): the trim DAC settles with one time constant, the slowest of four code steps, which may be pessimistic for the small steps of the last bits; the trim DAC is linear, while the extracted nulls bow by up to 0.19 mV at ss_cold; the noise is white and from a schematic estimate; and the dice are drawn with the sigma of 20 seeds, itself uncertain by about 16 %. With the decision noise off the worst comparators are 0.62, 0.81 and 0.64 mV.
 
 ## Battery drain and power
 
 | figure | value | corner, source, run |
 |---|---|---|
-| total power, 1.8 V supply plus divider at VBAT 3.7 V, 200 MHz, after calibration | 1.54 mW | tt, extracted, logic as kit cells, CI 37699e9 |
+| total power, 1.8 V supply plus divider at VBAT 3.7 V, 200 MHz, in operation once the search clock has stopped | 1.46 mW | tt, extracted, logic as kit cells, CI 87444b9 |
 | of which the divider | 0.148 mW (40.0 uA from VBAT) | the same run |
 | battery current at 5.5 V | about 59.5 uA | the same run's divider current scaled to 5.5 V, not simulated there |
-| VREF current | 2.67 uA at tt in operation (power run), 2.30 to 2.87 uA at 125 C and 1.62 V (vref_load row) | extracted and schematic, CI 37699e9 |
+| VREF current | 2.68 uA at tt in operation (power run), 2.30 to 2.87 uA at 125 C and 1.62 V (vref_load row) | extracted and schematic, CI 87444b9 |
 
 The divider draws from VBAT whether VDD is on or not, and the res_high_po sheet resistance moves that current by its process spread.
 
@@ -190,7 +190,7 @@ The divider draws from VBAT whether VDD is on or not, and the res_high_po sheet 
 
 VBAT above 5.5 V has not been simulated. TAP1 then rises above 1.83 V, the highest tap voltage for which the input switches were designed and simulated, and the divider's top resistors hold more than 5.5 V from poly to substrate across the field oxide. Keep VBAT at or below 5.5 V.
 
-With VDD held at zero for 300 ns while VBAT sits at 5.5 V and VREF at 0.9 V, the current back into VDD stays below 1e-10 uA, and the circuit calibrates and selects the right ratio once VDD comes up on a 100 ns or a 100 us ramp (powerup_back and powerup_function rows, extracted, CI 37699e9). The p+ diffusions on the taps and on the VREF string sit in wells of their own for this reason. A VDD outside 1.62 to 1.98 V has not been simulated.
+With VDD held at zero for 300 ns while VBAT sits at 5.5 V and VREF at 0.9 V, the current back into VDD stays below 1e-10 uA, and the circuit calibrates and selects the right ratio once VDD comes up on a 100 ns or a 100 us ramp (powerup_back and powerup_function rows, extracted, CI 87444b9). The p+ diffusions on the taps and on the VREF string sit in wells of their own for this reason. A VDD outside 1.62 to 1.98 V has not been simulated.
 
 ## Specification rows
 
@@ -198,31 +198,31 @@ Each row of the specification, with its limit and the worst figure of the three 
 
 | row | limit | worst | corner | source | run |
 |---|---|---|---|---|---|
-| decision delay, 5 mV overdrive | at most 2.5 ns | 0.94 ns | ss_cold | extracted | CI 37699e9 |
-| decision delay, stretch | at most 1.5 ns | 0.94 ns, met | ss_cold | extracted | CI 37699e9 |
-| residual offset, worst of 20 seeds | at most 2 mV | 1.14 mV | ss_cold | extracted, RTL | CI 37699e9 |
-| residual offset, stretch | at most 1 mV | 1.14 mV, missed in 3 of 60 runs | ss_cold | extracted, RTL | CI 37699e9 |
-| calibration time | at most 48 cycles | 45 cycles | all three | extracted, kit cells | CI 37699e9 |
-| trip point, 6 % per us ramp | within 1 % | 0.30 % | ss_cold, 3.3 V | extracted, RTL | CI 37699e9 |
-| input-referred noise | at most 0.6 mV rms | 0.32 mV rms, an estimate | ff_hot | schematic | CI 37699e9 |
-| total power at VBAT 3.7 V | at most 2 mW | 1.54 mW | tt | extracted, kit cells | CI 37699e9 |
-| wrong ratio outputs, staircase 2.5 to 5.5 V | 0 | 0 | all three | extracted, RTL | CI 37699e9 |
-| bias start-up, within 5 % | at most 2 us | 0.65 us | ss_cold | schematic | CI 37699e9 |
-| model delay against the transistors, 5 mV | within 15 % | 2.39 % | ff_hot | model and extracted | CI 37699e9 |
-| logic bench failures | 0 | 0 | | model, RTL | CI 37699e9 |
-| unknown outputs after reset | 0 | 0 | | RTL in Icarus | CI 37699e9 |
-| setup slack at 200 MHz, slow and fast, 5 % derate | at least 0 | 0.568 ns | slow | routed | CI 37699e9 |
-| hold slack, the same | at least 0 | 0.090 ns | fast | routed | CI 37699e9 |
-| routing, DRC and antenna violations | 0 | 0 | | routed | CI 37699e9 |
+| decision delay, 5 mV overdrive | at most 2.5 ns | 0.94 ns | ss_cold | extracted | CI 87444b9 |
+| decision delay, stretch | at most 1.5 ns | 0.94 ns, met | ss_cold | extracted | CI 87444b9 |
+| residual offset, worst of 20 seeds | at most 2 mV | 1.27 mV | ss_cold | extracted, RTL | CI 87444b9 |
+| residual offset, stretch | at most 1 mV | 1.27 mV, missed in 3 of 60 runs | ss_cold | extracted, RTL | CI 87444b9 |
+| calibration time | at most 48 cycles | 46 cycles | all three | extracted, kit cells | CI 87444b9 |
+| trip point, 6 % per us ramp | within 1 % | 0.30 % | ss_cold, 3.3 V | extracted, RTL | CI 87444b9 |
+| input-referred noise | at most 0.6 mV rms | 0.32 mV rms, an estimate | ff_hot | schematic | CI 87444b9 |
+| total power at VBAT 3.7 V | at most 2 mW | 1.46 mW | tt | extracted, kit cells | CI 87444b9 |
+| wrong ratio outputs, staircase 2.5 to 5.5 V | 0 | 0 | all three | extracted, RTL | CI 87444b9 |
+| bias start-up, within 5 % | at most 2 us | 0.65 us | ss_cold | schematic | CI 87444b9 |
+| model delay against the transistors, 5 mV, not a fitted point | within 15 % | 0.41 % | tt | model and extracted | CI 87444b9 |
+| logic bench failures, three corners' parameters, outside the 8 listed misses | 0 | 0 | | model, RTL | CI 87444b9 |
+| unknown outputs after reset | 0 | 0 | | RTL in Icarus | CI 87444b9 |
+| setup slack at 200 MHz, slow and fast, 5 % derate | at least 0 | 0.112 ns | slow | routed | CI 87444b9 |
+| hold slack, the same | at least 0 | 0.101 ns | fast | routed | CI 87444b9 |
+| routing, DRC and antenna violations | 0 | 0 | | routed | CI 87444b9 |
 
 ## Plots
 
 | plot | |
 |---|---|
-| ![delay against overdrive](delay_overdrive.png) | Decision delay against overdrive in both directions, extracted comparator (points) and the model's fitted law (lines), model-params 7851bc2. At ss_cold the 1 mV decisions did not resolve within the clock's high phase. |
-| ![trip error against temperature](trip_temperature.png) | Trip error at 6 %/us against temperature, rising and falling ramps, model at tt and 1.8 V, model-trip 391058a |
-| ![residual offset](residual_histogram.png) | Residual offset after calibration over 10,000 dice a corner, model, model-stats 391058a |
-| ![trim transfer](trim_transfer.png) | Preamplifier null against trim code, extracted comparator (points) and the model (lines), model-params 7851bc2 |
-| ![layout of turc_comp](turc_comp_layout.png) | The drawn comparator core, 22,891 um2 |
+| ![delay against overdrive](delay_overdrive.png) | Decision delay against overdrive in both directions, extracted comparator (points) and the model's law (lines) fitted at 1, 2, 10 and 50 mV, model-params df29f59. Every decision resolved within the clock's high phase, down to 0.2 mV. |
+| ![trip error against temperature](trip_temperature.png) | Trip error at 6 %/us against temperature, rising and falling ramps, model at tt and 1.8 V, HYST = 0, model-trip df29f59 |
+| ![residual offset](residual_histogram.png) | Residual offset after calibration over 10,000 dice a corner, model, model-stats df29f59 |
+| ![trim transfer](trim_transfer.png) | Preamplifier null against trim code, extracted comparator (points) and the model (lines), model-params df29f59 |
+| ![layout of turc_comp](turc_comp_layout.png) | The drawn comparator core, 13,442 um2, `make layout-png` on commit 87444b9 |
 
 `make datasheet-plots` redraws the first four from the records of those runs (scripts/datasheet_plots.tcl with gnuplot), and `make layout-png` the last.

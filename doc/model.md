@@ -93,7 +93,7 @@ Runs of `signoff sim signoff/turc.toml model --corner CORNER --samples 0 --out b
 | ss_cold | 0.929 / 0.929 | 0.025 | 0.96 (0.2 mV fall) | 0 / 0 | +0.210 / −0.206 | 0.527 | 0.174 | 7.45 (16 to 24) | 0 |
 | ff_hot | 0.620 / 0.619 | 0.11 | 0.83 (0.2 mV rise) | 0 / 0 | +0.245 / −0.374 | 0.522 | 0.195 | 5.19 (16 to 8) | 0 |
 
-No decision was missed at any overdrive on either side. The separation times lie 13 to 19 ps rms from the capture law at the fitted overdrives. The model's trip does not depend on how a run starts and sits at its DC half step, so the transistor trips of these runs lie 0.26 to 1.0 mV below it. A run takes 4.5 to 5.7 minutes of one core.
+No decision was missed at any overdrive on either side. The separation times lie 13 to 19 ps rms from the capture law at the fitted overdrives. The model's trip does not depend on how a run starts and sits at its DC half step, so the transistor trips of these runs lie 0.26 to 1.0 mV below it. A run takes 4.5 to 5.7 minutes of one core. The .ci/run of commit 87444b9 gave the same figures (model rows at tt, ss_cold and ff_hot: 0.41, 0.025 and 0.11 % at 5 mV; 0.72, 0.96 and 0.83 % unfitted; no missed decision; no drift), in 744 s of runs over the three corners.
 
 ## Limits
 

@@ -12,7 +12,7 @@ These instantiate turc through benches/turc_harness.spice, which adds the source
 | handover | RTL | VBAT held at 2.65 V or 4.3 V, so calibration ends near a threshold | errors, as above, every edge after CAL_DONE; tap3_shortfall_mv, TAP3 below its static level as CK3 starts the rise whose decision the register loads first, the 17th after CAL falls |
 | trip | RTL | calibrated at 0.985 vth, then a ramp of 6% of vth per us, stopped once that threshold's ABOVE rises after CAL_DONE, or 0.45 us into the ramp (1.012 vth) | error_pct: VBAT at the first rise of ABOVE for that threshold, against vth |
 | calibration | transistor | VBAT 3.7 V, RST_N released at 52.5 ns with the bias up | cycles: clock edges from the release to CAL_DONE, and the three codes |
-| power | transistor | VBAT 3.7 V | total_mw: VDD power plus VBAT current times 3.7 V over 20 cycles after CAL_DONE |
+| power | transistor | VBAT 3.7 V | total_mw: VDD power plus VBAT current times 3.7 V over 20 cycles from 35 cycles after CAL_DONE, once the search state's clock gate has closed |
 | early_reset | RTL | 100 ns VDD ramp, RST_N released at the 1.62 V crossing, then pulled low again from the second to the twelfth falling clock edge after the first CAL_DONE; comparators given offsets of +7, -7 and +3 mV; the run stops 5 ns after the second CAL_DONE | code_difference between the two calibrations; worst_residual_mv, each comparator's offset plus its code's correction with the designed step |
 | powerup | RTL | VBAT at 5.5 V and VREF at 0.9 V, VDD held at zero for 300 ns, then a 100 ns or 100 us ramp; reset released 2 us later | vdd_back_ua while VDD is held; errors after calibration |
 | vrefload | none | VBAT at 5.5 V in operation, at 125 C and 1.62 V | vref_load_ua, tap_leak_na |
@@ -55,7 +55,7 @@ The ripple is added at the source. It takes a new value every 5.3 ns, +3.06 mV o
 
 In the whole-circuit bench, VBAT within half the shift (0.34%) of a threshold must keep the last ratio, VBAT more than half the shift beyond a trip point must give the plain ratio, and edges in between are skipped, as are those of the first 110 ns after a step. Each threshold is reached once from below and once from above, and is passed by far at every other level. `scripts/check.tcl ratio FILE 110 hysteresis` does this, and its visits show the hysteresis directly: VBAT 3.3 V selects R43 on the way up and R32 on the way down.
 
-The figures below come from `signoff sim signoff/turc.toml BENCH --corner CORNER --samples 0 --out build/h_hyst/...` on the uncommitted working tree of 2026-12-25, turc_comp simulated from its extraction. CPU time is user plus system time of each run.
+The figures below come from `signoff sim signoff/turc.toml BENCH --corner CORNER --samples 0 --out build/h_hyst/...` on the uncommitted working tree of 2026-12-25, turc_comp simulated from its extraction. CPU time is user plus system time of each run. The .ci/run of commit 87444b9, with bit 2 of the search waiting a third edge, gave the same trip points, widths and changes at every corner, and function_hysteresis again had no error (559 s).
 
 | figure (row limit) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -81,11 +81,11 @@ tests/scripts.test runs the hysteresis checks on synthetic runs of an ideal hyst
 
 | bench | what it runs | figures |
 |---|---|---|
-| model | scripts/model.tcl: DC nulls of the extracted comparator at all 32 codes and for 20 mismatch seeds, its noise, its delay at 1 to 50 mV in both directions, and the divider with the three comparators on its taps, then the fit and the model's own delay run in Icarus (doc/model.md) | delay_error_pct, trim_step_mv, range_sigma |
-| logic | `make -s logic-bench`, turc_logic inside the model in Icarus, no corner (doc/logic.md) | failures |
+| model | scripts/model.tcl: DC nulls of the extracted comparator at all 32 codes and for 20 mismatch seeds, its noise, its trip point and its delay at 0.2 to 50 mV about it in both directions, its trim settling, and the divider with the three comparators on its taps, then the fit at 1, 2, 10 and 50 mV and the model's own delay run in Icarus (doc/model.md) | delay_error_pct, unfitted_error_pct, missed_difference, param_drift_pct, trim_step_mv, range_sigma |
+| logic | `make -s logic-bench`, turc_logic inside the model in Icarus, once with each of model/params/tt, ss_cold and ff_hot (doc/logic.md) | failures outside the listed misses of tests/cases/logic_bench_misses.txt |
 | flow | flow/turc_logic.tcl, the stock OpenROAD flow at the slow and fast corners, no corner of its own (doc/logic.md) | setup_slack_ns, hold_slack_ns, violations |
 
-The model bench runs at each corner of the sign-off, so the model row compares the model with the extracted comparator at the same corner. The bench fails on a tap threshold more than 2 % from its design value or a lag outside 0 to 100 ns, an incomplete set of nulls, a delay fit with fewer than six resolved points, no delay of both polarities at 5 mV, and any missing or unparsed figure. The records that are too long for CI (10,000 calibrations a corner, the trip points against ramp, temperature and supply, and the VBAT sweep) run on the model as make targets and are kept in doc/model.md.
+The model bench runs at each corner of the sign-off, so the model row compares the model with the extracted comparator at the same corner. The bench fails on a tap threshold more than 2 % from its design value or a lag outside 0 to 100 ns, an incomplete set of nulls, a delay fit with fewer than six resolved points, no delay of both polarities at 5 mV, a missing or garbled model/params file for its corner, and any missing or unparsed figure. The records that are too long for CI (10,000 calibrations a corner, the trip points against ramp, temperature and supply, and the VBAT sweep) run on the model as make targets and are kept in doc/model.md.
 
 ## Planted faults
 
