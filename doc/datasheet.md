@@ -116,7 +116,7 @@ The taps lag VBAT through the divider's resistance and filter capacitors. The mo
 
 A step of VBAT from V0 to V1 across threshold k brings its tap across VREF after about tau_k × ln((V1 - V0) / (V1 - V_k)). The comparator then decides on the next rising edge, and ABOVE and the ratio outputs follow one edge later, so up to two clock periods (10 ns) come on top. For example, a step from 3.2 V to 3.4 V shows as R32 within 23 ns + 10 ns at tt and 28 ns + 10 ns at ss_cold. A fall from 5.5 V to 3.1 V takes 2.5 tau_2 before R43, about 100 ns at ss_cold, and the function bench therefore skips 110 ns after each step of its staircase.
 
-Under a ramp the trip point moves by the ramp rate times the tap lag. The trip row, a ramp of 6 % of the threshold per microsecond, gave errors of 0.15 % to 0.30 % (extracted, CI 87444b9). The model gives -0.27 % to +0.39 % for 6 %/us in either direction and up to 2.7 % either way for 60 %/us (model-trip df29f59, HYST = 0). At HYST = 11 the trip points move out by their design 0.68 %, and the model gives -0.64 % to +0.76 % at 0.6 %/us and -0.93 % to +1.08 % at 6 %/us, over every point of model-params.
+Under a ramp the trip point moves by the ramp rate times the tap lag. The trip row, a ramp of 6 % of the threshold per microsecond, gave errors of 0.15 % to 0.30 % (extracted, CI 87444b9). The model gives -0.27 % to +0.39 % for 6 %/us in either direction and up to 2.7 % either way for 60 %/us (model-trip df29f59, HYST = 0, the smallest and largest of single ramps, five a case). At HYST = 11 the trip points move out by their design 0.68 %, and the model's single ramps give -0.64 % to +0.76 % at 0.6 %/us and -0.93 % to +1.08 % at 6 %/us, over every point of model-params.
 
 ## Behaviour near a threshold
 
