@@ -892,12 +892,12 @@ module logic_bench;
         seen = {seen, $sformatf(", shift %0d edges after CAL_DONE, trims %0d %0d %0d", shift_at, trim1, trim2, trim3)};
     endtask
 
-    // Calibration at HYST = 11, run on until the shift of 6 steps applies
-    task automatic calibrate_shifted(input real mv1, input real mv2, input real mv3, input real level,
-                                     inout bit ok, inout string seen);
+    task automatic case_reset_hyst(input string name);
         int done_edge;
-        set_offsets(mv1, mv2, mv3);
-        vbat = level;
+        bit ok = 1'b1;
+        string seen = "";
+        set_offsets(-3.1, 0.4, 5.9);
+        vbat = 3.5;
         hyst = 2'b11;
         calibrate(done_edge);
         keep_found();
@@ -906,13 +906,6 @@ module logic_bench;
         #0.1;
         for (int k = 1; k <= 3; k++) if (applied(k) != 6) ok = 1'b0;
         seen = $sformatf("trims %0d %0d %0d before; ", trim1, trim2, trim3);
-    endtask
-
-    task automatic case_reset_hyst(input string name);
-        int done_edge;
-        bit ok = 1'b1;
-        string seen = "";
-        calibrate_shifted(-3.1, 0.4, 5.9, 3.5, ok, seen);
 
         @(posedge clk);
         #1.3;
@@ -935,7 +928,16 @@ module logic_bench;
         int wrong;
         bit ok = 1'b1;
         string seen = "";
-        calibrate_shifted(4.4, -8.0, -0.6, 4.5, ok, seen);
+        set_offsets(4.4, -8.0, -0.6);
+        vbat = 4.5;
+        hyst = 2'b11;
+        calibrate(done_edge);
+        keep_found();
+        keep_codes();
+        repeat (HOLD + 10) @(posedge clk);
+        #0.1;
+        for (int k = 1; k <= 3; k++) if (applied(k) != 6) ok = 1'b0;
+        seen = $sformatf("trims %0d %0d %0d before; ", trim1, trim2, trim3);
 
         @(negedge clk);
         #1.0;

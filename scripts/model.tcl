@@ -5,7 +5,6 @@
 # turc_divider)
 
 source [file join [file dirname [info script]] deck.tcl]
-source [file join [file dirname [info script]] wave.tcl]
 
 namespace eval model {
     variable benches [file join $deck::root benches]
@@ -351,7 +350,27 @@ proc model::table {path} {
 
 # value at a time, linear between rows
 proc model::at {times values time} {
-    return [wave::at [dict create time $times value $values] value $time]
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        error "$time ns is outside the table"
+    }
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $time} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
 }
 
 # Time constant of one code step from start to stop (ns). The final value is
