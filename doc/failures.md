@@ -30,3 +30,4 @@ The blocks keep their own failures in doc/bias.md, doc/comparator.md and doc/log
 | with the trim DAC's settling in the model, 1.39 % of 3000 comparators at ss_cold ended beyond 1 mV (worst 1.68 mV, two codes off), and the logic bench's outvoted cases failed at every corner | bit 2 waited two edges after its trial, and a change of four codes still lacked 26 % at the first vote and 13 %, half a step, at the second, so a comparator near the bit's boundary could take a majority on the wrong side | bit 2 waits three edges (46 cycles from release to CAL_DONE): 0.70 % beyond 1 mV and a worst of 1.32 mV over 10,000 dice at ss_cold (model-stats df29f59); the outvoted cases that still fail are listed with their cause in tests/cases/logic_bench_misses.txt |
 | the clock gates of the effective trim codes missed setup by 2.03 ns at the flow's slow corner | their enable compared the next code with the present one, behind the majority vote and the hysteresis adder, which sit behind the comparator's 2.5 ns input delay | the shifted codes are built from registers, ABOVE_RAW only selects one, and the enable is formed from the causes of a change (doc/logic.md, Clock gating) |
 | the power bench measured 20 cycles right after CAL_DONE, while the search clock still runs for 32 edges | the window was chosen before the search state was clock-gated | the window starts 35 cycles after CAL_DONE, once the gate has closed |
+| in the .ci/run of commit 69394f8 the offset_hot_tap run at ff_hot (tap at 1.833 V during CAL, 125 C, 1.62 V) calibrated to code 6 and its search marked 8 trials instead of 9, so it printed no residual and the row failed; the same deck gave code 15 and 0.872 mV in the .ci/run of commit 87444b9 and in two reruns by hand of `signoff sim signoff/turc.toml offset --corner ff_hot --samples 0` | not found. The run folders hold the same deck and the same compiled logic apart from their paths, and the two logs agree up to the transient, so the transient itself differed between runs of the same inputs. The runs go through ngspice's d_cosim with Icarus, and the failing one ran with seven other simulations beside it | not fixed. A second .ci/run of 69394f8 in another clone failed the same way with the same node voltages, while `signoff sim signoff/turc.toml offset --corner ff_hot --samples 0` alone in that clone gave code 15 and 0.872 mV, so the outcome depends on how the run is placed among the others, not on the deck. 69394f8 changed only the logic bench and the model bench's interpolation, and it was reverted so that the code is again that of 87444b9. Whether 87444b9 passed this case by the same luck is not known |
