@@ -76,7 +76,7 @@ A third draw of offset seeds was run outside CI on the search before bit 2 waite
 | VBAT | analog in | 2.5 to 5.5 V | battery; may be present while VDD is off |
 | VREF | analog in | 0.9 V | reference from the bench; may be driven while VDD is off |
 | CLK | in | 200 MHz, VDD levels | the converter's phase clock; the comparators decide on its rising edge |
-| RST_N | in | VDD levels | asynchronous active-low reset. RST_N must be low until VDD reaches 1.62 V. On a supply ramp of 100 ns it may be released as VDD crosses 1.62 V, and on a slower ramp once VDD has settled. Calibration starts at its release, or when BIAS_OK rises if that is later |
+| RST_N | in | VDD levels | asynchronous active-low reset. RST_N must be low until VDD reaches 1.62 V, and every reset must hold it low for at least ten clock cycles (50 ns). On a supply ramp of 100 ns it may be released as VDD crosses 1.62 V, and on a slower ramp once VDD has settled. Calibration starts at its release, or when BIAS_OK rises if that is later |
 | HYST1, HYST0 | in | VDD levels | hysteresis of 0, 2, 4 or 6 trim steps (0, 0.45, 0.91 or 1.36 % of each threshold), static or changed at any time; synchronised inside |
 | ABOVE3, ABOVE2, ABOVE1 | out | VDD levels | registered decisions, ABOVEk high when VBAT is above threshold k (2.7, 3.3, 4.2 V) |
 | UV, R43, R32, R21 | out | VDD levels | one-hot ratio select; UV below 2.7 V, then 4:3, 3:2 and 2:1 |

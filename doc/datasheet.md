@@ -33,7 +33,7 @@ Every figure below names its corner, its source and the run that made it. The co
 | VBAT | analog in | 2.5 to 5.5 V | battery input; the divider loads it whether VDD is on or not |
 | VREF | analog in | 0.9 V | reference; feeds the trim DAC strings and the comparator's reference input, and may be driven while VDD is off |
 | CLK | in | 200 MHz, VDD levels | phase clock; the comparators decide while it is high, and the logic registers on its rising edge |
-| RST_N | in | VDD levels | asynchronous active-low reset; calibration starts when it is released and the bias is good |
+| RST_N | in | VDD levels | asynchronous active-low reset, held low for at least ten clock cycles (50 ns); calibration starts when it is released and the bias is good |
 | HYST1, HYST0 | in | VDD levels | hysteresis of 2 x HYST trim steps about each calibrated trip point (Hysteresis below); static or changed at any time |
 | ABOVE1, ABOVE2, ABOVE3 | out | VDD levels | registered decisions, ABOVEk high when VBAT was above threshold k (2.7, 3.3, 4.2 V) one edge earlier; low until CAL_DONE |
 | UV, R43, R32, R21 | out | VDD levels | one-hot ratio select decoded from ABOVE; all low until CAL_DONE |
@@ -75,7 +75,7 @@ BIAS_OK rose 0.29 to 0.93 us after VDD reached 1.62 V at the four crossing corne
 
 If BIAS_OK rises after RST_N is released, the 46 edges count from its rise. During those edges CAL is high for the first 28, the trim codes change on edges 5, 12, 18, 23 and 28, and the inputs then have 18 edges to recover from the switch charge. Every output is low until CAL_DONE rises, so the converter must hold its ratio while no ratio output is asserted.
 
-A low level on RST_N of any length, down to the 0.5 ns pulse in the logic's reset test, clears the logic asynchronously and starts a new calibration on its release. A loss of BIAS_OK does the same three edges after it falls. Both were run in the logic bench around the model (logic row, CI 87444b9) and in the logic's own Icarus tests.
+A low level on RST_N clears the logic asynchronously and starts a new calibration on its release. A loss of BIAS_OK does the same three edges after it falls. Both were run in the logic bench around the model (logic row, CI 87444b9) and in the logic's own Icarus tests. For the calibration figures to hold, RST_N must stay low for at least ten clock cycles (50 ns, as in the early_reset row), so that each trim DAC reaches code 16 before bit 4 is tried. A recalibration after a low pulse of 2 ns in operation missed the 2 mV residual-offset limit at ss_cold on the extracted comparator (2.76 mV with mismatch seed 6 and the logic as RTL, in a run outside CI that no bench of the project repeats).
 
 ## Output timing
 
