@@ -21,6 +21,7 @@ Every figure below names its corner, its source and the run that made it. The co
 | model-params df29f59 | `make model-params` on the working tree that became commit df29f59, 2026-12-25 (doc/model.md, Fitted parameters), on the comparator of commit 37699e9; its corner files are model/params |
 | model-stats, model-trip, model-sweep df29f59 | the model's long records on commit df29f59, 2026-12-25 (doc/model.md), with the parameters of model-params df29f59 |
 | output-timing df29f59 | `make output-timing` on the routed logic of `make flow`, on the working tree that became commit df29f59 |
+| reset-pulse | a run outside CI that no bench of the project repeats, reported in the issue "Datasheet: the low time of RST_N that a recalibration needs": ss_cold, mismatch seed 6, logic as RTL, RST_N low for 100 ns and then for 2 ns in operation, residuals found by an input search on the taps after CAL_DONE. The commit it ran on is not recorded |
 | seed 3 | the offset bench with a third draw of 20 seeds at every corner and at ss, 125 C, 1.62 V, outside CI, on the working tree that became commit c4afbba (doc/comparator.md, Results) |
 | crossings 37699e9 | `make crossings` on the working tree that holds commit 37699e9, 2026-12-25, extracted comparator (doc/verification.md, Crossings) |
 
@@ -75,7 +76,7 @@ BIAS_OK rose 0.29 to 0.93 us after VDD reached 1.62 V at the four crossing corne
 
 If BIAS_OK rises after RST_N is released, the 46 edges count from its rise. During those edges CAL is high for the first 28, the trim codes change on edges 5, 12, 18, 23 and 28, and the inputs then have 18 edges to recover from the switch charge. Every output is low until CAL_DONE rises, so the converter must hold its ratio while no ratio output is asserted.
 
-A low level on RST_N clears the logic asynchronously and starts a new calibration on its release. A loss of BIAS_OK does the same three edges after it falls. Both were run in the logic bench around the model (logic row, CI 87444b9) and in the logic's own Icarus tests. For the calibration figures to hold, RST_N must stay low for at least ten clock cycles (50 ns, as in the early_reset row), so that each trim DAC reaches code 16 before bit 4 is tried. A recalibration after a low pulse of 2 ns in operation missed the 2 mV residual-offset limit at ss_cold on the extracted comparator (2.76 mV with mismatch seed 6 and the logic as RTL, in a run outside CI that no bench of the project repeats).
+A low level on RST_N clears the logic asynchronously and starts a new calibration on its release. A loss of BIAS_OK does the same three edges after it falls. Both were run in the logic bench around the model (logic row, CI 87444b9) and in the logic's own Icarus tests. For the calibration figures to hold, RST_N must stay low for at least ten clock cycles (50 ns, as in the early_reset row), so that each trim DAC reaches code 16 before bit 4 is tried. A recalibration after a low pulse of 2 ns in operation missed the 2 mV residual-offset limit at ss_cold on the extracted comparator (2.76 mV, reset-pulse).
 
 ## Output timing
 
